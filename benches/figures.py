@@ -1,0 +1,305 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CONSTANTS = Path(__file__).resolve().parent / "constants.inc"
+CONSTANT_NAMES = ("slope", "gain_typical", "tail_nominal")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
+PARAM = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+SENSE_SPAN = (0.0, 70.0)
+SUPPLY_SPAN = (1.08, 1.32)
+SPAN_TOLERANCE = 1e-6
+SEQUENCES = (1, 2, 3, 4)
+SUPPLY_WINDOW = 1e-3
+SETTLE_BAND_C = 0.1
+RECORD_AFTER_START = 40e-6
+TIME_TOLERANCE = 1e-12
+IDD_WINDOW = 5e-6
+KELVIN = 273.15
+
+
+class FigureError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise FigureError(f"cannot read {text!r} as a SPICE number")
+    mantissa, suffix = match.groups()
+    return float(mantissa) * SUFFIXES.get((suffix or "").lower(), 1.0)
+
+
+def read_constants(path=CONSTANTS):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"constants file {path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if len(words) < 2 or words[0].lower() != ".param":
+            continue
+        # drop inline comments, which ngspice starts with ';' or ' $'
+        body = re.split(r";|\s\$", words[1])[0]
+        for name, value in PARAM.findall(body):
+            name = name.lower()
+            if name not in CONSTANT_NAMES:
+                continue
+            if name in found:
+                raise FigureError(f"{path.name} sets {name} twice")
+            try:
+                found[name] = spice_number(value)
+            except FigureError as error:
+                raise FigureError(f"{path.name}: {name}: {error}") from None
+    missing = [name for name in CONSTANT_NAMES if name not in found]
+    if missing:
+        raise FigureError(f"{path.name} does not set {', '.join(missing)}")
+    return found
+
+
+class Table:
+    def __init__(self, path):
+        path = Path(path)
+        self.name = path.name
+        if not path.is_file():
+            raise FigureError(f"data file {path} is missing")
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        if len(lines) < 2:
+            raise FigureError(f"{self.name} has no data rows")
+        self.names = lines[0]
+        if len(set(self.names)) != len(self.names):
+            raise FigureError(f"{self.name} repeats a column name, as a complex vector does: {' '.join(self.names)}")
+        rows = []
+        for number, cells in enumerate(lines[1:], start=2):
+            if len(cells) != len(self.names):
+                raise FigureError(f"{self.name} line {number} has {len(cells)} cells for {len(self.names)} columns")
+            try:
+                rows.append([float(cell) for cell in cells])
+            except ValueError:
+                raise FigureError(f"{self.name} line {number} holds a cell that is not a number") from None
+        self.rows = np.array(rows)
+        if not np.all(np.isfinite(self.rows)):
+            raise FigureError(f"{self.name} holds a NaN or infinite value")
+
+    def __len__(self):
+        return len(self.rows)
+
+    @property
+    def scale(self):
+        return self.rows[:, 0]
+
+    def __getitem__(self, name):
+        if name not in self.names:
+            raise FigureError(f"{self.name} has no column {name}")
+        return self.rows[:, self.names.index(name)]
+
+
+def check_tail(tail, tail_nominal):
+    lowest = float(np.min(tail))
+    if lowest < tail_nominal / 2:
+        raise FigureError(
+            f"tail current {lowest * 1e6:.4g} uA is below half its nominal value of "
+            f"{tail_nominal * 1e6:.4g} uA, so the reference has not started"
+        )
+
+
+def check_span(values, span, what):
+    low, high = span
+    if values.min() > low + SPAN_TOLERANCE or values.max() < high - SPAN_TOLERANCE:
+        raise FigureError(f"the {what} sweep covers {values.min():.6g} to {values.max():.6g}, not {low:g} to {high:g}")
+
+
+def nonlinearity_c(temperature, vout, slope):
+    if len(np.unique(temperature)) < 3:
+        raise FigureError("the nonlinearity needs at least 3 distinct temperatures")
+    check_span(temperature, SENSE_SPAN, "temperature")
+    line = np.polyval(np.polyfit(temperature, vout, 1), temperature)
+    return float(np.max(np.abs(vout - line))) / slope
+
+
+def gain_error_pct(frequency, gain, gain_typical):
+    lowest = gain[np.argmin(frequency)]
+    return 100 * (lowest / gain_typical - 1)
+
+
+def shift_c(supply, vout, slope):
+    check_span(supply, SUPPLY_SPAN, "supply")
+    return float(np.max(vout) - np.min(vout)) / slope
+
+
+def output_c(vout, slope):
+    return vout / slope
+
+
+def noise_c(onoise, slope):
+    if onoise < 0:
+        raise FigureError(f"output noise {onoise:.4g} V rms is negative")
+    return onoise / slope
+
+
+def last_exit(time, deviation, limit):
+    """Time at which deviation last falls back to limit, or None if it never exceeds it."""
+    above = np.flatnonzero(deviation > limit)
+    if above.size == 0:
+        return None
+    i = above[-1]
+    if i == len(time) - 1:
+        return float(time[-1])
+    fraction = (deviation[i] - limit) / (deviation[i] - deviation[i + 1])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def last_rising_crossing(time, signal, level):
+    rising = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
+    if rising.size == 0:
+        return None
+    i = rising[-1]
+    fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def sequence_start(time, supply, enable):
+    final = supply[-1]
+    supply_settled = last_exit(time, np.abs(supply - final), SUPPLY_WINDOW)
+    if supply_settled is None:
+        supply_settled = float(time[0])
+    enabled = last_rising_crossing(time, enable, final / 2)
+    if enabled is None:
+        return supply_settled
+    return max(supply_settled, enabled)
+
+
+def settle_time(time, out, start, band):
+    settled = last_exit(time, np.abs(out - out[-1]), band)
+    if settled is None or settled <= start:
+        return 0.0
+    return settled - start
+
+
+def temperature_error_c(out, slope, temperature):
+    return out[-1] / slope - (temperature + KELVIN)
+
+
+def idd_ua(time, idd):
+    begin = time[-1] - IDD_WINDOW
+    inside = time > begin
+    window = np.concatenate(([begin], time[inside]))
+    current = -np.concatenate(([np.interp(begin, time, idd)], idd[inside]))
+    charge = np.sum(np.diff(window) * (current[1:] + current[:-1]) / 2)
+    return charge / IDD_WINDOW * 1e6
+
+
+def sense(table, constants, temperature):
+    return {"nonlinearity_c": nonlinearity_c(table.scale, table["vout"], constants["slope"])}
+
+
+def gain(table, constants, temperature):
+    return {"gain_error_pct": gain_error_pct(table.scale, table["gain"], constants["gain_typical"])}
+
+
+def supply(table, constants, temperature):
+    return {"shift_c": shift_c(table.scale, table["vout"], constants["slope"])}
+
+
+def single_row(table):
+    if len(table) != 1:
+        raise FigureError(f"{table.name} has {len(table)} rows, not one")
+
+
+def mismatch(table, constants, temperature):
+    single_row(table)
+    return {"output_c": output_c(table["vout"][0], constants["slope"])}
+
+
+def noise(table, constants, temperature):
+    single_row(table)
+    return {"noise_c": noise_c(table["onoise"][0], constants["slope"])}
+
+
+def enable(table, constants, temperature):
+    if temperature is None:
+        raise FigureError("SIGNOFF_TEMP is not set")
+    time = table.scale
+    if np.any(np.diff(time) < 0):
+        raise FigureError(f"{table.name} has time going backwards")
+    slope = constants["slope"]
+    errors, settles = [], []
+    for k in SEQUENCES:
+        out = table[f"out{k}"]
+        start = sequence_start(time, table[f"supply{k}"], table[f"en{k}"])
+        if time[-1] - start < RECORD_AFTER_START - TIME_TOLERANCE:
+            raise FigureError(
+                f"sequence {k} has {(time[-1] - start) * 1e6:.4g} us of record after its start, "
+                f"not the {RECORD_AFTER_START * 1e6:g} us needed"
+            )
+        errors.append(abs(temperature_error_c(out, slope, temperature)))
+        settles.append(settle_time(time, out, start, SETTLE_BAND_C * slope))
+    return {
+        "error_c": max(errors),
+        "settle_us": max(settles) * 1e6,
+        "idd_ua": idd_ua(time, table["idd"]),
+    }
+
+
+BENCHES = {
+    "sense": ("sense.dat", sense),
+    "gain": ("gain.dat", gain),
+    "supply": ("supply.dat", supply),
+    "mismatch": ("mismatch.dat", mismatch),
+    "noise": ("noise.dat", noise),
+    "enable": ("enable.dat", enable),
+}
+DC_BENCHES = ("sense", "gain", "supply", "mismatch", "noise")
+
+
+def figures(bench, folder, constants, temperature=None):
+    if bench not in BENCHES:
+        raise FigureError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES)}")
+    file_name, compute = BENCHES[bench]
+    table = Table(Path(folder) / file_name)
+    if bench in DC_BENCHES:
+        check_tail(table["tail"], constants["tail_nominal"])
+    return {name: float(value) for name, value in compute(table, constants, temperature).items()}
+
+
+def read_temperature(text):
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise FigureError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise FigureError(f"SIGNOFF_TEMP {text!r} is not a finite number")
+    return value
+
+
+def main(argv, environ):
+    try:
+        if len(argv) != 2:
+            raise FigureError(f"usage: figures.py BENCH, with BENCH one of {', '.join(BENCHES)}")
+        folder = environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise FigureError("SIGNOFF_DIR is not set")
+        temperature = read_temperature(environ.get("SIGNOFF_TEMP"))
+        results = figures(argv[1], folder, read_constants(), temperature)
+    except FigureError as error:
+        print(f"error: {error}")
+        return 1
+    # report any other failure as an error line too, since the tool reads only stdout
+    except Exception as error:
+        print(f"error: {type(error).__name__}: {error}")
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv, os.environ))

@@ -1,0 +1,25 @@
+sense: output over temperature at the corner's process and supply
+.include ../spice/tsense.spice
+.include constants.inc
+.param vdd=1.2
+
+vsupply vdd 0 {vdd}
+ren vdd en 1k
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xdut vdd 0 en trim3 trim2 trim1 trim0 outp outn tsense
+xloadp outp 0 cap_cmim w=36.5u l=36.5u
+xloadn outn 0 cap_cmim w=36.5u l=36.5u
+
+.control
+save v(outp) v(outn) @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
+dc temp 0 70 5
+let vout = v(outp) - v(outn)
+let tail = @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata sense.dat vout tail
+.endc
+.end

@@ -1,0 +1,392 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = ROOT / "benches" / "figures.py"
+
+spec = importlib.util.spec_from_file_location("figures", SCRIPT)
+figures = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(figures)
+FigureError = figures.FigureError
+
+CONSTANTS = figures.read_constants(CASES / "constants.inc")
+SLOPE = CONSTANTS["slope"]
+BAND = 0.1 * SLOPE
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def table(tmp_path, names, columns, name="data.dat"):
+    return figures.Table(write_table(tmp_path / name, names, columns))
+
+
+def run(bench, folder, temperature="37"):
+    environ = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environ["SIGNOFF_DIR"] = str(folder)
+    if temperature is not None:
+        environ["SIGNOFF_TEMP"] = temperature
+    done = subprocess.run(
+        [sys.executable, "benches/figures.py", bench], cwd=ROOT, env=environ, capture_output=True, text=True, timeout=30
+    )
+    return done.returncode, done.stdout.splitlines()
+
+
+def printed(lines):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
+
+
+# constants
+
+@pytest.mark.parametrize(
+    "text, value",
+    [("0.360m", 0.36e-3), ("10u", 10e-6), ("1meg", 1e6), ("1MEG", 1e6), ("2K", 2e3), ("5f", 5e-15),
+     ("3p", 3e-12), ("4n", 4e-9), ("1.5", 1.5), ("1e-3", 1e-3), ("-2.5e2m", -0.25), (".5u", 0.5e-6)],
+)
+def test_spice_number(text, value):
+    assert figures.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["abc", "1x", "1e", "{slope*2}", "", "1uu"])
+def test_spice_number_garbled(text):
+    with pytest.raises(FigureError):
+        figures.spice_number(text)
+
+
+def test_constants_case_file():
+    assert CONSTANTS == pytest.approx({"slope": 360e-6, "gain_typical": 2.0, "tail_nominal": 10e-6}, rel=1e-12)
+
+
+def test_product_constants():
+    constants = figures.read_constants()
+    assert constants["slope"] == pytest.approx(0.360e-3, rel=1e-12)
+    assert constants["tail_nominal"] == pytest.approx(10e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        ".param slope=0.36m\n.param gain_typical=1.9\n",
+        ".param slope=0.36m\n.param gain_typical=1.9\n* .param tail_nominal=10u\n",
+        ".param slope=0.36m\n.param gain_typical=1.9\n.param tail_nominal=10x\n",
+        ".param slope=0.36m\n.param gain_typical=1.9\n.param tail_nominal=10u\n.param slope=1m\n",
+        "",
+    ],
+)
+def test_constants_garbled(tmp_path, text):
+    path = tmp_path / "constants.inc"
+    path.write_text(text)
+    with pytest.raises(FigureError):
+        figures.read_constants(path)
+
+
+def test_constants_missing(tmp_path):
+    with pytest.raises(FigureError, match="missing"):
+        figures.read_constants(tmp_path / "constants.inc")
+
+
+# data files
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "temp vout tail\n",
+        "temp vout tail\n0 0.1 1e-5\n5 abc 1e-5\n",
+        "temp vout tail\n0 0.1 1e-5\n5 nan 1e-5\n",
+        "temp vout tail\n0 0.1 1e-5\n5 0.1\n",
+        "temp vout vout tail\n0 0.1 0 1e-5\n",
+    ],
+)
+def test_table_garbled(tmp_path, text):
+    path = tmp_path / "data.dat"
+    path.write_text(text)
+    with pytest.raises(FigureError):
+        figures.Table(path)
+
+
+def test_table_complex_vector():
+    with pytest.raises(FigureError, match="repeats"):
+        figures.Table(CASES / "gain_complex.dat")
+
+
+def test_table_missing(tmp_path):
+    with pytest.raises(FigureError, match="missing"):
+        figures.Table(tmp_path / "data.dat")
+
+
+def test_table_missing_column(tmp_path):
+    data = table(tmp_path, ["temp", "vout"], [[0.0, 5.0], [0.1, 0.2]])
+    with pytest.raises(FigureError, match="tail"):
+        data["tail"]
+
+
+# sense
+
+SENSE_T = np.arange(0.0, 70.1, 5.0)
+
+
+@pytest.mark.parametrize("curvature", [2e-6, -2e-6])
+def test_nonlinearity_parabola(curvature):
+    vout = SLOPE * (SENSE_T + 273.15) + curvature * (SENSE_T - 35) ** 2
+    # the best-fit line of a symmetric parabola is level at its mean, 1400/3 C^2 on this grid
+    expected = abs(curvature) * (35**2 - 1400 / 3) / SLOPE
+    assert figures.nonlinearity_c(SENSE_T, vout, SLOPE) == pytest.approx(expected, rel=1e-6)
+
+
+def test_nonlinearity_straight_line():
+    assert figures.nonlinearity_c(SENSE_T, 0.1 + SLOPE * SENSE_T, SLOPE) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "temperature",
+    [np.array([0.0, 70.0, 70.0]), np.arange(0.0, 65.1, 5.0), np.arange(5.0, 70.1, 5.0)],
+)
+def test_nonlinearity_short_sweep(temperature):
+    with pytest.raises(FigureError):
+        figures.nonlinearity_c(temperature, SLOPE * temperature, SLOPE)
+
+
+# gain
+
+def test_gain_at_lowest_frequency():
+    frequency = np.array([1e3, 1.0, 10.0])
+    gain = np.array([1.0, 2.04, 1.5])
+    assert figures.gain_error_pct(frequency, gain, 2.0) == pytest.approx(2.0, rel=1e-9)
+    gain = np.array([3.0, 1.94, 2.2])
+    assert figures.gain_error_pct(frequency, gain, 2.0) == pytest.approx(-3.0, rel=1e-9)
+
+
+# supply
+
+def test_supply_shift():
+    supply = np.linspace(1.08, 1.32, 25)
+    vout = 0.11 + 0.72e-3 * np.sin(np.pi * (supply - 1.08) / 0.24)
+    assert figures.shift_c(supply, vout, SLOPE) == pytest.approx(2.0, rel=1e-6)
+    assert figures.shift_c(supply, -vout, SLOPE) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("supply", [np.linspace(1.10, 1.32, 23), np.linspace(1.08, 1.30, 23)])
+def test_supply_short_sweep(supply):
+    with pytest.raises(FigureError):
+        figures.shift_c(supply, 0 * supply, SLOPE)
+
+
+# mismatch and noise
+
+def test_mismatch_signed(tmp_path):
+    data = table(tmp_path, ["index", "vout", "tail"], [[0.0], [-0.72e-3], [10e-6]])
+    assert figures.mismatch(data, CONSTANTS, None)["output_c"] == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_mismatch_two_rows(tmp_path):
+    data = table(tmp_path, ["index", "vout", "tail"], [[0.0, 1.0], [1e-3, 2e-3], [10e-6, 10e-6]])
+    with pytest.raises(FigureError):
+        figures.mismatch(data, CONSTANTS, None)
+
+
+def test_noise(tmp_path):
+    data = table(tmp_path, ["index", "onoise", "tail"], [[0.0], [18e-6], [10e-6]])
+    assert figures.noise(data, CONSTANTS, None)["noise_c"] == pytest.approx(0.05, rel=1e-9)
+
+
+def test_noise_negative():
+    with pytest.raises(FigureError):
+        figures.noise_c(-18e-6, SLOPE)
+
+
+# tail guard
+
+DC_FILES = {
+    "sense": (["temp-sweep", "vout", "tail"], [SENSE_T, SLOPE * (SENSE_T + 273.15)]),
+    "gain": (["frequency", "gain", "tail"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
+    "supply": (["v-sweep", "vout", "tail"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
+    "mismatch": (["index", "vout", "tail"], [np.array([0.0]), np.array([1e-4])]),
+    "noise": (["index", "onoise", "tail"], [np.array([0.0]), np.array([1e-6])]),
+}
+
+
+def write_dc(folder, bench, low_tail):
+    names, columns = DC_FILES[bench]
+    tail = np.full(len(columns[0]), 12e-6)
+    tail[-1] = low_tail
+    write_table(folder / f"{bench}.dat", names, columns + [tail])
+
+
+@pytest.mark.parametrize("bench", DC_FILES)
+def test_tail_guard(tmp_path, bench):
+    write_dc(tmp_path, bench, 4.99e-6)
+    with pytest.raises(FigureError, match="tail current 4.99 uA is below half"):
+        figures.figures(bench, tmp_path, CONSTANTS)
+    write_dc(tmp_path, bench, 5.01e-6)
+    assert figures.figures(bench, tmp_path, CONSTANTS)
+
+
+# enable
+
+TIME = np.round(np.arange(0.0, 100.001, 0.05), 6) * 1e-6
+FINAL = 1.2
+
+
+def ramp(end):
+    return np.interp(TIME, [0.0, end], [0.0, FINAL])
+
+
+def edges(*times):
+    """Enable that toggles at each time, starting low, with 0.1 us edges."""
+    points, levels, level = [0.0], [0.0], 0.0
+    for time in times:
+        points += [time - 0.05e-6, time + 0.05e-6]
+        levels += [level, FINAL - level]
+        level = FINAL - level
+    return np.interp(TIME, points, levels)
+
+
+def settling(start, tau, final):
+    amplitude = BAND * math.exp(3)
+    return final + amplitude * np.exp(-np.clip(TIME - start, 0, None) / tau)
+
+
+# supply within 1 mV 8.333 ns before the end of a 10 us ramp, 12.5 ns before that of a 15 us one
+SEQUENCES = [
+    (ramp(10e-6), edges(20e-6), 20e-6),
+    (ramp(10e-6), ramp(10e-6), 10e-6 - 8.3333e-9),
+    (ramp(15e-6), np.full(TIME.size, FINAL), 15e-6 - 12.5e-9),
+    (ramp(10e-6), edges(15e-6, 25e-6, 30e-6), 30e-6),
+]
+
+
+@pytest.mark.parametrize("k", range(4))
+def test_sequence_start(k):
+    supply, enable, start = SEQUENCES[k]
+    assert figures.sequence_start(TIME, supply, enable) == pytest.approx(start, abs=1e-12)
+
+
+def enable_columns(taus, offsets, temperature, idd=None):
+    names, columns = ["time"], [TIME]
+    for k, ((supply, enable, start), tau, offset) in enumerate(zip(SEQUENCES, taus, offsets), start=1):
+        final = SLOPE * (temperature + 273.15 + offset)
+        names += [f"supply{k}", f"en{k}", f"out{k}"]
+        columns += [supply, enable, settling(start, tau, final)]
+    names.append("idd")
+    columns.append(-(10e-6 + TIME) if idd is None else idd)
+    return names, columns
+
+
+@pytest.mark.parametrize(
+    "taus, offsets",
+    [([2e-6, 1e-6, 1.5e-6, 3e-6], [1.5, -2.5, 0.5, 1.0]), ([3e-6, 1.5e-6, 1e-6, 2e-6], [1.0, 0.5, 2.5, -1.5])],
+)
+def test_enable_worst(tmp_path, taus, offsets):
+    data = table(tmp_path, *enable_columns(taus, offsets, 37.0))
+    result = figures.enable(data, CONSTANTS, 37.0)
+    assert result["error_c"] == pytest.approx(2.5, abs=1e-4)
+    assert result["settle_us"] == pytest.approx(9.0, abs=1e-3)
+    # -idd rises 1 uA per us from 10 uA, so its mean over 95 to 100 us is 107.5 uA
+    assert result["idd_ua"] == pytest.approx(107.5, rel=1e-6)
+
+
+def test_idd_nonuniform_steps():
+    time = np.array([0.0, 94e-6, 96e-6, 96.5e-6, 100e-6])
+    idd = -(10e-6 + time)
+    assert figures.idd_ua(time, idd) == pytest.approx(107.5, rel=1e-9)
+
+
+def test_settle_before_start_is_zero():
+    out = np.where(TIME < 15e-6, 0.0, 0.1)
+    assert figures.settle_time(TIME, out, 20e-6, BAND) == 0.0
+    assert figures.settle_time(TIME, np.full(TIME.size, 0.1), 20e-6, BAND) == 0.0
+
+
+@pytest.mark.parametrize("rise, passes", [(60e-6, True), (61e-6, False)])
+def test_enable_record_after_start(tmp_path, rise, passes):
+    names, columns = enable_columns([1e-6] * 4, [0.0] * 4, 37.0)
+    columns[names.index("en2")] = edges(rise)
+    data = table(tmp_path, names, columns)
+    if passes:
+        assert figures.enable(data, CONSTANTS, 37.0)["settle_us"] == pytest.approx(3.0, abs=1e-3)
+    else:
+        with pytest.raises(FigureError, match="record after its start"):
+            figures.enable(data, CONSTANTS, 37.0)
+
+
+def test_enable_missing_vector(tmp_path):
+    names, columns = enable_columns([1e-6] * 4, [0.0] * 4, 37.0)
+    data = table(tmp_path, names[:-4] + names[-1:], columns[:-4] + columns[-1:])
+    with pytest.raises(FigureError, match="out4"):
+        figures.enable(data, CONSTANTS, 37.0)
+
+
+def test_enable_needs_temperature(tmp_path):
+    data = table(tmp_path, *enable_columns([1e-6] * 4, [0.0] * 4, 37.0))
+    with pytest.raises(FigureError, match="SIGNOFF_TEMP"):
+        figures.enable(data, CONSTANTS, None)
+
+
+# command line, as the sign-off tool runs it
+
+PRODUCT = figures.read_constants()
+
+
+def test_command_enable(tmp_path):
+    names, columns = enable_columns([2e-6, 1e-6, 1.5e-6, 3e-6], [1.5, -2.5, 0.5, 1.0], 70.0, np.full(TIME.size, -25e-6))
+    write_table(tmp_path / "enable.dat", names, columns)
+    status, lines = run("enable", tmp_path, "70")
+    assert status == 0
+    result = printed(lines)
+    assert list(result) == ["error_c", "settle_us", "idd_ua"]
+    assert result["error_c"] == pytest.approx(2.5 * SLOPE / PRODUCT["slope"], abs=1e-3)
+    assert result["idd_ua"] == pytest.approx(25.0, rel=1e-5)
+
+
+def test_command_gain(tmp_path):
+    frequency = np.array([1.0, 10.0, 100.0])
+    gain = PRODUCT["gain_typical"] * np.array([1.02, 1.0, 0.9])
+    write_table(tmp_path / "gain.dat", ["frequency", "gain", "tail"], [frequency, gain, np.full(3, 10e-6)])
+    status, lines = run("gain", tmp_path)
+    assert status == 0
+    assert printed(lines) == pytest.approx({"gain_error_pct": 2.0}, abs=1e-4)
+
+
+def test_command_sense(tmp_path):
+    vout = PRODUCT["slope"] * (SENSE_T + 273.15) + 1e-6 * (SENSE_T - 35) ** 2
+    write_table(tmp_path / "sense.dat", ["temp-sweep", "vout", "tail"], [SENSE_T, vout, np.full(SENSE_T.size, 10e-6)])
+    status, lines = run("sense", tmp_path)
+    assert status == 0
+    assert printed(lines) == pytest.approx({"nonlinearity_c": 1e-6 * (35**2 - 1400 / 3) / PRODUCT["slope"]}, rel=1e-5)
+
+
+def expect_error(status, lines, text):
+    assert status == 1
+    assert len(lines) == 1 and lines[0].startswith("error:") and text in lines[0]
+
+
+def test_command_tail_guard(tmp_path):
+    write_dc(tmp_path, "supply", 0.0)
+    expect_error(*run("supply", tmp_path), "below half its nominal value")
+
+
+def test_command_unknown_bench(tmp_path):
+    expect_error(*run("nokit", tmp_path), "unknown bench")
+
+
+def test_command_missing_file(tmp_path):
+    expect_error(*run("noise", tmp_path), "missing")
+
+
+def test_command_missing_temperature(tmp_path):
+    write_table(tmp_path / "enable.dat", *enable_columns([1e-6] * 4, [0.0] * 4, 37.0))
+    expect_error(*run("enable", tmp_path, None), "SIGNOFF_TEMP")
+    expect_error(*run("enable", tmp_path, "warm"), "SIGNOFF_TEMP")
