@@ -1,3 +1,4 @@
 .param slope=0.360m
-.param gain_typical=1.9
+* typed in from the typical 37 C run of bench gain
+.param gain_typical=1.8495
 .param tail_nominal=10u

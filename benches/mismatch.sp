@@ -1,6 +1,7 @@
 mismatch: one sample of the whole circuit
 .include ../spice/tsense.spice
 .include constants.inc
+.include nodeset.inc
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}

@@ -1,6 +1,7 @@
 noise: output noise of outp - outn from 1 Hz to 1 kHz
 .include ../spice/tsense.spice
 .include constants.inc
+.include nodeset.inc
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}

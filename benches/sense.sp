@@ -1,6 +1,7 @@
 sense: output over temperature at the corner's process and supply
 .include ../spice/tsense.spice
 .include constants.inc
+.include nodeset.inc
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}

@@ -1,6 +1,7 @@
 supply: output over a 1.08 to 1.32 V supply
 .include ../spice/tsense.spice
 .include constants.inc
+.include nodeset.inc
 .param vdd=1.2
 
 * en and trim follow the swept supply, so no input rises above vdd
