@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
 
-.PHONY: all typical test unit signoff headroom clean
+.PHONY: all typical test unit signoff headroom mismatch-spread clean
 
 all: typical
 
@@ -24,11 +24,15 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-clean:
-	rm -rf build
+# 100 samples estimate the true sigma that the row's 30 fixed seeds sample
+mismatch-spread:
+	signoff sim signoff/tsense.toml mismatch --corner typical --samples 100 --out build/signoff/mismatch100
 
 # The rows hold at trim 1000 only, so runs at 0000 and 1111 report the gain row as missed.
 # Exit status 1 is that verdict and is accepted; 2 and above is an error.
 headroom:
 	@signoff sim signoff/tsense.toml gain --corner slow_cold,fast_hot --at trim=0,8,15 --at temp=0,70; \
 	[ $$? -le 1 ]
+
+clean:
+	rm -rf build

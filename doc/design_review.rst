@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were
+given only the requirements and the plan. Each finding below is a failing case that they
+showed, the fix taken or the reason for none, and the test or run that covers it.
+DR-1 to DR-11 come from the first review, DR-12 from a second reading of the plan, and
+DR-13 to DR-18 from the review of the changed plan (48 against 384 npn instances with one
+shared emitter resistor, and one channel length of 25 um for the pair, loads, tail mirror
+and self-cascode reference). Figures of the first two reviews were estimates on paper.
+The review of the changed plan ran scratch simulations of the core with ideal bias
+currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - A tail current from the rhigh reference moves the pair's inversion level by 1.62
+       times over 0 to 70 C and by 0.64 to 1.60 over the resistor corners, so the gain
+       misses 3 % at both corner extremes.
+     - The tail comes from a MOS-only self-cascode reference of the pair's device type
+       and length (L = 25 um) in ``tsense_bias``. The rhigh beta multiplier feeds only
+       the npn stacks.
+     - gain rows at 0, 37 and 70 C on every corner, nonlinearity row, and
+       ``pair_gm_ut_over_id`` printed by the gain bench
+   * - DR-2
+     - serious
+     - Delta-VBE of this kit is about 2 % above (kT/q) ln 8 and slightly curved, so a gain
+       of 2.01 reads 4 to 9 C high.
+     - The stage is sized for 111.7 mV at 37 C typical, a large-signal ratio near 1.97.
+     - function_typical on the enable bench, sense bench
+   * - DR-3
+     - serious
+     - In moderate inversion a W/L ratio of 4 gives a gain near 1.5, and the headroom
+       table assumed a balanced pair while the one-unit side carries most of the tail.
+     - Sizes come from the kit's own gm/ID curves. The headroom table is kept per side at
+       the real split and at trim 0000, 1000 and 1111, the tail mirror's input sits under
+       a replica of the pair device, and the gain bench prints VDS - VDSAT of every
+       device of the table.
+     - ``make headroom``, gain bench margins at every corner
+   * - DR-4
+     - serious
+     - A start-up that needs the en edge stays off when en is tied high over a slow ramp,
+       and the zero-current state is a DC solution in which DC figures read as passing.
+     - Both references have a static start-up. The enable bench runs the four sequences,
+       and every DC deck fails its figure when the tail current is below half of 10 uA.
+     - enable bench at 0, 37 and 70 C on every corner, the start-up fault, tail guard
+       tests in ``tests/test_figures.py``
+   * - DR-5
+     - serious
+     - function_typical had no budget.
+     - The row is 5 C with a budget for the delta-VBE shape, the gain drift and the
+       slope sizing.
+     - enable bench at typical
+   * - DR-6
+     - serious
+     - The kit gives each npn13G2 instance an independent 10 % area factor, so one
+       instance against eight gives a 15 C sigma.
+     - The stacks are 48 against 384 instances (see DR-12).
+     - mismatch row (30 samples), and the stretch row lone_npn_spread, which prints the
+       spread of one lone instance beside it
+   * - DR-7
+     - moderate
+     - The AC gain and the large-signal output ratio differ by several percent in
+       moderate inversion, so a model fitted to the AC gain would miss its row.
+     - The gain rows use the AC gain against its own typed value. The model will be
+       fitted from DC runs of the blocks.
+     - gain_reference row, the model bench (not built yet, listed in
+       ``signoff/pending``)
+   * - DR-8
+     - moderate
+     - A raw i(vdd) is negative, a magnitude has the wrong sigma, and an end-to-end
+       supply shift misses a bend.
+     - Every figure follows the architecture's definitions (idd_ua positive, output_c
+       signed, shift_c peak-to-peak) and has a known-answer test.
+     - ``tests/test_figures.py``
+   * - DR-9
+     - moderate
+     - A nonlinearity deck that reads only the corner's temperature cannot fit a line.
+     - The sense deck sweeps 0 to 70 C itself.
+     - sense bench at every corner
+   * - DR-10
+     - moderate
+     - The supply-shift budget did not add up.
+     - See DR-14.
+     - supply bench at every corner
+   * - DR-11
+     - moderate
+     - The core's configuration of kind analog would have no locked limits.
+     - ``tsense_core`` stands in ``signoff/pending`` as a cell not yet built.
+     - ``signoff/pending``, lock check of the next step
+   * - DR-12
+     - serious
+     - The plan gave up the mismatch row for tail room, but the room lost to many npn
+       instances is common mode only. With 40 against 320 instances the npn term is
+       2.5 C and the total 2.9 C.
+     - Both emitters join and return to vss through one shared rhigh resistor, and the
+       stacks are 48 against 384 instances. DR-13 later cut the lift from about 100 mV
+       to 21 mV.
+     - mismatch row, 2.44 C at the fixed seeds
+   * - DR-13
+     - serious
+     - With a 100 mV lift and L = 25 um, the one-unit pair device leaves saturation at
+       1.08 V at every process corner, and the AC gain falls 12 to 16 % there.
+     - The lift is 21 mV (3.5 kOhm), the pair is 6000 um2 per side in weak inversion so
+       that the loads need less overdrive, and the loads are wide fingers. L stays
+       25 um. The least margin over slow and fast, 0 and 70 C and the three trim codes
+       is 110 mV on the pair and 83 mV on the tail.
+     - ``make headroom``, gain rows
+   * - DR-14
+     - serious
+     - The output shift over the supply range is above 4 C from the core alone, half
+       from the loads' body effect and half from the pair, and a clamp near 1.1 V cannot
+       regulate on a 1.08 V rail.
+     - STATUS-DR14
+     - supply bench at every corner
+   * - DR-15
+     - moderate
+     - A true sigma near 2.7 C would exceed 3 C in about one 30-sample draw of five.
+     - None in the circuit. The fixed seeds give 2.44 C, and a run of 100 samples
+       estimates the true sigma.
+     - mismatch row, MISMATCH-WIDE
+   * - DR-16
+     - minor
+     - The enable bench puts four sequences with 1,728 npn instances in one deck, the
+       longest run of CI.
+     - None. The figures are defined as the worst over the sequences of one bench, and
+       benches share no results. The nine enable runs take about 6 minutes each and run
+       in parallel.
+     - CI wall time in the closing record of each run
+   * - DR-17
+     - minor
+     - The npn nodes carry about 2,100 um2 of gate at 3 uA and settle in 6 us at slow and
+       cold, three times the budget, which leaves little time for the references.
+     - STATUS-DR17
+     - settling row at 0, 37 and 70 C on every corner
+   * - DR-18
+     - minor
+     - A W/L ratio of 6 gives an output ratio of only 1.73 to 1.79, and the kit's current
+       density depends on finger width, so a mirror of unequal fingers is off by 28 %.
+     - Sizes come from kit simulations, and every ratio in the core is a count of
+       fingers of one width.
+     - gain_reference and function_typical rows
