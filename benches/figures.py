@@ -21,6 +21,10 @@ SETTLE_BAND_C = 0.1
 RECORD_AFTER_START = 40e-6
 TIME_TOLERANCE = 1e-12
 IDD_WINDOW = 5e-6
+# a load step drawn from load_gate at 5 us lowers it, and its release at 25 us raises it
+STEP_EDGES = ((5e-6, -1.0), (25e-6, 1.0))
+STEP_FINAL_SHARE = 0.1
+STEP_LEAST_EXCURSION = 1e-5
 KELVIN = 273.15
 
 
@@ -195,6 +199,36 @@ def idd_ua(time, idd):
     return charge / IDD_WINDOW * 1e6
 
 
+def overshoot_pct(time, signal, edges):
+    """Largest swing past the settled value after each step edge, in % of the first swing.
+
+    Each edge is a time and the sign of the first swing that the step causes. The first
+    swing runs from the level before the edge to the extreme in that direction.
+    """
+    last_edge = edges[-1][0]
+    if time[-1] <= last_edge:
+        raise FigureError(f"the record ends at {time[-1] * 1e6:.4g} us, before the step at {last_edge * 1e6:.4g} us")
+    worst = []
+    bounds = [edge for edge, _ in edges] + [float(time[-1])]
+    for (begin, direction), end in zip(edges, bounds[1:]):
+        before = time < begin
+        inside = (time >= begin) & ((time < end) | (end == time[-1]))
+        if not np.any(before) or np.count_nonzero(inside) < 20:
+            raise FigureError(f"the step at {begin * 1e6:.4g} us has no level before it or fewer than 20 points after it")
+        level = float(signal[before][-1])
+        t, v = time[inside], signal[inside]
+        final = float(np.mean(v[t >= end - STEP_FINAL_SHARE * (end - begin)]))
+        first = int(np.argmax(direction * v))
+        swing = float(direction * (v[first] - level))
+        if swing < STEP_LEAST_EXCURSION:
+            raise FigureError(
+                f"the step at {begin * 1e6:.4g} us moves the node by only {swing * 1e3:.3g} mV the expected way"
+            )
+        rebound = float(np.max(direction * (final - v[first:])))
+        worst.append(max(rebound, 0.0) / swing * 100)
+    return max(worst)
+
+
 def sense(table, constants, temperature):
     return {"nonlinearity_c": nonlinearity_c(table.scale, table["vout"], constants["slope"])}
 
@@ -220,6 +254,13 @@ def mismatch(table, constants, temperature):
 def noise(table, constants, temperature):
     single_row(table)
     return {"noise_c": noise_c(table["onoise"][0], constants["slope"])}
+
+
+def limiter(table, constants, temperature):
+    time = table.scale
+    if np.any(np.diff(time) < 0):
+        raise FigureError(f"{table.name} has time going backwards")
+    return {"overshoot_pct": overshoot_pct(time, table["load_gate"], STEP_EDGES)}
 
 
 def enable(table, constants, temperature):
@@ -254,8 +295,9 @@ BENCHES = {
     "mismatch": ("mismatch.dat", mismatch),
     "noise": ("noise.dat", noise),
     "enable": ("enable.dat", enable),
+    "limiter": ("limiter.dat", limiter),
 }
-DC_BENCHES = ("sense", "gain", "supply", "mismatch", "noise")
+DC_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter")
 
 
 def figures(bench, folder, constants, temperature=None):

@@ -25,19 +25,27 @@ No pair headroom with a full emitter lift
 
 With the shared emitter resistor sized to lift both emitters by about 100 mV, the pair
 gates sat so high that the one-unit pair device had 90 to 110 mV too little VDS at slow,
-0 C and 1.08 V. The tail, a wide device in weak inversion, keeps its room at 70 C without
-the lift. The lift resistor is now 3.5 kOhm (21 mV), the pair is 6000 um2 per side in weak
-inversion so that the loads need less overdrive for the gain, and the loads are wide
-fingers.
+0 C and 1.08 V. The lift resistor became 3.5 kOhm (21 mV), the pair became 6000 um2 per
+side in weak inversion so that the loads need less overdrive for the gain, and the loads
+became wide fingers.
+
+Tail below 3 UT at slow and 70 C
+--------------------------------
+
+With the 21 mV lift and the load gates held near 1.12 V, the tail kept 86 mV above
+saturation at slow, 70 C and 1.08 V, below the 88.7 mV of 3 UT. The lift resistor is now
+6.7 kOhm (34 to 43 mV over corners), which gives the tail 105 mV there and still leaves
+the one-unit pair device 92 mV at slow, 0 C, trim 1111.
 
 Tail mirror input near saturation when hot
 ------------------------------------------
 
 With a replica at the pair's current density on the eight-unit node, the mirror input
-kept only 48 mV above saturation at fast, 70 C. The tail now runs at 6.25 uA per square,
-and the replica is a full copy of the one-unit pair device on that side's node. The
-replica's gate sits above the tail node, so it runs in triode, and it still holds the
-mirror input within about 20 mV of the tail node.
+kept only 48 mV above saturation at fast, 70 C. The tail now runs at 6.25 uA per square
+and the replica sits on the one-unit node. Its gate sits above the tail node, so it runs
+in triode. A replica of 60 um in 10 fingers dropped too much in triode and left the
+mirror below 3 UT at slow. At 96 um in 16 fingers, the pair's current density at the
+mirror current, it holds the mirror drain within 40 mV of the tail node.
 
 Operating point hung in gmin stepping
 -------------------------------------
@@ -78,3 +86,29 @@ Leakage with en low
 With en low the wide NMOS of the beta multiplier leaked 0.8 uA at fast and 70 C, with
 its gate at vss and its drain at vdd. A switch at the foot of the resistor opens when
 en is low, and the block now draws at most 13 nA.
+
+Supply shift from the load gates
+--------------------------------
+
+With the load gates on vdd the outputs and the pair drains followed the supply, and the
+output moved by more than the 4 C of the supply row over 1.08 to 1.32 V. A limiter in the
+bias block now holds load_gate about 0.5 V above one vbe, near 1.12 V at typical, with a
+PMOS pass device from vdd. At slow and 1.08 V it saturates at vdd. The supply shift fell
+to 1.3 to 2.1 C over the corners.
+
+Output slope low after the limiter
+----------------------------------
+
+Lower load gates lowered the outputs and the loads' body bias, and the output at 37 C fell
+to 110.6 mV against 111.7 mV, an error of 3.6 C at 0 C. The fixed loads went from 16.4 um
+to 15.93 um per side, which gives 111.7 mV at 37 C and an error of at most 1.5 C at the
+typical corner.
+
+Slow enable run at fast and 70 C
+--------------------------------
+
+The enable bench at fast and 70 C took 27 minutes against 4 at 0 C, with the same
+number of time points. The sparse solver had reordered the matrix around a small pivot
+and factored 20 times the fill-in of the 0 C run. The options now hold pivrel=1e-6, which
+keeps the first ordering, and the run takes 6.5 minutes with the same figures to four
+digits.

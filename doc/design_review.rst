@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were
-given only the requirements and the plan. Each finding below is a failing case that they
-showed, the fix taken or the reason for none, and the test or run that covers it.
-DR-1 to DR-11 come from the first review, DR-12 from a second reading of the plan, and
-DR-13 to DR-18 from the review of the changed plan (48 against 384 npn instances with one
-shared emitter resistor, and one channel length of 25 um for the pair, loads, tail mirror
-and self-cascode reference). Figures of the first two reviews were estimates on paper.
-The review of the changed plan ran scratch simulations of the core with ideal bias
-currents.
+The plan was reviewed from the requirements and the plan alone, before design work
+and again after each change to it. Each finding below is a failing case, the fix taken
+or the reason for none, and the test or run that covers it. DR-1 to DR-11 come from the
+first review, DR-12 from a second reading of the plan, DR-13 to DR-18 from the review of
+the first changed plan (48 against 384 npn instances with one shared emitter resistor,
+and one channel length of 25 um for the pair, loads, tail mirror and self-cascode
+reference), and DR-19 onwards from the review of the second changed plan (the load gate
+limiter, the larger emitter lift and the replica on the one-unit node). Figures of the
+first two reviews were estimates on paper. The later reviews ran scratch simulations of
+their own.
 
 .. list-table::
    :header-rows: 1
@@ -103,30 +104,32 @@ currents.
        2.5 C and the total 2.9 C.
      - Both emitters join and return to vss through one shared rhigh resistor, and the
        stacks are 48 against 384 instances. DR-13 later cut the lift from about 100 mV
-       to 21 mV.
-     - mismatch row, 2.44 C at the fixed seeds
+       to 34 to 43 mV.
+     - mismatch row at the fixed seeds
    * - DR-13
      - serious
      - With a 100 mV lift and L = 25 um, the one-unit pair device leaves saturation at
        1.08 V at every process corner, and the AC gain falls 12 to 16 % there.
-     - The lift is 21 mV (3.5 kOhm), the pair is 6000 um2 per side in weak inversion so
-       that the loads need less overdrive, and the loads are wide fingers. L stays
-       25 um. The least margin over slow and fast, 0 and 70 C and the three trim codes
-       is 110 mV on the pair and 83 mV on the tail.
+     - The lift is 34 to 43 mV (6.7 kOhm), the pair is 6000 um2 per side in weak
+       inversion so that the loads need less overdrive, and the loads are wide fingers.
+       L stays 25 um. The headroom table in the design description gives every margin.
      - ``make headroom``, gain rows
    * - DR-14
      - serious
      - The output shift over the supply range is above 4 C from the core alone, half
        from the loads' body effect and half from the pair, and a clamp near 1.1 V cannot
        regulate on a 1.08 V rail.
-     - STATUS-DR14
+     - The loads' gates and drains come from ``load_gate``, which a limiter in
+       ``tsense_bias`` holds about 0.5 V above one VBE. It is a regulator whose PMOS
+       pass device runs from vdd, not a clamp, so at slow and 1.08 V it is fully on
+       and needs no room.
      - supply bench at every corner
    * - DR-15
      - moderate
      - A true sigma near 2.7 C would exceed 3 C in about one 30-sample draw of five.
-     - None in the circuit. The fixed seeds give 2.44 C, and a run of 100 samples
-       estimates the true sigma.
-     - mismatch row, MISMATCH-WIDE
+     - None in the circuit. A run of 100 samples estimates the true sigma beside the
+       row's 30 fixed seeds.
+     - mismatch row, ``make mismatch-spread``
    * - DR-16
      - minor
      - The enable bench puts four sequences with 1,728 npn instances in one deck, the

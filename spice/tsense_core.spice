@@ -9,7 +9,7 @@ xq7 base base emitter vss npn13G2 Nx=1
 xq8 base base emitter vss npn13G2 Nx=1
 .ends tsense_npn_row
 
-.subckt tsense_core vdd vss ibe1 ibe8 itail trim3 trim2 trim1 trim0 outp outn
+.subckt tsense_core vdd vss load_gate ibe1 ibe8 itail trim3 trim2 trim1 trim0 outp outn
 
 * one-unit stack
 xone1 ibe1 emitter vss tsense_npn_row
@@ -70,10 +70,10 @@ xeight47 ibe8 emitter vss tsense_npn_row
 xeight48 ibe8 emitter vss tsense_npn_row
 
 * emitter lift
-* Keep the lift near 20 mV. A 100 mV lift raises the pair gates so far that xpair1
-* loses its headroom at slow, 0 C and 1.08 V, while the tail keeps 90 mV at slow and
-* 70 C with the small lift.
-xlift emitter vss vss rhigh w=0.5u l=1u b=0 ; 3.5 kOhm, 21 mV at 6 uA and 37 C
+* Keep the lift near 40 mV. Without it the tail falls below 3 UT of margin at slow and
+* 70 C, and a 100 mV lift raises the pair gates so far that xpair1 loses its margin at
+* slow, 0 C and 1.08 V.
+xlift emitter vss vss rhigh w=0.5u l=2u b=0 ; 6.7 kOhm, 40 mV at 6 uA and 37 C
 
 * input pair
 xpair1 outn ibe1 tail vss sg13_lv_nmos w=240u l=25u ng=40 ; 6000 um2, gm/ID 19 and 25 at 37 C, so the loads need less overdrive for the gain
@@ -82,52 +82,52 @@ xpair8 outp ibe8 tail vss sg13_lv_nmos w=240u l=25u ng=40 ; same as xpair1
 * diode loads
 * Draw the fixed loads as wide fingers. A 0.5 um finger of this length has a threshold
 * about 30 mV above an 8 um finger, and the pair needs that headroom at slow and cold.
-xload1 vdd vdd outn vss sg13_lv_nmos w=16.4u l=25u ng=2 ; with 3.5 um of trim on, 111.6 mV at 37 C
-xload8 vdd vdd outp vss sg13_lv_nmos w=16.4u l=25u ng=2 ; same as xload1
+xload1 load_gate load_gate outn vss sg13_lv_nmos w=15.93u l=25u ng=2 ; with 3.5 um of trim on, 111.7 mV at 37 C
+xload8 load_gate load_gate outp vss sg13_lv_nmos w=15.93u l=25u ng=2 ; same as xload1
 
 * trim fingers
 * A high trim bit turns its fingers off, so each code step up raises the gain.
-xtrim_outn0 vdd gate_outn0 outn vss sg13_lv_nmos w=0.5u l=25u ng=1 ; one unit, about 1 % of gain
-xtrim_outn1 vdd gate_outn1 outn vss sg13_lv_nmos w=1u l=25u ng=2 ; two units
-xtrim_outn2 vdd gate_outn2 outn vss sg13_lv_nmos w=2u l=25u ng=4 ; four units
-xtrim_outn3 vdd gate_outn3 outn vss sg13_lv_nmos w=4u l=25u ng=8 ; eight units
-xtrim_outp0 vdd gate_outp0 outp vss sg13_lv_nmos w=0.5u l=25u ng=1 ; one unit, about 1 % of gain
-xtrim_outp1 vdd gate_outp1 outp vss sg13_lv_nmos w=1u l=25u ng=2 ; two units
-xtrim_outp2 vdd gate_outp2 outp vss sg13_lv_nmos w=2u l=25u ng=4 ; four units
-xtrim_outp3 vdd gate_outp3 outp vss sg13_lv_nmos w=4u l=25u ng=8 ; eight units
+xtrim_outn0 load_gate gate_outn0 outn vss sg13_lv_nmos w=0.5u l=25u ng=1 ; one unit, about 1 % of gain
+xtrim_outn1 load_gate gate_outn1 outn vss sg13_lv_nmos w=1u l=25u ng=2 ; two units
+xtrim_outn2 load_gate gate_outn2 outn vss sg13_lv_nmos w=2u l=25u ng=4 ; four units
+xtrim_outn3 load_gate gate_outn3 outn vss sg13_lv_nmos w=4u l=25u ng=8 ; eight units
+xtrim_outp0 load_gate gate_outp0 outp vss sg13_lv_nmos w=0.5u l=25u ng=1 ; one unit, about 1 % of gain
+xtrim_outp1 load_gate gate_outp1 outp vss sg13_lv_nmos w=1u l=25u ng=2 ; two units
+xtrim_outp2 load_gate gate_outp2 outp vss sg13_lv_nmos w=2u l=25u ng=4 ; four units
+xtrim_outp3 load_gate gate_outp3 outp vss sg13_lv_nmos w=4u l=25u ng=8 ; eight units
 
 * trim drivers
-* Each driver runs between vdd and its own output, so an off finger has its gate on
-* its source and an on finger has its gate on vdd like the load. The finger gates draw
+* Each driver runs between load_gate and its own output, so an off finger has its gate
+* on its source and an on finger has its gate on load_gate like the load. The finger gates draw
 * no current, so the driver size is uncritical.
-xpull_up_outn0 gate_outn0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpull_up_outn0 gate_outn0 trim0 load_gate vdd sg13_lv_pmos w=0.5u l=0.5u
 xpull_down_outn0 gate_outn0 trim0 outn vss sg13_lv_nmos w=0.5u l=0.5u
-xpull_up_outn1 gate_outn1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpull_up_outn1 gate_outn1 trim1 load_gate vdd sg13_lv_pmos w=0.5u l=0.5u
 xpull_down_outn1 gate_outn1 trim1 outn vss sg13_lv_nmos w=0.5u l=0.5u
-xpull_up_outn2 gate_outn2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpull_up_outn2 gate_outn2 trim2 load_gate vdd sg13_lv_pmos w=0.5u l=0.5u
 xpull_down_outn2 gate_outn2 trim2 outn vss sg13_lv_nmos w=0.5u l=0.5u
-xpull_up_outn3 gate_outn3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpull_up_outn3 gate_outn3 trim3 load_gate vdd sg13_lv_pmos w=0.5u l=0.5u
 xpull_down_outn3 gate_outn3 trim3 outn vss sg13_lv_nmos w=0.5u l=0.5u
-xpull_up_outp0 gate_outp0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpull_up_outp0 gate_outp0 trim0 load_gate vdd sg13_lv_pmos w=0.5u l=0.5u
 xpull_down_outp0 gate_outp0 trim0 outp vss sg13_lv_nmos w=0.5u l=0.5u
-xpull_up_outp1 gate_outp1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpull_up_outp1 gate_outp1 trim1 load_gate vdd sg13_lv_pmos w=0.5u l=0.5u
 xpull_down_outp1 gate_outp1 trim1 outp vss sg13_lv_nmos w=0.5u l=0.5u
-xpull_up_outp2 gate_outp2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpull_up_outp2 gate_outp2 trim2 load_gate vdd sg13_lv_pmos w=0.5u l=0.5u
 xpull_down_outp2 gate_outp2 trim2 outp vss sg13_lv_nmos w=0.5u l=0.5u
-xpull_up_outp3 gate_outp3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpull_up_outp3 gate_outp3 trim3 load_gate vdd sg13_lv_pmos w=0.5u l=0.5u
 xpull_down_outp3 gate_outp3 trim3 outp vss sg13_lv_nmos w=0.5u l=0.5u
 
 * tail mirror
-* The replica cannot saturate because the mirror gate sits below the tail node. Copy
-* the whole xpair1 and drive it from ibe1 so that its triode drop stays small, which
-* holds the mirror drain within 20 mV of the tail node.
-xreplica itail ibe1 mirror vss sg13_lv_nmos w=240u l=25u ng=40 ; copy of xpair1 at the mirror current
+* The replica cannot saturate because the mirror gate sits below the tail node. Run it
+* at the pair's current density from ibe1 so that its triode drop stays small, which
+* holds the mirror drain within 40 mV of the tail node at every corner.
+xreplica itail ibe1 mirror vss sg13_lv_nmos w=96u l=25u ng=16 ; the pair current density at the mirror current
 xmirror mirror itail vss vss sg13_lv_nmos w=8u l=25u ng=2 ; 2 tail fingers, ratio 1 to 5
 xtail tail itail vss vss sg13_lv_nmos w=40u l=25u ng=10 ; balances its own headroom at 70 C against the mirror's
 
 * wire estimates
-cwire_ibe1 ibe1 vss 30f ; wire estimate, 6 npn rows and pair gate
-cwire_ibe8 ibe8 vss 50f ; wire estimate, 48 npn rows, pair and replica gates
+cwire_ibe1 ibe1 vss 30f ; wire estimate, 6 npn rows, pair and replica gates
+cwire_ibe8 ibe8 vss 50f ; wire estimate, 48 npn rows and pair gate
 cwire_emitter emitter vss 50f ; wire estimate, both arrays
 cwire_tail tail vss 20f ; wire estimate
 cwire_outp outp vss 20f ; wire estimate

@@ -209,12 +209,20 @@ def test_noise_negative():
 
 # tail guard
 
+GUARD_TIME = np.linspace(0.0, 45e-6, 9001)
+
+
+def kick(edge):
+    return 2e-3 * np.exp(-np.clip(GUARD_TIME - edge, 0.0, None) / 0.3e-6) * (GUARD_TIME >= edge)
+
+
 DC_FILES = {
     "sense": (["temp-sweep", "vout", "tail"], [SENSE_T, SLOPE * (SENSE_T + 273.15)]),
     "gain": (["frequency", "gain", "tail"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
     "supply": (["v-sweep", "vout", "tail"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
     "mismatch": (["index", "vout", "tail"], [np.array([0.0]), np.array([1e-4])]),
     "noise": (["index", "onoise", "tail"], [np.array([0.0]), np.array([1e-6])]),
+    "limiter": (["time", "load_gate", "tail"], [GUARD_TIME, 1.12 - kick(5e-6) + kick(25e-6)]),
 }
 
 
@@ -390,3 +398,78 @@ def test_command_missing_temperature(tmp_path):
     write_table(tmp_path / "enable.dat", *enable_columns([1e-6] * 4, [0.0] * 4, 37.0))
     expect_error(*run("enable", tmp_path, None), "SIGNOFF_TEMP")
     expect_error(*run("enable", tmp_path, "warm"), "SIGNOFF_TEMP")
+
+
+# limiter
+
+STEP_TIME = np.round(np.arange(0.0, 45.0001, 0.005), 6) * 1e-6
+
+
+def ringing(time, edge, amplitude, rebound):
+    # a damped sine whose second peak is rebound times the first, opposite in sign
+    after = np.clip(time - edge, 0.0, None)
+    omega = 2 * np.pi / 1e-6
+    sigma = -math.log(rebound) * omega / np.pi
+    return np.where(time >= edge, amplitude * np.exp(-sigma * after) * np.sin(omega * after), 0.0)
+
+
+def step_response(first, second):
+    return 1.12 + ringing(STEP_TIME, 5e-6, -2e-3, first) + ringing(STEP_TIME, 25e-6, 2e-3, second)
+
+
+def test_overshoot_known_answer():
+    signal = step_response(0.25, 0.25)
+    assert figures.overshoot_pct(STEP_TIME, signal, figures.STEP_EDGES) == pytest.approx(25.0, abs=0.2)
+
+
+def test_overshoot_none_for_monotonic_recovery():
+    after = np.clip(STEP_TIME - 5e-6, 0.0, None)
+    signal = 1.12 - 2e-3 * np.exp(-after / 0.3e-6) * (STEP_TIME >= 5e-6)
+    assert figures.overshoot_pct(STEP_TIME, signal, figures.STEP_EDGES[:1]) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1)])
+def test_overshoot_worst_edge(first, second):
+    signal = step_response(first, second)
+    assert figures.overshoot_pct(STEP_TIME, signal, figures.STEP_EDGES) == pytest.approx(30.0, abs=0.3)
+
+
+def test_overshoot_counts_only_the_expected_direction():
+    # the level before the step sits above the settled one, and the dip after it recovers
+    # without ringing, so a figure that took the larger swing either way would read 15 %
+    after = np.clip(STEP_TIME - 5e-6, 0.0, None)
+    signal = np.where(STEP_TIME < 5e-6, 1.12 + 0.4e-3, 1.12 - 0.064e-3 * np.exp(-after / 3e-6))
+    edges = figures.STEP_EDGES[:1]
+    assert figures.overshoot_pct(STEP_TIME, signal, edges) == pytest.approx(0.0, abs=0.01)
+
+
+def test_overshoot_wrong_direction_fails():
+    # a load step that raises load_gate means a swapped step or probe
+    after = np.clip(STEP_TIME - 5e-6, 0.0, None)
+    signal = 1.12 + 2e-3 * np.exp(-after / 0.3e-6) * (STEP_TIME >= 5e-6)
+    with pytest.raises(FigureError, match="the expected way"):
+        figures.overshoot_pct(STEP_TIME, signal, figures.STEP_EDGES[:1])
+
+
+def test_overshoot_flat_record_fails():
+    with pytest.raises(FigureError, match="moves the node by only"):
+        figures.overshoot_pct(STEP_TIME, np.full(STEP_TIME.size, 1.12), figures.STEP_EDGES)
+
+
+def test_overshoot_short_record_fails():
+    short = STEP_TIME[STEP_TIME < 20e-6]
+    with pytest.raises(FigureError, match="before the step"):
+        figures.overshoot_pct(short, step_response(0.2, 0.2)[: short.size], figures.STEP_EDGES)
+
+
+def test_command_limiter(tmp_path):
+    names = ["time", "load_gate", "tail"]
+    write_table(tmp_path / "limiter.dat", names, [STEP_TIME, step_response(0.25, 0.1), np.full(STEP_TIME.size, 10e-6)])
+    status, lines = run("limiter", tmp_path)
+    assert status == 0
+    assert printed(lines) == pytest.approx({"overshoot_pct": 25.0}, abs=0.2)
+
+
+def test_command_limiter_missing_column(tmp_path):
+    write_table(tmp_path / "limiter.dat", ["time", "tail"], [STEP_TIME, np.full(STEP_TIME.size, 10e-6)])
+    expect_error(*run("limiter", tmp_path), "no column load_gate")
