@@ -33,8 +33,11 @@ The load gate limiter holds ``load_gate``, which feeds the gates and drains of t
 loads and trim fingers, about 0.5 V above one VBE instead of at vdd. A PMOS pass
 device from vdd carries the 10 uA of the loads. An rhigh resistor from ``load_gate``
 feeds four npn diodes and the base of a fifth npn, whose collector current is compared
-with a 0.25 uA sink taken from the beta multiplier. The loop settles where the resistor
-carries five times the sink current. A MIM capacitor from the pass device's gate to
+with a 0.25 uA sink taken from the beta multiplier. The loop settles where the sense
+current equals the sink, so each diode carries the sink current too and the resistor
+(470 kOhm at 37 C) carries four times it. The sink follows the beta multiplier's PTAT
+current, so ``load_gate`` rises with temperature, from 1.13 V at fast and 0 C to 1.17 V
+at fast and 70 C, which keeps the one-unit pair device's margin when vbe1 falls. A MIM capacitor from the pass device's gate to
 ``load_gate`` sets the dominant pole. At slow and 1.08 V the pass device is fully on and
 ``load_gate`` sits at vdd.
 
@@ -54,7 +57,8 @@ raises the gain by 0.75 to 1.1 %. Code 1000 leaves 3.5 um of trim on each side a
 The tail is a mirror of ``itail`` at 1 : 5 in fingers of 4 um. Its input device sits
 under a replica of 96 um x 25 um in 16 fingers, driven from ``ibe1``, so that the input
 sees nearly the tail node's voltage. The replica runs in triode because its gate sits
-above the tail node, and it holds the mirror's drain within 40 mV of the tail node.
+above the tail node. The mirror's drain sits within 19 mV of the tail node at slow and
+55 to 90 mV below it at fast, and the tail carries 8.7 to 10.7 uA over the corners.
 
 Wire loads of 20 to 50 fF stand on the main nets until the core is drawn.
 

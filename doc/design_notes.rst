@@ -35,7 +35,7 @@ Tail below 3 UT at slow and 70 C
 With the 21 mV lift and the load gates held near 1.12 V, the tail kept 86 mV above
 saturation at slow, 70 C and 1.08 V, below the 88.7 mV of 3 UT. The lift resistor is now
 6.7 kOhm (34 to 43 mV over corners), which gives the tail 105 mV there and still leaves
-the one-unit pair device 92 mV at slow, 0 C, trim 1111.
+the one-unit pair device 88 mV at slow, 0 C, trim 1111.
 
 Tail mirror input near saturation when hot
 ------------------------------------------
@@ -45,7 +45,8 @@ kept only 48 mV above saturation at fast, 70 C. The tail now runs at 6.25 uA per
 and the replica sits on the one-unit node. Its gate sits above the tail node, so it runs
 in triode. A replica of 60 um in 10 fingers dropped too much in triode and left the
 mirror below 3 UT at slow. At 96 um in 16 fingers, the pair's current density at the
-mirror current, it holds the mirror drain within 40 mV of the tail node.
+mirror current, it keeps the mirror drain within 19 mV of the tail node at slow and 55 to
+90 mV below it at fast.
 
 Operating point hung in gmin stepping
 -------------------------------------

@@ -151,3 +151,36 @@ their own.
      - Sizes come from kit simulations, and every ratio in the core is a count of
        fingers of one width.
      - gain_reference and function_typical rows
+   * - DR-19
+     - serious
+     - The changed plan said that the limiter's resistor carries five times the sense
+       current. Only the four diodes feed it, so a 380 kOhm resistor would put
+       ``load_gate`` near 1.01 V at typical and leave the one-unit pair device 26 mV
+       above saturation at 37 C and in triode at 70 C.
+     - None needed in the circuit, whose resistor is 470 kOhm at 37 C and puts
+       ``load_gate`` at 1.12 V. The device comments and the design description now say
+       four times. The sink follows the beta multiplier's PTAT current, so
+       ``load_gate`` rises with temperature.
+     - ``make headroom``, gain bench margins at every corner
+   * - DR-20
+     - minor
+     - The replica in triode does not hold the tail mirror's drain within 40 mV of the
+       tail node. With other input sizes the drain sat 47 mV below it at 0 C, and the
+       tail current moved by 3 %.
+     - None in the circuit. In the circuit as built the drain sits within 19 mV of the
+       tail node at slow and 55 to 90 mV below it at fast, and the comments say so. The
+       tail's error moves the gain, which the gain rows hold at every corner.
+     - gain rows at every corner, ``mirror_margin_v`` of the gain bench
+   * - DR-21
+     - minor
+     - The plan's headroom figures (vbe1 near 0.73 V at slow and cold, 0.63 V at slow and
+       hot) predate the 48 and 384 instances and the lift.
+     - The headroom table in the design description is measured on the circuit as
+       built, at both temperatures and three trim codes.
+     - ``make headroom``
+
+The review of the second changed plan also broke the limiter loop at the resistor top
+in its own deck. Where the loop regulates it crossed over at 0.63 to 0.89 MHz with 71
+to 78 degrees of phase margin (ss and tt, 0 to 70 C, 1.1 to 1.32 V), and in dropout it
+had no crossover. The ff corner was not run there. The project's row
+limiter_stability holds the ringing after a load step at every corner and temperature.

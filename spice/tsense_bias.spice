@@ -61,12 +61,12 @@ xclamp_ptat ptat_gate disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 * load gate limiter
 * Hold the load gates about 0.5 V above one vbe instead of at vdd, because with the
 * gates on vdd the outputs and the pair drains follow the supply and move the reading.
-xlimit_resistor load_gate limit_base vss rhigh w=0.5u l=149u b=0 $ 0.5 V at 1.3 uA, five times the sink current
-xlimit_diode1 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ four diodes take four fifths of the resistor current
+xlimit_resistor load_gate limit_base vss rhigh w=0.5u l=149u b=0 $ 470 kOhm at 37 C, 0.5 V at four times the sink current
+xlimit_diode1 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ each diode carries the sense current
 xlimit_diode2 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ same as xlimit_diode1
 xlimit_diode3 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ same as xlimit_diode1
 xlimit_diode4 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ same as xlimit_diode1
-xlimit_sense limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 $ one fifth, compared with the sink
+xlimit_sense limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 $ one unit like each diode, compared with the sink
 xlimit_switch limit_emitter en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ under 1 mV at 1.3 uA
 xlimit_mirror_in limit_mirror limit_mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ 0.27 uA, long for a steady ratio
 xlimit_mirror_out limit_drive limit_mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ same as xlimit_mirror_in

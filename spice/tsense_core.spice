@@ -119,8 +119,9 @@ xpull_down_outp3 gate_outp3 trim3 outp vss sg13_lv_nmos w=0.5u l=0.5u
 
 * tail mirror
 * The replica cannot saturate because the mirror gate sits below the tail node. Run it
-* at the pair's current density from ibe1 so that its triode drop stays small, which
-* holds the mirror drain within 40 mV of the tail node at every corner.
+* at the pair's current density from ibe1 so that its triode drop stays small. The
+* mirror drain then sits within 19 mV of the tail node at slow and 55 to 90 mV below it
+* at fast.
 xreplica itail ibe1 mirror vss sg13_lv_nmos w=96u l=25u ng=16 ; the pair current density at the mirror current
 xmirror mirror itail vss vss sg13_lv_nmos w=8u l=25u ng=2 ; 2 tail fingers, ratio 1 to 5
 xtail tail itail vss vss sg13_lv_nmos w=40u l=25u ng=10 ; balances its own headroom at 70 C against the mirror's
