@@ -1,6 +1,9 @@
 enable: start-up and settling under four enable sequences
 .include ../spice/tsense.spice
 .include constants.inc
+* Factor with KLU, because the default sparse solver reorders this deck around small
+* pivots at fast and 70 C and then runs ten times slower.
+.option klu
 .param vdd=1.2
 
 * supply ramp in 10 us with en low, then en rising at 20 us

@@ -201,4 +201,9 @@ The supply current at typical, 1.2 V and 37 C is 25.8 uA, from the enable bench:
 the beta multiplier, 6 uA in the npn stacks, 2 uA in the self-cascode reference, 2 uA at
 the tail mirror's input, 10 uA in the pair and about 1.9 uA in the limiter.
 
-MISMATCH-TEXT
+The mismatch row is the sigma of the output over 30 fixed-seed samples of the whole
+circuit at typical and 37 C, given in the README's results. ``make mismatch-spread``
+runs 100 samples and gives 2.60 C, with 2.73 mV of VBE sigma for a lone npn13G2
+instance at 3 uA beside it. One instance against eight would give about 16 C. The 48
+against 384 instances bring the npn share to about 0.42 mV of delta-VBE, or 2.3 C at the
+output, and the MOS devices and mirrors add the rest.

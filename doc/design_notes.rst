@@ -110,6 +110,7 @@ Slow enable run at fast and 70 C
 
 The enable bench at fast and 70 C took 27 minutes against 4 at 0 C, with the same
 number of time points. The sparse solver had reordered the matrix around a small pivot
-and factored 20 times the fill-in of the 0 C run. The options now hold pivrel=1e-6, which
-keeps the first ordering, and the run takes 6.5 minutes with the same figures to four
-digits.
+and factored 20 times the fill-in of the 0 C run. A smaller pivrel helped the working
+circuit but not the copy with the planted start-up fault, which still ran for over half
+an hour. The enable deck now factors with KLU, which keeps the fill-in low in both, and
+gives the same figures to four digits at the typical corner.
