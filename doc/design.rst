@@ -37,9 +37,9 @@ with a 0.25 uA sink taken from the beta multiplier. The loop settles where the s
 current equals the sink, so each diode carries the sink current too and the resistor
 (470 kOhm at 37 C) carries four times it. The sink follows the beta multiplier's PTAT
 current, so ``load_gate`` rises with temperature, from 1.13 V at fast and 0 C to 1.17 V
-at fast and 70 C, which keeps the one-unit pair device's margin when vbe1 falls. A MIM capacitor from the pass device's gate to
-``load_gate`` sets the dominant pole. At slow and 1.08 V the pass device is fully on and
-``load_gate`` sits at vdd.
+at fast and 70 C, which keeps the one-unit pair device's margin when vbe1 falls. A MIM
+capacitor from the pass device's gate to ``load_gate`` sets the dominant pole. At slow
+and 1.08 V the pass device is fully on and ``load_gate`` sits at vdd.
 
 Core
 ----
@@ -197,9 +197,10 @@ run yet. They belong to the next step, with the drawn core.
 Budgets and mismatch
 --------------------
 
-The supply current at typical, 1.2 V and 37 C is 25.8 uA, from the enable bench: 4 uA in
-the beta multiplier, 6 uA in the npn stacks, 2 uA in the self-cascode reference, 2 uA at
-the tail mirror's input, 10 uA in the pair and about 1.9 uA in the limiter.
+The supply current at typical, 1.2 V and 37 C, given in the README's results, divides
+as follows: 4 uA in the beta multiplier, 6 uA in the npn stacks, 2 uA in the
+self-cascode reference, 2 uA at the tail mirror's input, 10 uA in the pair and about
+1.8 uA in the limiter.
 
 The mismatch row is the sigma of the output over 30 fixed-seed samples of the whole
 circuit at typical and 37 C, given in the README's results. ``make mismatch-spread``

@@ -35,7 +35,7 @@ Design details are in `doc/design.rst`, the review of the plan in
 | vss | ground | 0 V | ground and substrate |
 | en | input | static CMOS on vdd | high enables, low takes every current to zero |
 | trim[3:0] | input | static CMOS on vdd | a high bit switches its load fingers off on both sides, code 1000 is nominal, one step is 0.75 to 1.1 % of gain |
-| outp, outn | output | 0.64 to 0.79 V at typical | outp - outn is 0.360 mV/C x (T + 273.15), outp on the eight-unit side |
+| outp, outn | output | about 0.64 to 0.79 V at typical | outp - outn is 0.360 mV/C x (T + 273.15), outp on the eight-unit side |
 
 ## Results
 
