@@ -205,19 +205,16 @@ def overshoot_pct(time, signal, edges):
     Each edge is a time and the sign of the first swing that the step causes. The first
     swing runs from the level before the edge to the extreme in that direction.
     """
-    last_edge = edges[-1][0]
-    if time[-1] <= last_edge:
-        raise FigureError(f"the record ends at {time[-1] * 1e6:.4g} us, before the step at {last_edge * 1e6:.4g} us")
     worst = []
-    bounds = [edge for edge, _ in edges] + [float(time[-1])]
-    for (begin, direction), end in zip(edges, bounds[1:]):
+    ends = [edge for edge, _ in edges[1:]] + [np.inf]
+    for (begin, direction), end in zip(edges, ends):
         before = time < begin
-        inside = (time >= begin) & ((time < end) | (end == time[-1]))
+        inside = (time >= begin) & (time < end)
         if not np.any(before) or np.count_nonzero(inside) < 20:
             raise FigureError(f"the step at {begin * 1e6:.4g} us has no level before it or fewer than 20 points after it")
         level = float(signal[before][-1])
         t, v = time[inside], signal[inside]
-        final = float(np.mean(v[t >= end - STEP_FINAL_SHARE * (end - begin)]))
+        final = float(np.mean(v[t >= t[-1] - STEP_FINAL_SHARE * (t[-1] - begin)]))
         first = int(np.argmax(direction * v))
         swing = float(direction * (v[first] - level))
         if swing < STEP_LEAST_EXCURSION:
@@ -256,19 +253,21 @@ def noise(table, constants, temperature):
     return {"noise_c": noise_c(table["onoise"][0], constants["slope"])}
 
 
-def limiter(table, constants, temperature):
+def forward_time(table):
     time = table.scale
     if np.any(np.diff(time) < 0):
         raise FigureError(f"{table.name} has time going backwards")
-    return {"overshoot_pct": overshoot_pct(time, table["load_gate"], STEP_EDGES)}
+    return time
+
+
+def limiter(table, constants, temperature):
+    return {"overshoot_pct": overshoot_pct(forward_time(table), table["load_gate"], STEP_EDGES)}
 
 
 def enable(table, constants, temperature):
     if temperature is None:
         raise FigureError("SIGNOFF_TEMP is not set")
-    time = table.scale
-    if np.any(np.diff(time) < 0):
-        raise FigureError(f"{table.name} has time going backwards")
+    time = forward_time(table)
     slope = constants["slope"]
     errors, settles = [], []
     for k in SEQUENCES:
@@ -297,7 +296,8 @@ BENCHES = {
     "enable": ("enable.dat", enable),
     "limiter": ("limiter.dat", limiter),
 }
-DC_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter")
+# benches whose data carry the tail current of their operating point
+GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter")
 
 
 def figures(bench, folder, constants, temperature=None):
@@ -305,7 +305,7 @@ def figures(bench, folder, constants, temperature=None):
         raise FigureError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES)}")
     file_name, compute = BENCHES[bench]
     table = Table(Path(folder) / file_name)
-    if bench in DC_BENCHES:
+    if bench in GUARDED_BENCHES:
         check_tail(table["tail"], constants["tail_nominal"])
     return {name: float(value) for name, value in compute(table, constants, temperature).items()}
 

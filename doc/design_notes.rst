@@ -114,3 +114,12 @@ and factored 20 times the fill-in of the 0 C run. A smaller pivrel helped the wo
 circuit but not the copy with the planted start-up fault, which still ran for over half
 an hour. The enable deck now factors with KLU, which keeps the fill-in low in both, and
 gives the same figures to four digits at the typical corner.
+
+Ringing figure misled by the level before the step
+--------------------------------------------------
+
+The first ringing figure of the limiter bench took the largest swing either way from
+the settled value as the first excursion. At slow and 0 C, where the pass device is in
+dropout, the level before the step counted as that swing and a monotonic recovery read
+17 %. The figure now measures the first swing from the level before the edge in the
+direction that the step drives, and the same run reads 0.04 %.

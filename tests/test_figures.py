@@ -212,8 +212,9 @@ def test_noise_negative():
 GUARD_TIME = np.linspace(0.0, 45e-6, 9001)
 
 
-def kick(edge):
-    return 2e-3 * np.exp(-np.clip(GUARD_TIME - edge, 0.0, None) / 0.3e-6) * (GUARD_TIME >= edge)
+def recovery(time, edge, amplitude, tau):
+    # a jump at the edge that decays back with no ringing
+    return amplitude * np.exp(-np.clip(time - edge, 0.0, None) / tau) * (time >= edge)
 
 
 DC_FILES = {
@@ -222,7 +223,7 @@ DC_FILES = {
     "supply": (["v-sweep", "vout", "tail"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
     "mismatch": (["index", "vout", "tail"], [np.array([0.0]), np.array([1e-4])]),
     "noise": (["index", "onoise", "tail"], [np.array([0.0]), np.array([1e-6])]),
-    "limiter": (["time", "load_gate", "tail"], [GUARD_TIME, 1.12 - kick(5e-6) + kick(25e-6)]),
+    "limiter": (["time", "load_gate", "tail"], [GUARD_TIME, 1.12 - recovery(GUARD_TIME, 5e-6, 2e-3, 0.3e-6) + recovery(GUARD_TIME, 25e-6, 2e-3, 0.3e-6)]),
 }
 
 
@@ -423,8 +424,7 @@ def test_overshoot_known_answer():
 
 
 def test_overshoot_none_for_monotonic_recovery():
-    after = np.clip(STEP_TIME - 5e-6, 0.0, None)
-    signal = 1.12 - 2e-3 * np.exp(-after / 0.3e-6) * (STEP_TIME >= 5e-6)
+    signal = 1.12 - recovery(STEP_TIME, 5e-6, 2e-3, 0.3e-6)
     assert figures.overshoot_pct(STEP_TIME, signal, figures.STEP_EDGES[:1]) == pytest.approx(0.0, abs=1e-6)
 
 
@@ -437,16 +437,14 @@ def test_overshoot_worst_edge(first, second):
 def test_overshoot_counts_only_the_expected_direction():
     # the level before the step sits above the settled one, and the dip after it recovers
     # without ringing, so a figure that took the larger swing either way would read 15 %
-    after = np.clip(STEP_TIME - 5e-6, 0.0, None)
-    signal = np.where(STEP_TIME < 5e-6, 1.12 + 0.4e-3, 1.12 - 0.064e-3 * np.exp(-after / 3e-6))
+    signal = np.where(STEP_TIME < 5e-6, 1.12 + 0.4e-3, 1.12 - recovery(STEP_TIME, 5e-6, 0.064e-3, 3e-6))
     edges = figures.STEP_EDGES[:1]
     assert figures.overshoot_pct(STEP_TIME, signal, edges) == pytest.approx(0.0, abs=0.01)
 
 
 def test_overshoot_wrong_direction_fails():
     # a load step that raises load_gate means a swapped step or probe
-    after = np.clip(STEP_TIME - 5e-6, 0.0, None)
-    signal = 1.12 + 2e-3 * np.exp(-after / 0.3e-6) * (STEP_TIME >= 5e-6)
+    signal = 1.12 + recovery(STEP_TIME, 5e-6, 2e-3, 0.3e-6)
     with pytest.raises(FigureError, match="the expected way"):
         figures.overshoot_pct(STEP_TIME, signal, figures.STEP_EDGES[:1])
 
@@ -458,7 +456,7 @@ def test_overshoot_flat_record_fails():
 
 def test_overshoot_short_record_fails():
     short = STEP_TIME[STEP_TIME < 20e-6]
-    with pytest.raises(FigureError, match="before the step"):
+    with pytest.raises(FigureError, match="fewer than 20 points after it"):
         figures.overshoot_pct(short, step_response(0.2, 0.2)[: short.size], figures.STEP_EDGES)
 
 
