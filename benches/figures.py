@@ -21,6 +21,9 @@ SETTLE_BAND_C = 0.1
 RECORD_AFTER_START = 40e-6
 TIME_TOLERANCE = 1e-12
 IDD_WINDOW = 5e-6
+# the shutdown current is averaged over 5 us that end 1 us before the first en edge
+SHUTDOWN_WINDOW = 5e-6
+SHUTDOWN_GAP = 1e-6
 # a load step drawn from load_gate at 5 us lowers it, and its release at 25 us raises it
 STEP_EDGES = ((5e-6, -1.0), (25e-6, 1.0))
 STEP_FINAL_SHARE = 0.1
@@ -108,7 +111,7 @@ def check_tail(tail, tail_nominal):
     lowest = float(np.min(tail))
     if lowest < tail_nominal / 2:
         raise FigureError(
-            f"tail current {lowest * 1e6:.4g} uA is below half its nominal value of "
+            f"itail current {lowest * 1e6:.4g} uA is below half its nominal value of "
             f"{tail_nominal * 1e6:.4g} uA, so the reference has not started"
         )
 
@@ -168,6 +171,14 @@ def last_rising_crossing(time, signal, level):
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
 
+def first_entry(time, deviation, limit):
+    """Time from which deviation stays within limit to the end, or None if it ends outside."""
+    if deviation[-1] > limit:
+        return None
+    leaving = last_exit(time, deviation, limit)
+    return float(time[0]) if leaving is None else leaving
+
+
 def sequence_start(time, supply, enable):
     final = supply[-1]
     supply_settled = last_exit(time, np.abs(supply - final), SUPPLY_WINDOW)
@@ -190,13 +201,40 @@ def temperature_error_c(out, slope, temperature):
     return out[-1] / slope - (temperature + KELVIN)
 
 
-def idd_ua(time, idd):
-    begin = time[-1] - IDD_WINDOW
-    inside = time > begin
-    window = np.concatenate(([begin], time[inside]))
-    current = -np.concatenate(([np.interp(begin, time, idd)], idd[inside]))
+def mean_supply_current(time, idd, begin, end):
+    """Mean of -idd from begin to end, since ngspice gives the current into the supply as negative."""
+    inside = (time > begin) & (time < end)
+    window = np.concatenate(([begin], time[inside], [end]))
+    current = -np.interp(window, time, idd)
     charge = np.sum(np.diff(window) * (current[1:] + current[:-1]) / 2)
-    return charge / IDD_WINDOW * 1e6
+    return charge / (end - begin)
+
+
+def idd_ua(time, idd):
+    return mean_supply_current(time, idd, time[-1] - IDD_WINDOW, time[-1]) * 1e6
+
+
+def first_rising_crossing(time, signal, level):
+    rising = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
+    if rising.size == 0:
+        return None
+    i = rising[0]
+    fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def shutdown_na(time, idd, supply, enable):
+    """Supply current with the supply up and en still low, before the first en edge."""
+    final = supply[-1]
+    enabled = first_rising_crossing(time, enable, final / 2)
+    if enabled is None:
+        raise FigureError("en never rises, so the record has no shutdown window")
+    end = enabled - SHUTDOWN_GAP
+    begin = end - SHUTDOWN_WINDOW
+    supply_settled = first_entry(time, np.abs(supply - final), SUPPLY_WINDOW)
+    if supply_settled is None or begin < supply_settled:
+        raise FigureError(f"the supply has not settled by {begin * 1e6:.4g} us, where the shutdown window starts")
+    return abs(mean_supply_current(time, idd, begin, end)) * 1e9
 
 
 def overshoot_pct(time, signal, edges):
@@ -284,6 +322,7 @@ def enable(table, constants, temperature):
         "error_c": max(errors),
         "settle_us": max(settles) * 1e6,
         "idd_ua": idd_ua(time, table["idd"]),
+        "shutdown_na": shutdown_na(time, table["idd"], table["supply1"], table["en1"]),
     }
 
 
@@ -296,7 +335,7 @@ BENCHES = {
     "enable": ("enable.dat", enable),
     "limiter": ("limiter.dat", limiter),
 }
-# benches whose data carry the tail current of their operating point
+# benches whose data carry the itail current of their operating point
 GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter")
 
 

@@ -4,7 +4,7 @@ gain: small-signal differential gain at the delta-VBE operating point
 .include nodeset.inc
 .param vdd=1.2
 
-* trim code 8 (1000) is nominal; make headroom sets 0 and 15 too
+* trim code 8 (1000) is nominal
 .param trim=8
 vsupply vdd 0 {vdd}
 ren vdd en 1k
@@ -26,16 +26,7 @@ iaceight xdut.ibe8 0 dc 0 ac 1n
 
 .control
 op
-let tail_op = @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
-let pair_margin_v = @n.xdut.xcore.xpair1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xpair1.nsg13_lv_nmos[vdss]
-let tail_margin_v = @n.xdut.xcore.xtail.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtail.nsg13_lv_nmos[vdss]
-let pair8_margin_v = @n.xdut.xcore.xpair8.nsg13_lv_nmos[vds] - @n.xdut.xcore.xpair8.nsg13_lv_nmos[vdss]
-let load1_margin_v = @n.xdut.xcore.xload1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xload1.nsg13_lv_nmos[vdss]
-let load8_margin_v = @n.xdut.xcore.xload8.nsg13_lv_nmos[vds] - @n.xdut.xcore.xload8.nsg13_lv_nmos[vdss]
-let mirror_margin_v = @n.xdut.xcore.xmirror.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmirror.nsg13_lv_nmos[vdss]
-* gm UT / ID of the one-unit pair device shows that its inversion level holds over temperature
-let pair_gm_ut_over_id = @n.xdut.xcore.xpair1.nsg13_lv_nmos[gm] / @n.xdut.xcore.xpair1.nsg13_lv_nmos[ids] * 8.617333e-5 * @n.xdut.xcore.xpair1.nsg13_lv_nmos[tk]
-print pair_margin_v pair8_margin_v load1_margin_v load8_margin_v tail_margin_v mirror_margin_v pair_gm_ut_over_id
+let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
 ac dec 5 1 1k
 let gain = mag((v(outp) - v(outn)) / (v(xdut.ibe1) - v(xdut.ibe8)))
 let tail = gain * 0 + op1.tail_op

@@ -17,7 +17,7 @@ istep xdut.load_gate 0 pulse(0 1u 5u 10n 10n 20u 1)
 
 .control
 op
-let tail_op = @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
+let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
 tran 5n 45u
 let load_gate = v(xdut.load_gate)
 let tail = load_gate * 0 + op1.tail_op

@@ -21,7 +21,7 @@ xlone lone lone 0 0 npn13G2 Nx=1
 .control
 op
 let vout = v(outp) - v(outn)
-let tail = @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
 let lone_vbe_mv = v(lone) * 1000
 print lone_vbe_mv
 set wr_singlescale

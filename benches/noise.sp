@@ -19,7 +19,7 @@ iacone 0 xdut.ibe1 dc 0 ac 1n
 
 .control
 op
-let tail_op = @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
+let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
 noise v(outp, outn) iacone dec 20 1 1k
 setplot noise2
 let onoise = onoise_total

@@ -15,10 +15,10 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-save v(outp) v(outn) @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
+save v(outp) v(outn) @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
 dc temp 0 70 5
 let vout = v(outp) - v(outn)
-let tail = @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
 wrdata sense.dat vout tail

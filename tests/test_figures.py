@@ -72,7 +72,7 @@ def test_constants_case_file():
 def test_product_constants():
     constants = figures.read_constants()
     assert constants["slope"] == pytest.approx(0.360e-3, rel=1e-12)
-    assert constants["tail_nominal"] == pytest.approx(10e-6, rel=1e-12)
+    assert constants["tail_nominal"] == pytest.approx(2e-6, rel=1e-12)
 
 
 @pytest.mark.parametrize(
@@ -305,12 +305,36 @@ def test_enable_worst(tmp_path, taus, offsets):
     assert result["settle_us"] == pytest.approx(9.0, abs=1e-3)
     # -idd rises 1 uA per us from 10 uA, so its mean over 95 to 100 us is 107.5 uA
     assert result["idd_ua"] == pytest.approx(107.5, rel=1e-6)
+    # over 14 to 19 us, before the en edge of sequence 1 at 20 us, the mean is 26.5 uA
+    assert result["shutdown_na"] == pytest.approx(26500.0, rel=1e-6)
 
 
 def test_idd_nonuniform_steps():
     time = np.array([0.0, 94e-6, 96e-6, 96.5e-6, 100e-6])
     idd = -(10e-6 + time)
     assert figures.idd_ua(time, idd) == pytest.approx(107.5, rel=1e-9)
+
+
+def test_shutdown_before_first_rising_edge():
+    supply = np.interp(TIME, [0.0, 5e-6], [0.0, FINAL])
+    enable = edges(15e-6, 25e-6, 30e-6)
+    idd = -np.where((enable > FINAL / 2) | (TIME < 5e-6), 5e-6, 50e-9)
+    assert figures.shutdown_na(TIME, idd, supply, enable) == pytest.approx(50.0, rel=1e-9)
+    # a positive current into the supply reads as the same magnitude
+    assert figures.shutdown_na(TIME, -idd, supply, enable) == pytest.approx(50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "supply, enable, message",
+    [
+        (ramp(10e-6), np.zeros(TIME.size), "never rises"),
+        (ramp(10e-6), edges(15e-6), "has not settled"),
+        (ramp(100e-6), edges(50e-6), "has not settled"),
+    ],
+)
+def test_shutdown_without_window(supply, enable, message):
+    with pytest.raises(FigureError, match=message):
+        figures.shutdown_na(TIME, np.full(TIME.size, -50e-9), supply, enable)
 
 
 def test_settle_before_start_is_zero():
@@ -355,9 +379,10 @@ def test_command_enable(tmp_path):
     status, lines = run("enable", tmp_path, "70")
     assert status == 0
     result = printed(lines)
-    assert list(result) == ["error_c", "settle_us", "idd_ua"]
+    assert list(result) == ["error_c", "settle_us", "idd_ua", "shutdown_na"]
     assert result["error_c"] == pytest.approx(2.5 * SLOPE / PRODUCT["slope"], abs=1e-3)
     assert result["idd_ua"] == pytest.approx(25.0, rel=1e-5)
+    assert result["shutdown_na"] == pytest.approx(25000.0, rel=1e-5)
 
 
 def test_command_gain(tmp_path):
