@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
 
-.PHONY: all typical test unit signoff headroom mismatch-spread clean
+.PHONY: all typical test unit signoff headroom mismatch-spread mismatch-budget clean
 
 all: typical
 
@@ -24,15 +24,40 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# 100 samples estimate the true sigma that the row's 30 fixed seeds sample
-mismatch-spread:
-	signoff sim signoff/tsense.toml mismatch --corner typical --samples 100 --out build/signoff/mismatch100
+# 400 samples at two seeds other than the row's estimate the sigma that its 30 fixed seeds sample
+SPREAD_SEEDS := 1001 2002
+JOBS ?= 8
+BUDGET_SEED := 3003
+BUDGET_GROUPS := \
+	'all=.' \
+	'npn=^xq[0-9]' \
+	'reference=^x(reference|itail)' \
+	'multiplier=^x(multiplier|ibe)' \
+	'core_mos=^x(pair|load|trim|pull|replica|mirror|tail|lift)' \
+	'limiter=^xlimit'
 
-# The rows hold at trim 1000 only, so runs at 0000 and 1111 report the gain row as missed.
-# Exit status 1 is that verdict and is accepted; 2 and above is an error.
+mismatch-spread:
+	@for seed in $(SPREAD_SEEDS); do \
+		signoff sim signoff/tsense.toml mismatch --corner typical --samples 200 --seed $$seed \
+			-j $(JOBS) --out build/mismatch/spread$$seed | grep '^row mismatch' || exit 1; \
+	done
+
+# Each group keeps its mismatch in a copy under build/, with every other device at mm_ok=0.
+mismatch-budget:
+	@for entry in $(BUDGET_GROUPS); do \
+		group=$${entry%%=*}; keep=$${entry#*=}; copy=build/mismatch/budget/$$group; \
+		rm -rf $$copy; mkdir -p $$copy/spice; cp -r benches signoff $$copy; \
+		for file in spice/*.spice; do \
+			awk -v keep="$$keep" -f benches/mismatch_off.awk $$file > $$copy/$$file || exit 1; \
+		done; \
+		echo "$$group:"; \
+		(cd $$copy && signoff sim signoff/tsense.toml mismatch --corner typical --samples 200 \
+			--seed $(BUDGET_SEED) -j $(JOBS) --out run | grep '^row mismatch') || exit 1; \
+	done
+
+# The margins read core devices by name, which the extracted netlist renumbers.
 headroom:
-	@signoff sim signoff/tsense.toml gain --corner slow_cold,fast_hot --at trim=0,8,15 --at temp=0,70; \
-	[ $$? -le 1 ]
+	signoff sim signoff/tsense.toml headroom --schematic --corner slow_cold,fast_hot --at trim=0,8,15 --at temp=0,70
 
 clean:
 	rm -rf build
