@@ -18,6 +18,8 @@ xone3 ibe1 emitter vss tsense_npn_row
 xone4 ibe1 emitter vss tsense_npn_row
 xone5 ibe1 emitter vss tsense_npn_row
 xone6 ibe1 emitter vss tsense_npn_row
+xone7 ibe1 emitter vss tsense_npn_row
+xone8 ibe1 emitter vss tsense_npn_row
 
 * eight-unit stack
 xeight1 ibe8 emitter vss tsense_npn_row
@@ -68,6 +70,22 @@ xeight45 ibe8 emitter vss tsense_npn_row
 xeight46 ibe8 emitter vss tsense_npn_row
 xeight47 ibe8 emitter vss tsense_npn_row
 xeight48 ibe8 emitter vss tsense_npn_row
+xeight49 ibe8 emitter vss tsense_npn_row
+xeight50 ibe8 emitter vss tsense_npn_row
+xeight51 ibe8 emitter vss tsense_npn_row
+xeight52 ibe8 emitter vss tsense_npn_row
+xeight53 ibe8 emitter vss tsense_npn_row
+xeight54 ibe8 emitter vss tsense_npn_row
+xeight55 ibe8 emitter vss tsense_npn_row
+xeight56 ibe8 emitter vss tsense_npn_row
+xeight57 ibe8 emitter vss tsense_npn_row
+xeight58 ibe8 emitter vss tsense_npn_row
+xeight59 ibe8 emitter vss tsense_npn_row
+xeight60 ibe8 emitter vss tsense_npn_row
+xeight61 ibe8 emitter vss tsense_npn_row
+xeight62 ibe8 emitter vss tsense_npn_row
+xeight63 ibe8 emitter vss tsense_npn_row
+xeight64 ibe8 emitter vss tsense_npn_row
 
 * emitter lift
 * Keep the lift near 40 mV. Without it the tail falls below 3 UT of margin at slow and
@@ -127,9 +145,9 @@ xmirror mirror itail vss vss sg13_lv_nmos w=8u l=25u ng=2 ; 2 tail fingers, rati
 xtail tail itail vss vss sg13_lv_nmos w=40u l=25u ng=10 ; balances its own headroom at 70 C against the mirror's
 
 * wire estimates
-cwire_ibe1 ibe1 vss 30f ; wire estimate, 6 npn rows, pair and replica gates
-cwire_ibe8 ibe8 vss 50f ; wire estimate, 48 npn rows and pair gate
-cwire_emitter emitter vss 50f ; wire estimate, both arrays
+cwire_ibe1 ibe1 vss 60f ; wire estimate, 8 npn rows across the array, pair and replica gates
+cwire_ibe8 ibe8 vss 100f ; wire estimate, 64 npn rows and pair gate
+cwire_emitter emitter vss 100f ; wire estimate, the whole array
 cwire_tail tail vss 20f ; wire estimate
 cwire_outp outp vss 20f ; wire estimate
 cwire_outn outn vss 20f ; wire estimate
