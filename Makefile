@@ -1,7 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test unit signoff headroom mismatch-spread clean
+.PHONY: all typical test unit layout layout-plot signoff headroom mismatch-spread clean
 
 all: typical
 
@@ -10,10 +11,16 @@ typical:
 		signoff sim signoff/tsense.toml $$bench --corner typical || exit 1; \
 	done
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	python3 -m pytest -q tests
+
+layout:
+	$(PYTHON_EXE) layout/tsense_core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # print the pending list whatever the verdict, then fail on FAIL or ERROR
 signoff:

@@ -144,11 +144,4 @@ xreplica itail ibe1 mirror vss sg13_lv_nmos w=96u l=25u ng=16 ; the pair current
 xmirror mirror itail vss vss sg13_lv_nmos w=8u l=25u ng=2 ; 2 tail fingers, ratio 1 to 5
 xtail tail itail vss vss sg13_lv_nmos w=40u l=25u ng=10 ; balances its own headroom at 70 C against the mirror's
 
-* wire estimates
-cwire_ibe1 ibe1 vss 60f ; wire estimate, 8 npn rows across the array, pair and replica gates
-cwire_ibe8 ibe8 vss 100f ; wire estimate, 64 npn rows and pair gate
-cwire_emitter emitter vss 100f ; wire estimate, the whole array
-cwire_tail tail vss 20f ; wire estimate
-cwire_outp outp vss 20f ; wire estimate
-cwire_outn outn vss 20f ; wire estimate
 .ends tsense_core
