@@ -123,3 +123,11 @@ the settled value as the first excursion. At slow and 0 C, where the pass device
 dropout, the level before the step counted as that swing and a monotonic recovery read
 17 %. The figure now measures the first swing from the level before the edge in the
 direction that the step drives, and the same run reads 0.04 %.
+
+Off-grid contacts in the first layout
+-------------------------------------
+
+The first layout placed the gate contacts of the 25 um fingers at a pitch computed from
+the finger length, and centred jogs and vias on fingers of 7.965 um. Both fell off the
+5 nm drawing grid, and the deck read the shifted contacts as contact bars too short for
+CntB.a1. The layout script now snaps every shape and placement to the grid.

@@ -216,17 +216,17 @@ y = emitter_y - 2.0
 for pattern in ("ABBA" * 5, "BAAB" * 5, "ABBA" * 5, "BAAB" * 5):
     y = row(y, pair_row(pattern)) - ROW_SPACE
 
-# loads and trim fingers, sides alternating
-units = [0] + [1] * 2 + [2] * 4 + [3] * 8
-loads = [finger("nmos", 7.965, 25, side, "load_gate", "load_gate") for side in ("outn", "outp", "outn", "outp")]
-trims = [finger("nmos", 0.5, 25, side, "load_gate", f"gate_{side}{bit}") for bit in units for side in ("outn", "outp")]
-y = row(y, loads + trims) - ROW_SPACE
-
 # tail fingers around the mirror's, then the replica
 tail = [finger("nmos", 4, 25, "vss", "tail", "itail")] * 5
 mirror = [finger("nmos", 4, 25, "vss", "mirror", "itail")] * 2
 replica = [finger("nmos", 6, 25, "itail", "mirror", "ibe1")] * 16
 y = row(y, tail + mirror + tail + replica) - ROW_SPACE
+
+# loads and trim fingers, sides alternating
+units = [0] + [1] * 2 + [2] * 4 + [3] * 8
+loads = [finger("nmos", 7.965, 25, side, "load_gate", "load_gate") for side in ("outn", "outp", "outn", "outp")]
+trims = [finger("nmos", 0.5, 25, side, "load_gate", f"gate_{side}{bit}") for bit in units for side in ("outn", "outp")]
+y = row(y, loads + trims) - ROW_SPACE
 
 # trim drivers and the emitter lift
 pull_down = [finger("nmos", 0.5, 0.5, side, f"gate_{side}{bit}", f"trim{bit}") for bit in range(4) for side in ("outn", "outp")]
@@ -235,6 +235,9 @@ pull_up = [finger("pmos", 0.5, 0.5, "load_gate", f"gate_{side}{bit}", f"trim{bit
 y = row(y, pull_up, tie_net="vdd")
 
 # buses
+# the two npn nodes get buses of one length
+ends = bus_span["ibe1"] + bus_span["ibe8"]
+bus_span["ibe1"] = bus_span["ibe8"] = (min(ends), max(ends))
 for net, (low, high) in bus_span.items():
     x = bus_x[net]
     box("Metal3", x - BUS_WIDTH / 2, low - 0.4, x + BUS_WIDTH / 2, high + 0.4)

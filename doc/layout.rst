@@ -1,0 +1,131 @@
+Layout of the core
+==================
+
+``layout/tsense_core.py`` draws ``tsense_core`` from the kit's PCells (library
+SG13_dev) and writes ``build/gds/tsense_core.gds``. ``make layout`` runs it, and
+``make layout-plot`` draws ``doc/img/tsense_core_layout.png`` from the result. The core
+measures 214.0 x 449.6 um.
+
+.. image:: img/tsense_core_layout.png
+
+Floor plan
+----------
+
+From the top down the core holds the npn array, four rows of the input pair, the row of
+the tail, mirror and replica, the row of loads and trim fingers, and two rows of trim
+drivers with the emitter lift. Horizontal straps are Metal2 on fixed tracks, vertical
+buses and the emitter columns are Metal3, and Metal1 only joins a device to its track.
+Each net has one Metal3 bus in a channel left of the rows. The buses of ``ibe1`` and
+``ibe8`` have one length.
+
+npn array
+---------
+
+The 576 npn13G2 units stand in a 24 x 24 array at a pitch of 6.0 x 6.5 um, made of
+8 x 8 groups of 3 x 3 units with the one-unit instance at the centre of each group.
+Both stacks share the array's centroid, and every one-unit instance has eight
+eight-unit neighbours. A ring of 100 dummy units surrounds the array, each with its
+collector, base and emitter on vss, so LVS drops them as shorted devices.
+
+Each unit joins its collector to its base in Metal1. Every array row has an ``ibe1``
+strap over the collectors and an ``ibe8`` strap over the bases, both 0.45 um wide and of
+one length, and each unit has its Via1 under its own stack's strap. The emitters rise
+through Via2 to one Metal3 column per array column, which ends on the ``emitter`` strap
+below the array. The substrate rings of neighbouring units merge at this pitch, and
+ptap1 ties in the merged rings between rows, at every third column, join them to a vss
+strap in each gap.
+
+MOS rows
+--------
+
+Each MOS finger is one PCell device with ng = 1, turned so that its channel length runs
+vertically. Beside each gate the script adds a poly strip with contacts. The source and
+drain strips jog down or up to the row's tracks, and the gate strip jogs down. Every
+row has a tie strip at both edges with a strap on it, ptap1 and vss for NMOS rows, ntap1
+and vdd for the PMOS row, so every N+ area lies within a few um of a tie.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Fingers
+   * - pair, four rows
+     - 20 fingers of 6/25 um, ABBA along the first row and BAAB along the next, with a
+       dummy at each end whose gate, source and drain are on vss
+   * - tail
+     - 5 tail, 2 mirror and 5 tail fingers of 4/25 um, then 16 replica fingers of 6/25 um
+   * - loads
+     - 4 load fingers of 7.965/25 um, then 30 trim fingers of 0.5/25 um, the two sides
+       alternating
+   * - drivers
+     - 8 NMOS pull-downs of 0.5/0.5 um and the rhigh emitter lift, and below them 8 PMOS
+       pull-ups in one NWell
+
+Ports
+-----
+
+Every port and the internal nets ``tail`` and ``emitter`` carry a Metal2 label (10/25)
+in the top cell, on the first strap of the net next to its bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Drawn on
+   * - vdd
+     - ntap1 straps of the PMOS driver row
+   * - vss
+     - tie straps, npn ring straps, dummies
+   * - ibe1, ibe8
+     - array straps, pair gates, replica gates (``ibe1``)
+   * - emitter
+     - emitter columns and the lift resistor
+   * - load_gate
+     - load gates and drains, trim finger drains, PMOS driver sources
+   * - itail
+     - tail and mirror gates, replica drain
+   * - trim3 to trim0
+     - driver gates
+   * - outp, outn
+     - pair drains, load and trim sources, NMOS driver sources
+   * - tail
+     - pair sources, tail drains
+
+Checks
+------
+
+``signoff run signoff/tsense_core.toml`` runs the kit's KLayout deck with its extra
+rules, which hold LU.b (every N+ area within 20 um of a substrate tie) and the wide-line
+spacing rules, so the project writes no second check of them. LVS merges parallel
+devices and drops shorted dummies. The extracted netlist in
+``build/extracted/tsense_core.spice`` keeps each of the 676 npn13G2 units, 100 of them
+dummies, and each of the 166 MOS fingers as its own instance. The planted fault
+``npn_position_swapped`` straps the one-unit instance at column 2, row 2 to ``ibe8``, and
+LVS reports 63 one-unit emitters against 64.
+
+Results of one run of ``signoff run signoff/tsense_core.toml`` on this layout, which
+ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no violation
+   * - lvs
+     - match
+   * - area
+     - 96217 um2
+   * - wiring capacitance
+     - 4.95 pF in all, and counting coupling 1.87 pF on ``ibe1``, 1.91 pF on ``ibe8``,
+       1.08 pF on ``emitter`` and 0.19 to 0.20 pF on ``tail``, ``outp`` and ``outn``
+   * - core_gain, limit 3 %
+     - -1.60 % at slow_cold and 70 C to +1.76 % at fast_hot and 0 C
+   * - npn_position_swapped
+     - caught by lvs
+
+The wiring capacitance of the npn nodes is about twenty times the wire estimates that
+the schematic carried (60 fF and 100 fF). ``ibe1``, with 64 units, carries about as much
+as ``ibe8`` with 512, so most of it lies on the straps that the two share in length and
+not on the units.

@@ -25,7 +25,8 @@ pair's inversion level, and with it the gain, holds over temperature and process
 ```
 
 Design details are in `doc/design.rst`, the review of the plan in
-`doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+`doc/design_review.rst`, the drawn core in `doc/layout.rst`, and the failures met while
+designing in `doc/design_notes.rst`.
 
 ## Ports
 
@@ -42,7 +43,9 @@ Design details are in `doc/design.rst`, the review of the plan in
 Figures from `signoff run signoff/tsense.toml` as `.ci/run` ran it on a clean clone of
 this tree, schematic with estimated wire loads, before trim at code 1000. The worst
 case is taken over the corners that each row names, at 0, 37 and 70 C where the row
-sweeps temperature.
+sweeps temperature. The core's estimated wire loads have since left its schematic, now
+that it is drawn, and this table has not been run again without them. The drawn core's
+own row is in `doc/layout.rst`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -74,7 +77,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 
 ```sh
 make        # enable, sense and gain benches at the typical corner
-make test   # figure tests, then signoff run on every configuration in signoff/
+make test   # figure tests, the core's layout, then signoff run on every configuration in signoff/
 ```
 
 `make headroom` prints the saturation margins at slow and fast, 0 and 70 C and trim
