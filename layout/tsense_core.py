@@ -8,7 +8,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 OUT = Path(__file__).resolve().parent.parent / "build/gds/tsense_core.gds"
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "label": (10, 25)}
 
 # npn array of 8 x 8 groups of 3 x 3 units with a ring of dummies
@@ -43,12 +43,12 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(cell, x, y, rotation=db.DTrans.R0):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(grid(x), grid(y)))))
-
-
 def grid(value):
     return round(value / 0.005) * 0.005
+
+
+def place(cell, x, y, rotation=db.DTrans.R0):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(grid(x), grid(y)))))
 
 
 def box(name, x1, y1, x2, y2):
@@ -78,6 +78,8 @@ def track(net, y, right, width=TRACK_WIDTH, left=None):
 
 
 # npn array
+# The npn13G2 cell has its collector strip at y = 1.01 to 1.25 um, its base strip at
+# -1.26 to -1.02 um and its emitter Metal2 between them.
 def unit_kind(column, row):
     if column in (0, UNITS - 1) or row in (0, UNITS - 1):
         return "dummy"
@@ -107,6 +109,7 @@ for row in range(UNITS):
             via("Via2", x, y)
     if 0 < row < UNITS - 1:
         # ibe1 over the collectors, ibe8 over the bases, both of one length and width
+        # Keep them 0.24 um from the emitter Metal2, the spacing of wide lines.
         track("ibe1", y + 1.235, array_right, 0.45, ibe_left)
         track("ibe8", y - 1.25, array_right, 0.45, ibe_left)
     # vss strap in the merged substrate rings above the row
@@ -186,6 +189,7 @@ def row(y_top, elements, tie_net="vss"):
             jog(centre, zone_y + 2.76, upper_y[e["top"]])
         else:
             cell = pcell(e["kind"], w=f"{w}u", l=f"{e['l']}u", ng=1)
+            # channel length vertical
             place(cell, x, zone_y, db.DTrans.M45)
             span = e["height"]
             # gate contacts on a poly strip beside the channel
@@ -234,8 +238,7 @@ y = row(y, pull_down + [resistor("emitter", "vss")]) - ROW_SPACE
 pull_up = [finger("pmos", 0.5, 0.5, "load_gate", f"gate_{side}{bit}", f"trim{bit}") for bit in range(4) for side in ("outn", "outp")]
 y = row(y, pull_up, tie_net="vdd")
 
-# buses
-# the two npn nodes get buses of one length
+# buses, those of the npn nodes of one length
 ends = bus_span["ibe1"] + bus_span["ibe8"]
 bus_span["ibe1"] = bus_span["ibe8"] = (min(ends), max(ends))
 for net, (low, high) in bus_span.items():
