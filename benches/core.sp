@@ -34,6 +34,6 @@ let gain = mag((v(outp) - v(outn)) / (v(xdut.ibe1) - v(xdut.ibe8)))
 let tail = gain * 0 + op1.tail_op
 set wr_singlescale
 set wr_vecnames
-wrdata core.dat gain tail
+wrdata gain.dat gain tail
 .endc
 .end

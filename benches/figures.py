@@ -290,7 +290,6 @@ def enable(table, constants, temperature):
 BENCHES = {
     "sense": ("sense.dat", sense),
     "gain": ("gain.dat", gain),
-    "core": ("core.dat", gain),
     "supply": ("supply.dat", supply),
     "mismatch": ("mismatch.dat", mismatch),
     "noise": ("noise.dat", noise),
@@ -298,7 +297,7 @@ BENCHES = {
     "limiter": ("limiter.dat", limiter),
 }
 # benches whose data carry the tail current of their operating point
-GUARDED_BENCHES = ("sense", "gain", "core", "supply", "mismatch", "noise", "limiter")
+GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter")
 
 
 def figures(bench, folder, constants, temperature=None):

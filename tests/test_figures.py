@@ -220,7 +220,6 @@ def recovery(time, edge, amplitude, tau):
 DC_FILES = {
     "sense": (["temp-sweep", "vout", "tail"], [SENSE_T, SLOPE * (SENSE_T + 273.15)]),
     "gain": (["frequency", "gain", "tail"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
-    "core": (["frequency", "gain", "tail"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
     "supply": (["v-sweep", "vout", "tail"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
     "mismatch": (["index", "vout", "tail"], [np.array([0.0]), np.array([1e-4])]),
     "noise": (["index", "onoise", "tail"], [np.array([0.0]), np.array([1e-6])]),
@@ -368,20 +367,6 @@ def test_command_gain(tmp_path):
     status, lines = run("gain", tmp_path)
     assert status == 0
     assert printed(lines) == pytest.approx({"gain_error_pct": 2.0}, abs=1e-4)
-
-
-def test_command_core(tmp_path):
-    frequency = np.array([1.0, 10.0, 100.0])
-    gain = PRODUCT["gain_typical"] * np.array([0.97, 1.0, 1.1])
-    write_table(tmp_path / "core.dat", ["frequency", "gain", "tail"], [frequency, gain, np.full(3, 10e-6)])
-    status, lines = run("core", tmp_path)
-    assert status == 0
-    assert printed(lines) == pytest.approx({"gain_error_pct": -3.0}, abs=1e-4)
-
-
-def test_command_core_reads_its_own_file(tmp_path):
-    write_dc(tmp_path, "gain", 10e-6)
-    expect_error(*run("core", tmp_path), "core.dat is missing")
 
 
 def test_command_sense(tmp_path):
