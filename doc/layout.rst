@@ -42,7 +42,9 @@ Each MOS finger is one PCell device with ng = 1, turned so that its channel leng
 vertically. Beside each gate the script adds a poly strip with contacts. The source and
 drain strips jog down or up to the row's tracks, and the gate strip jogs down. Every
 row has a tie strip at both edges with a strap on it, ptap1 and vss for NMOS rows, ntap1
-and vdd for the PMOS row, so every N+ area lies within a few um of a tie.
+and vdd for the PMOS row. Every point of an N+ area in the MOS rows lies within 16 um of
+a tie, the middle of the load and trim fingers being the farthest, and every npn
+collector within 9 um of a ptap1.
 
 .. list-table::
    :header-rows: 1
