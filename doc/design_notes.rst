@@ -131,3 +131,11 @@ The first layout placed the gate contacts of the 25 um fingers at a pitch comput
 the finger length, and centred jogs and vias on fingers of 7.965 um. Both fell off the
 5 nm drawing grid, and the deck read the shifted contacts as contact bars too short for
 CntB.a1. The layout script now snaps every shape and placement to the grid.
+
+Load fingers far from both ties
+-------------------------------
+
+With Metal2 tracks at a 1 um pitch, the load row's twelve tracks put its bottom tie so far
+from the 25 um fingers that the middle of each finger lay 20.04 um from both ties. LU.b
+still passed, since the deck keeps any N+ area that touches the grown ties. The tracks
+now sit at a 0.8 um pitch, and no point of an N+ area lies more than 19 um from a tie.

@@ -4,7 +4,7 @@ Layout of the core
 ``layout/tsense_core.py`` draws ``tsense_core`` from the kit's PCells (library
 SG13_dev) and writes ``build/gds/tsense_core.gds``. ``make layout`` runs it, and
 ``make layout-plot`` draws ``doc/img/tsense_core_layout.png`` from the result. The core
-measures 214.0 x 449.6 um.
+measures 214.0 x 436.8 um.
 
 .. image:: img/tsense_core_layout.png
 
@@ -42,9 +42,9 @@ Each MOS finger is one PCell device with ng = 1, turned so that its channel leng
 vertically. Beside each gate the script adds a poly strip with contacts. The source and
 drain strips jog down or up to the row's tracks, and the gate strip jogs down. Every
 row has a tie strip at both edges with a strap on it, ptap1 and vss for NMOS rows, ntap1
-and vdd for the PMOS row. Every point of an N+ area in the MOS rows lies within 16 um of
-a tie, the middle of the load and trim fingers being the farthest, and every npn
-collector within 9 um of a ptap1.
+and vdd for the PMOS row. Grown in 1 um steps on the GDS, the ties reach every point of
+an N+ area within 19 um, the middle of the load and trim fingers being the farthest, and
+every npn collector within 9 um.
 
 .. list-table::
    :header-rows: 1
@@ -118,10 +118,10 @@ ended in SIGNOFF PASS.
    * - lvs
      - match
    * - area
-     - 96217 um2
+     - 93478 um2
    * - wiring capacitance
-     - 4.95 pF in all, and counting coupling 1.87 pF on ``ibe1``, 1.91 pF on ``ibe8``,
-       1.08 pF on ``emitter`` and 0.19 to 0.20 pF on ``tail``, ``outp`` and ``outn``
+     - 4.99 pF in all, and counting coupling 1.89 pF on ``ibe1``, 1.93 pF on ``ibe8``,
+       1.07 pF on ``emitter`` and 0.20 to 0.21 pF on ``tail``, ``outp`` and ``outn``
    * - core_gain, limit 3 %
      - -1.60 % at slow_cold and 70 C to +1.76 % at fast_hot and 0 C
    * - npn_position_swapped
