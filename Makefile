@@ -45,7 +45,7 @@ BUDGET_GROUPS := \
 
 mismatch-spread:
 	@for seed in $(SPREAD_SEEDS); do \
-		signoff sim signoff/tsense.toml mismatch --corner typical --samples 200 --seed $$seed \
+		signoff sim signoff/tsense.toml mismatch --schematic --corner typical --samples 200 --seed $$seed \
 			-j $(JOBS) --out build/mismatch/spread$$seed | grep '^row mismatch' || exit 1; \
 	done
 
@@ -58,7 +58,7 @@ mismatch-budget:
 			awk -v keep="$$keep" -f benches/mismatch_off.awk $$file > $$copy/$$file || exit 1; \
 		done; \
 		echo "$$group:"; \
-		(cd $$copy && signoff sim signoff/tsense.toml mismatch --corner typical --samples 200 \
+		(cd $$copy && signoff sim signoff/tsense.toml mismatch --schematic --corner typical --samples 200 \
 			--seed $(BUDGET_SEED) -j $(JOBS) --out run | grep '^row mismatch') || exit 1; \
 	done
 

@@ -2,8 +2,8 @@ Design
 ======
 
 The macro turns delta-VBE of two npn13G2 stacks into a differential output of
-0.360 mV/C x (T + 273.15). The one-unit stack is 48 separate npn13G2 instances and the
-eight-unit stack 384, in rows of eight, and both carry 3 uA from a PMOS mirror. Both
+0.360 mV/C x (T + 273.15). The one-unit stack is 64 separate npn13G2 instances and the
+eight-unit stack 512, in rows of eight, and both carry 3 uA from a PMOS mirror. Both
 emitters return to vss through one shared rhigh resistor. An NMOS pair with diode
 loads of the same length (L = 25 um) amplifies delta-VBE by a large-signal ratio of
 about 1.97, and the loads drive the ADC's sampling capacitors. The circuit has two
@@ -15,7 +15,8 @@ Bias block
 A beta multiplier sets the npn current. Its NMOS pair has a width ratio of 8 at
 L = 2 um, with a 32 kOhm rhigh resistor under the wide side, and runs at 2 uA a
 branch. A cascode holds the wide device's drain near 0.23 V, so the current does not
-follow vdd. Its PMOS mirror (L = 10 um) gives ``ibe1`` and ``ibe8`` at 3 uA each. The
+follow vdd. Its PMOS mirror (L = 10 um) gives ``ibe1`` and ``ibe8`` at 3 uA each through
+output devices of 75 um x 20 um, long and large so that the two currents match. The
 start-up pulls the PMOS gate toward vss through a weak kick device until a sense device
 on the NMOS gate sees the loop current, and it leaves no zero-current DC solution.
 
@@ -24,16 +25,21 @@ type. Its self-cascode pair has L = 25 um like the input pair, so ``itail`` (2 u
 tracks n mu Cox UT^2 (W/L) and the pair's inversion level holds over temperature and
 process. A PTAT pair at a density ratio of 16 sets the voltage across the lower device,
 and a shield device holds the sparse device's drain at 0.24 to 0.30 V so that its
-current does not follow the supply. The reference has its own static start-up.
+current does not follow the supply. Every device of the reference is four copies of its
+first size, run at four times the first current (1.6 uA in the PMOS diode), which halves
+its mismatch at the same settling. ``itail`` takes 5 PMOS units against the diode's 4.
+The reference has its own static start-up.
 
 With ``en`` low, clamps pull every mirror gate to its rail, the multiplier resistor's
 foot is opened and the start-up branches are off, so the macro draws only leakage.
 
 The load gate limiter holds ``load_gate``, which feeds the gates and drains of the diode
 loads and trim fingers, about 0.5 V above one VBE instead of at vdd. A PMOS pass
-device from vdd carries the 10 uA of the loads. An rhigh resistor from ``load_gate``
-feeds four npn diodes and the base of a fifth npn, whose collector current is compared
-with a 0.25 uA sink taken from the beta multiplier. The loop settles where the sense
+device from vdd carries the 10 uA of the loads. An rhigh resistor of 507 kOhm from
+``load_gate`` feeds four npn diodes and the base of a sense npn, whose collector current
+is compared with a 0.25 uA sink taken from the beta multiplier. The sense device and
+each diode are four npn13G2 units, because with one unit each their area mismatch spread
+``load_gate`` by 52 mV sigma. The loop settles where the sense
 current equals the sink, so each diode carries the sink current too and the resistor
 (470 kOhm at 37 C) carries four times it. The sink follows the beta multiplier's PTAT
 current, so ``load_gate`` rises with temperature, from 1.13 V at fast and 0 C to 1.17 V
@@ -60,7 +66,14 @@ sees nearly the tail node's voltage. The replica runs in triode because its gate
 above the tail node. The mirror's drain sits within 19 mV of the tail node at slow and
 55 to 90 mV below it at fast, and the tail carries 8.7 to 10.7 uA over the corners.
 
-Wire loads of 20 to 50 fF stand on the main nets until the core is drawn.
+The core is drawn (see the layout description) and simulated from its extraction, with
+1.9 pF of wiring on each npn node. The bias block stays schematic and carries estimated
+wire loads of 20 to 40 fF on its gate lines and outputs.
+
+The npn13G2 units of the schematic run with self-heating off (``selft=0``). At well under
+1 uA a unit heats by less than 10 mK, and the model's thermal limiter took NaN from poor
+starting points and stalled operating points for minutes. The extracted core keeps the
+kit's default, since the extraction gives each unit only its emitter count.
 
 Headroom
 --------

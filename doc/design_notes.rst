@@ -139,3 +139,31 @@ With Metal2 tracks at a 1 um pitch, the load row's twelve tracks put its bottom 
 from the 25 um fingers that the middle of each finger lay 20.04 um from both ties. LU.b
 still passed, since the deck keeps any N+ area that touches the grown ties. The tracks
 now sit at a 0.8 um pitch, and no point of an N+ area lies more than 19 um from a tie.
+
+Operating point stalled on mismatch samples
+-------------------------------------------
+
+Guesses on the reference loops alone did not hold once mismatch was drawn. Direct Newton
+failed on nearly every sample, and on a few the stepping that took over ran for 2 to over
+7 minutes, some after NaN in the npn thermal limiter and one without. Self-heating is now
+off in every npn13G2 of the schematic, whose heating at these currents is under 10 mK.
+``benches/nodeset.inc`` guesses every loop node and the npn nodes, from which Newton
+converges directly, and gmin is stepped in a fixed ladder of 20 instead of the dynamic
+stepping.
+
+Load gate spread by the limiter's npn
+-------------------------------------
+
+The mismatch budget by device group gave the limiter 1.03 C, not the 0.4 C first
+estimated. The area mismatch between its one sense unit and four diode units moved
+``load_gate`` by 52 mV sigma, and the output follows ``load_gate`` by 7.1 mV per V. The
+sense device and each diode are now four units, with the resistor lengthened from 470 to
+507 kOhm to keep ``load_gate`` at its level.
+
+Reference too slow at the same current
+--------------------------------------
+
+Building the self-cascode reference of larger units at the same W/L and current gave
+36.6 us of settling at slow_cold and 0 C with PMOS units of 12.5 um and 59.5 us with units
+of 25 um, against the 20 us row. Every reference device is instead four copies of its first
+size at four times the current, which settles in 11 us.

@@ -186,3 +186,109 @@ in its own deck. Where the loop regulates it crossed over at 0.63 to 0.89 MHz wi
 to 78 degrees of phase margin (ss and tt, 0 to 70 C, 1.1 to 1.32 V), and in dropout it
 had no crossover. The ff corner was not run there. The project's row
 limiter_stability holds the ringing after a load step at every corner and temperature.
+
+Review of the first landing and of the second step
+--------------------------------------------------
+
+The landed circuit was reviewed by reading its netlists, decks and figure code and by
+runs outside CI (crossings, mismatch at other seeds, mismatch by device group). The plan
+of the second step then went to a reviewer who read it against the requirements. R-1 to
+R-8 come from the first of these, R-9 to R-13 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-1
+     - serious
+     - The mismatch row read 2.36 C over its 30 fixed seeds, but 200 samples at other
+       seeds gave 2.8 to 3.1 C, so the row held by the draw of its seeds.
+     - 64 against 512 npn instances, a reference of four times the devices at four
+       times the current, a limiter whose sense device and diodes are four units each,
+       and ibe1 and ibe8 at four times their area. The budget and each attempt are in
+       the design description and the mismatch attempts record.
+     - mismatch row, ``make mismatch-spread``, ``make mismatch-budget``
+   * - R-2
+     - serious
+     - The enable bench stopped with a time step too small at the en edge, in the
+       limiter's npn13G2, at ff, 1.08 V, 70 C with res, cap and hbt at wcs.
+     - Self-heating off in every npn13G2 of the schematic (``selft=0``), whose heating at
+       these currents is under 10 mK.
+     - ``make crossings``
+   * - R-3
+     - moderate
+     - Mismatch samples took minutes for their operating point after NaN in the npn
+       thermal limiter.
+     - Self-heating off in the schematic's npn, guesses on every loop node so that Newton
+       converges directly, and a fixed ladder of 20 gmin steps in place of the dynamic
+       stepping.
+     - ``make mismatch-spread`` (400 samples, longest operating point given in the design
+       description)
+   * - R-4
+     - moderate
+     - ``tsense_bias`` carried no estimated wire loads.
+     - 20 to 40 fF on its gate lines and outputs.
+     - every row
+   * - R-5
+     - minor
+     - The netlists used both ``;`` and ``$`` for inline comments.
+     - ``;`` throughout.
+     - reading
+   * - R-6
+     - minor
+     - No bench printed the shutdown current.
+     - ``shutdown_na`` of the enable bench at every corner and temperature, held below
+       100 nA by the project's row shutdown_current.
+     - shutdown_current row, figure tests
+   * - R-7
+     - moderate
+     - The limiter is a feedback amplifier whose stability row was the project's own and
+       had been run at ss and tt only.
+     - Row limiter_stability is locked, and the crossings run the limiter bench.
+     - limiter_stability, ``make crossings``
+   * - R-8
+     - minor
+     - The README gave the output as 0.360 mV/C x (T + 273.15), while the typical run
+       gives a slope of 0.373 mV/C.
+     - The datasheet of the next step gives the fitted slope and intercept per corner.
+     - datasheet, not yet written
+   * - R-9
+     - serious
+     - A model taking delta-VBE as ln(8 ibe8 / ibe1) errs by 0.28 C with unequal currents.
+     - The model of the next step uses ln(8 ibe1 / ibe8) and is tested with unequal
+       currents in both orders.
+     - model tests, not yet written
+   * - R-10
+     - serious
+     - The extracted netlist renumbers MOS devices, so decks that read core devices by
+       name would fail on the extracted core.
+     - The guard reads the bias block's ``itail`` output device, the margins moved to the
+       schematic-only bench ``headroom``, and gain and mismatch were run on the extracted
+       core before its layout key landed.
+     - every DC bench on the extracted core, ``make headroom``
+   * - R-11
+     - moderate
+     - The budget's shares did not add up to the measured sigma, and one 200-sample sigma
+       has a standard error near 0.12 C.
+     - The shares were measured again with 200 samples each and add in quadrature to
+       within 2 % of the whole, and the target is judged on 400 pooled samples.
+     - ``make mismatch-budget``, ``make mismatch-spread``
+   * - R-12
+     - moderate
+     - Larger reference devices at the same current make the reference slower.
+     - Devices and current grow together. Gate area, current, mismatch and settling of
+       each size are recorded.
+     - settling and supply_current rows
+   * - R-13
+     - moderate
+     - The specification asks for a script of the project's own that measures LU.b and
+       the wide-line spacing.
+     - None. The sign-off's DRC runs both rules from the kit's deck, and the project
+       writes no second check of what the sign-off checks. The layout description and
+       the README state this requirement as not met.
+     - sign-off DRC of the core

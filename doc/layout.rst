@@ -98,7 +98,13 @@ Checks
 
 ``signoff run signoff/tsense_core.toml`` runs the kit's KLayout deck with its extra
 rules, which hold LU.b (every N+ area within 20 um of a substrate tie) and the wide-line
-spacing rules, so the project writes no second check of them. LVS merges parallel
+spacing rules.
+
+The specification also asks for a script of the project's own that measures LU.b and the
+wide-line spacing. That requirement is not met. The sign-off's DRC already runs both rules
+from the kit's deck, and the project writes no second check of what the sign-off checks.
+The tie distances given under MOS rows were measured once on the GDS while drawing, and no
+committed script repeats that measurement. LVS merges parallel
 devices and drops shorted dummies. The extracted netlist in
 ``build/extracted/tsense_core.spice`` keeps each of the 676 npn13G2 units, 100 of them
 dummies, and each of the 166 MOS fingers as its own instance. The planted fault

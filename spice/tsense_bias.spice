@@ -29,28 +29,28 @@ xmultiplier_kick multiplier_gate_p multiplier_sense vss vss sg13_lv_nmos w=0.3u 
 xmultiplier_sense_off multiplier_sense disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum size
 
 * reference pmos mirror
-* Every reference device is four copies of its first size at four times the current, which
-* halves its mismatch and keeps its settling, since gate area and current grow together.
-xreference_diode reference_gate_p reference_gate_p vdd vdd sg13_lv_pmos w=20u l=5u ng=4 ; 4 units of 5 um at 0.4 uA each, short so that its gate line settles fast
-xreference_ptat ptat_gate reference_gate_p vdd vdd sg13_lv_pmos w=40u l=5u ng=8 ; 8 units
-xreference_cascode cascode_gate reference_gate_p vdd vdd sg13_lv_pmos w=40u l=5u ng=8 ; 8 units
+* Every reference device is six copies of its first size at six times the current, which
+* cuts its mismatch and keeps its settling, since gate area and current grow together.
+xreference_diode reference_gate_p reference_gate_p vdd vdd sg13_lv_pmos w=30u l=5u ng=6 ; 6 units of 5 um at 0.4 uA each, short so that its gate line settles fast
+xreference_ptat ptat_gate reference_gate_p vdd vdd sg13_lv_pmos w=60u l=5u ng=12 ; 12 units
+xreference_cascode cascode_gate reference_gate_p vdd vdd sg13_lv_pmos w=60u l=5u ng=12 ; 12 units
 
 * ptat voltage from two current densities
-xreference_dense ptat_gate ptat_gate vss vss sg13_lv_nmos w=28u l=12.5u ng=4 ; 8 units
-xreference_sparse sparse_drain ptat_gate ptat_source vss sg13_lv_nmos w=224u l=12.5u ng=32 ; 8 times the dense one at half its current
-xreference_shield reference_gate_p cascode_gate sparse_drain vss sg13_lv_nmos w=20u l=12.5u ng=4 ; keeps the sparse drain within 0.24 to 0.30 V over supply and corners
+xreference_dense ptat_gate ptat_gate vss vss sg13_lv_nmos w=42u l=12.5u ng=6 ; 12 units
+xreference_sparse sparse_drain ptat_gate ptat_source vss sg13_lv_nmos w=336u l=12.5u ng=48 ; 8 times the dense one at half its current
+xreference_shield reference_gate_p cascode_gate sparse_drain vss sg13_lv_nmos w=30u l=12.5u ng=6 ; keeps the sparse drain within 0.24 to 0.30 V over supply and corners
 
 * self-cascode pair
-xreference_top cascode_gate cascode_gate ptat_source vss sg13_lv_nmos w=11.44u l=25u ng=4 ; inversion coefficient about 8, its width sets 2 uA at itail
-xreference_bottom ptat_source cascode_gate vss vss sg13_lv_nmos w=11.44u l=25u ng=4 ; same as the top device
+xreference_top cascode_gate cascode_gate ptat_source vss sg13_lv_nmos w=17.16u l=25u ng=6 ; inversion coefficient about 8, its width sets 2 uA at itail
+xreference_bottom ptat_source cascode_gate vss vss sg13_lv_nmos w=17.16u l=25u ng=6 ; same as the top device
 
 * tail current output
-xitail itail reference_gate_p vdd vdd sg13_lv_pmos w=25u l=5u ng=5 ; 5 units for 2 uA against the diode's 4
+xitail itail reference_gate_p vdd vdd sg13_lv_pmos w=25u l=5u ng=5 ; 5 units for 2 uA against the diode's 6
 
 * reference start-up
 xreference_pullup reference_sense disable vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 ; 30 to 90 nA over corners and supply
-xreference_sense reference_sense cascode_gate vss vss sg13_lv_nmos w=2.4u l=25u ng=4 ; a fifth of the bottom device
-xreference_kick reference_gate_p reference_sense ptat_gate vss sg13_lv_nmos w=1.2u l=20u ng=4 ; four times its first size, like the rest of the reference
+xreference_sense reference_sense cascode_gate vss vss sg13_lv_nmos w=3.6u l=25u ng=6 ; a fifth of the bottom device
+xreference_kick reference_gate_p reference_sense ptat_gate vss sg13_lv_nmos w=1.8u l=20u ng=6 ; six times its first size, like the rest of the reference
 xreference_sense_off reference_sense disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum size
 
 * disable clamps
@@ -63,13 +63,13 @@ xclamp_ptat ptat_gate disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum
 * load gate limiter
 * Hold the load gates about 0.5 V above one vbe instead of at vdd, because with the
 * gates on vdd the outputs and the pair drains follow the supply and move the reading.
-xlimit_resistor load_gate limit_base vss rhigh w=0.5u l=160.8u b=0 ; 507 kOhm at 37 C, 0.5 V at four times the sink current
+xlimit_resistor load_gate limit_base vss rhigh w=0.5u l=166.7u b=0 ; 526 kOhm at 37 C, 0.53 V at four times the sink current
 * Turn self-heating off in the limiter's npn, because at these currents it heats them by
 * under 10 mK, and its thermal limiter can take NaN from a poor starting point and stall
 * the operating point for minutes.
-* Four diodes of four units and a sense device of four units set the level. With one unit
+* Four diodes of eight units and a sense device of eight units set the level. With one unit
 * each the area mismatch between sense and diodes spread load_gate by 52 mV.
-xlimit_diode1 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; each group of four carries the sense current
+xlimit_diode1 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; each group of eight carries the sense current
 xlimit_diode2 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
 xlimit_diode3 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
 xlimit_diode4 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
@@ -85,10 +85,30 @@ xlimit_diode13 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; sa
 xlimit_diode14 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
 xlimit_diode15 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
 xlimit_diode16 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_sense1 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; four units like each diode group, compared with the sink
+xlimit_diode17 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode18 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode19 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode20 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode21 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode22 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode23 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode24 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode25 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode26 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode27 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode28 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode29 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode30 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode31 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_diode32 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
+xlimit_sense1 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; eight units like each diode group, compared with the sink
 xlimit_sense2 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
 xlimit_sense3 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
 xlimit_sense4 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
+xlimit_sense5 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
+xlimit_sense6 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
+xlimit_sense7 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
+xlimit_sense8 limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
 xlimit_switch limit_emitter en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; under 1 mV at 1.3 uA
 xlimit_mirror_in limit_mirror limit_mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; 0.27 uA, long for a steady ratio
 xlimit_mirror_out limit_drive limit_mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; same as xlimit_mirror_in

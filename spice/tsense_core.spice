@@ -1,14 +1,12 @@
 .subckt tsense_npn_row base emitter vss
-* Turn self-heating off, because at under 0.1 uA a unit heats by well under 1 mK, and its
-* thermal limiter can take NaN from a poor starting point and stall the operating point.
-xq1 base base emitter vss npn13G2 Nx=1 selft=0
-xq2 base base emitter vss npn13G2 Nx=1 selft=0
-xq3 base base emitter vss npn13G2 Nx=1 selft=0
-xq4 base base emitter vss npn13G2 Nx=1 selft=0
-xq5 base base emitter vss npn13G2 Nx=1 selft=0
-xq6 base base emitter vss npn13G2 Nx=1 selft=0
-xq7 base base emitter vss npn13G2 Nx=1 selft=0
-xq8 base base emitter vss npn13G2 Nx=1 selft=0
+xq1 base base emitter vss npn13G2 Nx=1
+xq2 base base emitter vss npn13G2 Nx=1
+xq3 base base emitter vss npn13G2 Nx=1
+xq4 base base emitter vss npn13G2 Nx=1
+xq5 base base emitter vss npn13G2 Nx=1
+xq6 base base emitter vss npn13G2 Nx=1
+xq7 base base emitter vss npn13G2 Nx=1
+xq8 base base emitter vss npn13G2 Nx=1
 .ends tsense_npn_row
 
 .subckt tsense_core vdd vss load_gate ibe1 ibe8 itail trim3 trim2 trim1 trim0 outp outn

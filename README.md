@@ -3,7 +3,7 @@
 `tsense` is a skin-temperature sensor front end in IHP SG13G2 for a wearable patch chip.
 It gives the chip's ADC a differential voltage proportional to absolute temperature,
 0.360 mV/C x (T + 273.15), from 0 to 70 C on a 1.08 to 1.32 V supply. Two npn13G2 stacks
-of 48 and 384 instances carry equal currents and set delta-VBE. An NMOS differential
+of 64 and 512 instances carry equal currents and set delta-VBE. An NMOS differential
 pair with diode-connected NMOS loads of the same length amplifies it about 1.97 times,
 and the loads drive the ADC's 2 pF sampling capacitors directly. The pair's tail comes
 from a MOS-only self-cascode reference of the pair's own device type and length, so the
@@ -13,7 +13,7 @@ pair's inversion level, and with it the gain, holds over temperature and process
           vdd ──────────────┬────────────────────────────────┬──────────────┐
                             │                                │              │
  en ──► tsense_bias         │ ibe1, ibe8 (3 uA each)         │ load_gate    │
-        rhigh beta multiplier ─────► npn x48   npn x384      │              │
+        rhigh beta multiplier ─────► npn x64   npn x512      │              │
         and its start-up            (shared emitter lift)    ▼              │
         self-cascode reference      vbe1 ──► NMOS pair ◄── vbe8             │
         and its start-up                     diode loads and trim ◄── trim[3:0]
@@ -80,5 +80,17 @@ make        # enable, sense and gain benches at the typical corner
 make test   # figure tests, the core's layout, then signoff run on every configuration in signoff/
 ```
 
-`make headroom` prints the saturation margins at slow and fast, 0 and 70 C and trim
-0000, 1000 and 1111, and `make mismatch-spread` runs 100 mismatch samples.
+Other targets run outside CI, and `doc/design.rst` records their results:
+
+| Target | Runs |
+|---|---|
+| `make headroom` | saturation margins at slow and fast, 0 and 70 C, trim 0000, 1000 and 1111, schematic |
+| `make mismatch-spread` | 200 mismatch samples at each of seeds 1001 and 2002, schematic |
+| `make mismatch-budget` | 200 mismatch samples at seed 3003 with one device group drawing mismatch at a time, in copies under build/ |
+| `make crossings` | the short benches and the enable bench at the 16 crossings of process, supply, temperature and passives |
+| `make layout-plot` | the layout picture in `doc/img/` |
+
+The specification asks for a script of the project's own that measures the latch-up tie
+distance (LU.b) and the wide-line spacing of the drawn core. That requirement is not met.
+The sign-off's DRC runs both rules from the kit's deck, and the project writes no second
+check of what the sign-off checks.
