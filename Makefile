@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
 
-.PHONY: all typical test unit signoff headroom mismatch-spread clean
+.PHONY: all typical test unit signoff headroom mismatch-spread crossings clean
 
 all: typical
 
@@ -33,6 +33,27 @@ mismatch-spread:
 headroom:
 	@signoff sim signoff/tsense.toml gain --corner slow_cold,fast_hot --at trim=0,8,15 --at temp=0,70; \
 	[ $$? -le 1 ]
+
+# Each crossing runs once at its own temperature, outside CI, on the scratch corners of
+# benches/crossings.toml. A missed row is a result and exits 1, so the recipe keeps the
+# printout and fails only on a worse exit. The table fails on any run without figures.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml)
+CROSSING_BENCHES := gain sense supply limiter enable
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+CROSSING_SOURCES := benches/crossings.toml signoff/tsense.toml signoff/tsense.limits.toml $(wildcard spice/*.spice) \
+	benches/figures.py benches/constants.inc benches/nodeset.inc
+
+crossings: $(CROSSING_RUNS)
+	@python3 benches/crossings.py signoff/tsense.limits.toml $^
+
+.SECONDEXPANSION:
+$(CROSSING_RUNS): build/crossings/%.log: $(CROSSING_SOURCES) benches/$$(*D).sp
+	@mkdir -p $(@D)
+	@temp=$$(echo $(*F) | sed 's/.*_\([0-9]*\)c_.*/\1/'); \
+	signoff sim -j 1 benches/crossings.toml $(*D) --corner $(*F) --at temp=$$temp --out build/crossings/$* > $@.part 2>&1; \
+	status=$$?; \
+	if [ $$status -gt 1 ]; then cat $@.part; exit 1; fi; \
+	mv $@.part $@
 
 clean:
 	rm -rf build
