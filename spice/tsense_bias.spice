@@ -62,11 +62,14 @@ xclamp_ptat ptat_gate disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 * Hold the load gates about 0.5 V above one vbe instead of at vdd, because with the
 * gates on vdd the outputs and the pair drains follow the supply and move the reading.
 xlimit_resistor load_gate limit_base vss rhigh w=0.5u l=149u b=0 $ 470 kOhm at 37 C, 0.5 V at four times the sink current
-xlimit_diode1 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ each diode carries the sense current
-xlimit_diode2 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ same as xlimit_diode1
-xlimit_diode3 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ same as xlimit_diode1
-xlimit_diode4 limit_base limit_base limit_emitter vss npn13G2 Nx=1 $ same as xlimit_diode1
-xlimit_sense limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 $ one unit like each diode, compared with the sink
+* Switch off self-heating in the limiter npn, because with en low their emitter floats at
+* zero current, the kit's thermal node then receives NaN and the transient stops at the en
+* edge. At 0.3 uA each device heats by about 3 mK.
+xlimit_diode1 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 $ each diode carries the sense current, no self-heating at 0.3 uA
+xlimit_diode2 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 $ same as xlimit_diode1
+xlimit_diode3 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 $ same as xlimit_diode1
+xlimit_diode4 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 $ same as xlimit_diode1
+xlimit_sense limit_mirror limit_base limit_emitter vss npn13G2 Nx=1 selft=0 $ one unit like each diode, compared with the sink, no self-heating at 0.3 uA
 xlimit_switch limit_emitter en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ under 1 mV at 1.3 uA
 xlimit_mirror_in limit_mirror limit_mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ 0.27 uA, long for a steady ratio
 xlimit_mirror_out limit_drive limit_mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ same as xlimit_mirror_in
