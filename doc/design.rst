@@ -40,6 +40,8 @@ current, so ``load_gate`` rises with temperature, from 1.13 V at fast and 0 C to
 at fast and 70 C, which keeps the one-unit pair device's margin when vbe1 falls. A MIM
 capacitor from the pass device's gate to ``load_gate`` sets the dominant pole. At slow
 and 1.08 V the pass device is fully on and ``load_gate`` sits at vdd.
+The limiter's npn have the kit's self-heating switched off, as the design notes explain
+under "Enable transient stopped at the en edge".
 
 Core
 ----
@@ -191,8 +193,223 @@ the tail current, so its pair device is the tightest at slow and cold.
      - 145
      - 90
 
-The passive crossings (res and hbt at both extremes against ss and ff) have not been
-run yet. They belong to the next step, with the drawn core.
+Crossings
+---------
+
+``make -j 3 crossings`` runs the gain, sense, supply, limiter and enable benches once at
+each crossing of the specification's ranges, outside CI. The crossings are ss and ff,
+each at 1.08 and 1.32 V and at 0 and 70 C, with res, cap and hbt at the process's own
+extreme (wcs with ss, bcs with ff) and at the opposite one. They are the corners of the
+scratch configuration ``benches/crossings.toml``, which adds them to
+``signoff/tsense.toml``, and each run takes its corner's temperature. The sense bench
+sweeps its own temperature and the supply bench its own supply, so their runs at 0 and
+70 C agree, and so do the supply bench's runs at 1.08 and 1.32 V. The target prints one
+line a run with its figures and the verdicts of the rows that hold at every corner, and
+fails on any run that gives no figures.
+
+The table gives the figures of that command on commit 7c8876d. The margins are
+VDS - VDSAT from the gain bench, and "none" marks a run that gave no figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain error (%)
+     - Pair margin, one unit (mV)
+     - Tail mirror margin (mV)
+     - Nonlinearity (C)
+     - Supply shift (C)
+     - Limiter overshoot (%)
+     - Error after enable (C)
+     - Settling (us)
+     - Supply current (uA)
+   * - ss, 1.08 V, 0 C, wcs
+     - -1.08
+     - 101
+     - 182
+     - 0.127
+     - 0.97
+     - 0.04
+     - 4.56
+     - 9.3
+     - 19.7
+   * - ss, 1.08 V, 0 C, bcs
+     - -1.07
+     - 99
+     - 183
+     - 0.128
+     - 1.08
+     - 0.00
+     - 4.60
+     - 7.2
+     - 25.0
+   * - ss, 1.08 V, 70 C, wcs
+     - -1.60
+     - 116
+     - 105
+     - 0.127
+     - 1.74
+     - 0.00
+     - 3.21
+     - 9.7
+     - 24.1
+   * - ss, 1.08 V, 70 C, bcs
+     - -1.59
+     - 112
+     - 107
+     - 0.128
+     - 2.02
+     - 0.00
+     - 3.28
+     - 10.1
+     - 32.2
+   * - ss, 1.32 V, 0 C, wcs
+     - -0.70
+     - 110
+     - 182
+     - 0.153
+     - 0.97
+     - 0.02
+     - 3.59
+     - 8.0
+     - 20.0
+   * - ss, 1.32 V, 0 C, bcs
+     - -0.65
+     - 114
+     - 183
+     - 0.163
+     - 1.08
+     - 0.19
+     - 3.52
+     - 8.8
+     - 25.4
+   * - ss, 1.32 V, 70 C, wcs
+     - -1.09
+     - 158
+     - 105
+     - 0.153
+     - 1.74
+     - 0.04
+     - 1.47
+     - 9.5
+     - 24.5
+   * - ss, 1.32 V, 70 C, bcs
+     - -1.01
+     - 166
+     - 107
+     - 0.163
+     - 2.02
+     - 0.34
+     - 1.27
+     - 9.5
+     - 32.9
+   * - ff, 1.08 V, 0 C, bcs
+     - +1.19
+     - 97
+     - 150
+     - 0.093
+     - 1.64
+     - 0.00
+     - 0.73
+     - 9.5
+     - 27.2
+   * - ff, 1.08 V, 0 C, wcs
+     - +1.19
+     - 99
+     - 149
+     - 0.090
+     - 1.61
+     - 0.00
+     - 0.63
+     - 14.9
+     - 21.9
+   * - ff, 1.08 V, 70 C, bcs
+     - +0.30
+     - 111
+     - 90
+     - 0.093
+     - 2.62
+     - 0.00
+     - 2.68
+     - 9.4
+     - 34.2
+   * - ff, 1.08 V, 70 C, wcs
+     - +0.29
+     - 115
+     - 89
+     - 0.090
+     - 2.48
+     - none
+     - 2.64
+     - 10.6
+     - 26.0
+   * - ff, 1.32 V, 0 C, bcs
+     - +1.77
+     - 141
+     - 150
+     - 0.121
+     - 1.64
+     - 0.14
+     - 2.36
+     - 8.9
+     - 27.8
+   * - ff, 1.32 V, 0 C, wcs
+     - +1.77
+     - 142
+     - 150
+     - 0.110
+     - 1.61
+     - 0.01
+     - 2.24
+     - 14.2
+     - 22.3
+   * - ff, 1.32 V, 70 C, bcs
+     - +1.02
+     - 194
+     - 90
+     - 0.121
+     - 2.62
+     - 0.23
+     - 5.30
+     - 10.3
+     - 34.9
+   * - ff, 1.32 V, 70 C, wcs
+     - +0.98
+     - 192
+     - 89
+     - 0.110
+     - 2.48
+     - 0.02
+     - 5.12
+     - 9.6
+     - 26.6
+
+Every row that holds at every corner is met at every crossing that gave figures. The
+supply current row holds at the typical corner only, and the largest current at a
+crossing is 34.9 uA at ff, 1.32 V, 70 C, bcs. The one-unit pair device keeps at least
+97 mV, above 3 UT at 0 C (70.6 mV). The tail mirror keeps 89 mV at ff and 70 C, less
+than 1 mV above 3 UT at 70 C (88.7 mV), a rule that the headroom table applies at slow
+only.
+
+At 1.08 V the limiter's pass device is in dropout at every crossing that gave figures,
+with ``load_gate`` 2.3 to 4.2 mV below vdd, so the load step moves ``load_gate`` by at
+most 0.5 mV and the overshoot figure does not exercise the loop there. At 1.32 V the worst overshoot is
+0.34 %.
+
+The limiter bench at ff, 1.08 V, 70 C, wcs gives no figures, because its operating
+point had not finished when the sign-off stopped it after 30 minutes. The kit's npn13G2 self-heating node in the core's stacks receives
+NaN during gmin stepping and the solver does not recover. With self-heating switched
+off in the stacks too, this run finishes in a minute, but ngspice's ``dc temp`` sweep
+then reads the output 12 to 21 uV low between 5 and 70 C at typical against separate
+operating points, and the sense bench's nonlinearity at typical reads 0.193 C instead of
+0.149 C. Guesses for ``ibe1``, ``ibe8`` and the emitter node in
+``benches/nodeset.inc`` also let this run finish, but were not tried on the other DC
+decks. The stacks keep their self-heating, and this run stays open.
+
+Before the change to the limiter npn that the design notes record under "Enable
+transient stopped at the en edge", the same command on commit fc68d9b stopped the enable
+bench at ff, 1.08 V, 70 C, wcs and at ss, 1.32 V, 70 C, bcs, and gave the enable
+figures of the other crossings within 0.002 C of error and 0.005 us of settling.
 
 Budgets and mismatch
 --------------------

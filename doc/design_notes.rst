@@ -123,3 +123,32 @@ the settled value as the first excursion. At slow and 0 C, where the pass device
 dropout, the level before the step counted as that swing and a monotonic recovery read
 17 %. The figure now measures the first swing from the level before the edge in the
 direction that the step drives, and the same run reads 0.04 %.
+
+Enable transient stopped at the en edge
+---------------------------------------
+
+At ff, 1.08 V, 70 C with the passives at wcs, the enable bench stopped with a time step
+too small at 20.0 us, the en edge of the first sequence, in the limiter's npn13G2
+``xlimit_diode1``. At ss, 1.32 V, 70 C with the passives at bcs it stopped the same way at
+62.0 us, where en returns high in the fourth sequence, in a stack device
+(``xeight48.xq8``) after a singular matrix at the base of ``xlimit_sense``. With en low the switch under the limiter's npn is open, so
+their emitter floats and they carry only leakage while their base sits near vdd. The
+kit's npn13G2 solves a thermal node for self-heating, and at that near-zero current its
+thermal limiter received NaN. When the switch closed, the solver could not leave that
+state. The five limiter npn now have self-heating switched off (``selft=0``). At about
+0.3 uA each they would heat by about 3 mK. Both crossings then run to the end, with
+2.64 C and 1.27 C of error. At the typical corner the gain moves by 0.0001 %, and
+nonlinearity, error and supply current keep the figures of the README's results.
+
+Limiter bench operating point hung at fast, 1.08 V and 70 C
+-----------------------------------------------------------
+
+After the change above, the operating point of the limiter bench at ff, 1.08 V, 70 C
+with the passives at wcs hangs in gmin stepping, after the thermal node of the core's
+npn13G2 stacks receives NaN. Before the change the same point converged, so the state
+that the solver reaches depends on small changes elsewhere. Self-heating switched off in
+the stacks too lets the point finish in a minute, but ngspice's ``dc temp`` sweep then
+reads the output 12 to 21 uV low between 5 and 70 C against separate operating points,
+so the sense bench would read 0.193 C of nonlinearity at typical instead of 0.149 C.
+Guesses for ``ibe1``, ``ibe8`` and the emitter node also let the point finish, but have
+not been run on the other DC decks and mismatch samples. This case is open.

@@ -79,3 +79,6 @@ make test   # figure tests, then signoff run on every configuration in signoff/
 
 `make headroom` prints the saturation margins at slow and fast, 0 and 70 C and trim
 0000, 1000 and 1111, and `make mismatch-spread` runs 100 mismatch samples.
+`make -j 3 crossings` runs the gain, sense, supply, limiter and enable benches at the 16
+crossings of process, supply, temperature and passives, outside CI, and prints one line
+a run. The design document gives its figures under Crossings.
