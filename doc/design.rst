@@ -396,15 +396,16 @@ with ``load_gate`` 2.3 to 4.2 mV below vdd, so the load step moves ``load_gate``
 most 0.5 mV and the overshoot figure does not exercise the loop there. At 1.32 V the worst overshoot is
 0.34 %.
 
-The limiter bench at ff, 1.08 V, 70 C, wcs gives no figures, because its operating
-point had not finished when the sign-off stopped it after 30 minutes. The kit's npn13G2 self-heating node in the core's stacks receives
-NaN during gmin stepping and the solver does not recover. With self-heating switched
-off in the stacks too, this run finishes in a minute, but ngspice's ``dc temp`` sweep
-then reads the output 12 to 21 uV low between 5 and 70 C at typical against separate
-operating points, and the sense bench's nonlinearity at typical reads 0.193 C instead of
-0.149 C. Guesses for ``ibe1``, ``ibe8`` and the emitter node in
-``benches/nodeset.inc`` also let this run finish, but were not tried on the other DC
-decks. The stacks keep their self-heating, and this run stays open.
+The limiter bench at ff, 1.08 V, 70 C, wcs gives no figures, because its operating point
+had not finished when the sign-off stopped it after 30 minutes. The self-heating node of
+the kit's npn13G2 in the core's stacks receives NaN in the first iterations, and gmin
+stepping does not recover. With self-heating switched off in the stacks too, this run
+finishes in a minute, but ngspice's ``dc temp`` sweep then reads the output 12 to 21 uV
+low between 5 and 70 C at typical against separate operating points, and the sense
+bench's nonlinearity at typical reads 0.193 C instead of 0.149 C. Guesses for ``ibe1``,
+``ibe8`` and the emitter node in ``benches/nodeset.inc`` also let this run finish, but
+were not tried on the other DC decks. The stacks keep their self-heating, and this run
+stays open.
 
 Before the change to the limiter npn that the design notes record under "Enable
 transient stopped at the en edge", the same command on commit fc68d9b stopped the enable
