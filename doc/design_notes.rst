@@ -145,11 +145,12 @@ Operating point stalled on mismatch samples
 
 Guesses on the reference loops alone did not hold once mismatch was drawn. Direct Newton
 failed on nearly every sample, and on a few the stepping that took over ran for 2 to over
-7 minutes, some after NaN in the npn thermal limiter and one without. Self-heating is now
-off in every npn13G2 of the schematic, whose heating at these currents is under 10 mK.
-``benches/nodeset.inc`` guesses every loop node and the npn nodes, from which Newton
-converges directly, and gmin is stepped in a fixed ladder of 20 instead of the dynamic
-stepping.
+7 minutes, some after NaN in the npn thermal limiter and one without. Self-heating off in
+the core's stacks cured the NaN but was not kept, because the extraction gives the drawn
+units the kit's default and because ngspice's ``dc temp`` sweep then disagrees with
+separate operating points (see below). ``benches/nodeset.inc`` now guesses every loop
+node and the npn nodes, from which Newton converges directly, and gmin is stepped in a
+fixed ladder of 20 instead of the dynamic stepping.
 
 Load gate spread by the limiter's npn
 -------------------------------------
@@ -157,13 +158,42 @@ Load gate spread by the limiter's npn
 The mismatch budget by device group gave the limiter 1.03 C, not the 0.4 C first
 estimated. The area mismatch between its one sense unit and four diode units moved
 ``load_gate`` by 52 mV sigma, and the output follows ``load_gate`` by 7.1 mV per V. The
-sense device and each diode are now four units, with the resistor lengthened from 470 to
-507 kOhm to keep ``load_gate`` at its level.
+sense device and each diode are now eight units, with the resistor lengthened from 470 to
+526 kOhm to keep ``load_gate`` at its level.
 
 Reference too slow at the same current
 --------------------------------------
 
 Building the self-cascode reference of larger units at the same W/L and current gave
 36.6 us of settling at slow_cold and 0 C with PMOS units of 12.5 um and 59.5 us with units
-of 25 um, against the 20 us row. Every reference device is instead four copies of its first
-size at four times the current, which settles in 11 us.
+of 25 um, against the 20 us row. Every reference device is instead six copies of its first
+size at six times the current, which settles in 10 us there.
+
+Enable transient stopped at the en edge
+---------------------------------------
+
+At ff, 1.08 V, 70 C with the passives at wcs, the enable bench stopped with a time step
+too small at 20.0 us, the en edge of the first sequence, in the limiter's npn13G2
+``xlimit_diode1``. At ss, 1.32 V, 70 C with the passives at bcs it stopped the same way at
+62.0 us, where en returns high in the fourth sequence, in a stack device
+(``xeight48.xq8``) after a singular matrix at the base of ``xlimit_sense``. With en low the switch under the limiter's npn is open, so
+their emitter floats and they carry only leakage while their base sits near vdd. The
+kit's npn13G2 solves a thermal node for self-heating, and at that near-zero current its
+thermal limiter received NaN. When the switch closed, the solver could not leave that
+state. The five limiter npn now have self-heating switched off (``selft=0``). At about
+0.3 uA each they would heat by about 3 mK. Both crossings then run to the end, with
+2.64 C and 1.27 C of error. At the typical corner the gain moves by 0.0001 %, and
+nonlinearity, error and supply current keep the figures of the README's results.
+
+Limiter bench operating point hung at fast, 1.08 V and 70 C
+-----------------------------------------------------------
+
+After the change above, the operating point of the limiter bench at ff, 1.08 V, 70 C
+with the passives at wcs hangs in gmin stepping, after the thermal node of the core's
+npn13G2 stacks receives NaN. Before the change the same point converged, so the state
+that the solver reaches depends on small changes elsewhere. Self-heating switched off in
+the stacks too lets the point finish in a minute, but ngspice's ``dc temp`` sweep then
+reads the output 12 to 21 uV low between 5 and 70 C against separate operating points,
+so the sense bench would read 0.193 C of nonlinearity at typical instead of 0.149 C.
+Guesses for ``ibe1``, ``ibe8`` and the emitter node also let the point finish, but have
+not been run on the other DC decks and mismatch samples. This case is open.

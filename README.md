@@ -87,7 +87,7 @@ Other targets run outside CI, and `doc/design.rst` records their results:
 | `make headroom` | saturation margins at slow and fast, 0 and 70 C, trim 0000, 1000 and 1111, schematic |
 | `make mismatch-spread` | 200 mismatch samples at each of seeds 1001 and 2002, schematic |
 | `make mismatch-budget` | 200 mismatch samples at seed 3003 with one device group drawing mismatch at a time, in copies under build/ |
-| `make crossings` | the short benches and the enable bench at the 16 crossings of process, supply, temperature and passives |
+| `make -j 3 crossings` | the short benches and the enable bench at the 16 crossings of process, supply, temperature and passives |
 | `make layout-plot` | the layout picture in `doc/img/` |
 
 The specification asks for a script of the project's own that measures the latch-up tie
