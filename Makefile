@@ -2,11 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-<<<<<<< HEAD
-.PHONY: all typical test unit layout layout-plot signoff headroom mismatch-spread mismatch-budget clean
-=======
-.PHONY: all typical test unit signoff headroom mismatch-spread crossings clean
->>>>>>> crossings
+.PHONY: all typical test unit layout layout-plot signoff headroom mismatch-spread mismatch-budget crossings clean
 
 all: typical
 
@@ -74,7 +70,7 @@ headroom:
 # benches/crossings.toml. A missed row is a result and exits 1, so the recipe keeps the
 # printout and fails only on a worse exit. The table fails on any run without figures.
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml)
-CROSSING_BENCHES := gain sense supply limiter enable
+CROSSING_BENCHES := gain headroom sense supply limiter enable
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 CROSSING_SOURCES := benches/crossings.toml signoff/tsense.toml signoff/tsense.limits.toml $(wildcard spice/*.spice) \
 	benches/figures.py benches/constants.inc benches/nodeset.inc
@@ -83,10 +79,11 @@ crossings: $(CROSSING_RUNS)
 	@python3 benches/crossings.py signoff/tsense.limits.toml $^
 
 .SECONDEXPANSION:
-$(CROSSING_RUNS): build/crossings/%.log: $(CROSSING_SOURCES) benches/$$(*D).sp
+$(CROSSING_RUNS): build/crossings/%.log: $(CROSSING_SOURCES) benches/$$(*D).sp | layout
 	@mkdir -p $(@D)
 	@temp=$$(echo $(*F) | sed 's/.*_\([0-9]*\)c_.*/\1/'); \
-	signoff sim -j 1 benches/crossings.toml $(*D) --corner $(*F) --at temp=$$temp --out build/crossings/$* > $@.part 2>&1; \
+	view=$$([ $(*D) = headroom ] && echo --schematic); \
+	signoff sim -j 1 benches/crossings.toml $(*D) $$view --corner $(*F) --at temp=$$temp --out build/crossings/$* > $@.part 2>&1; \
 	status=$$?; \
 	if [ $$status -gt 1 ]; then cat $@.part; exit 1; fi; \
 	mv $@.part $@
