@@ -6,9 +6,11 @@ enable: start-up and settling under four enable sequences
 .option klu
 .param vdd=1.2
 
-* supply ramp in 10 us with en low, then en rising at 20 us
+* supply ramp in 10 us with en low, then en rising at 300 us
+* Hold en low this long so that the shutdown current, read just before the edge, is
+* leakage. At 20 us the node capacitances were still charging and read up to 37 times it.
 vsupply1 vdd1 0 pwl 0 0 10u {vdd}
-ven1 enable1 0 pwl 0 0 20u 0 20.01u {vdd}
+ven1 enable1 0 pwl 0 0 300u 0 300.01u {vdd}
 ren1 enable1 enpin1 1k
 rtrimhigh1 vdd1 trim31 1k
 rtrimlow1 trimlow1 0 1k

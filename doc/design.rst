@@ -46,8 +46,6 @@ current, so ``load_gate`` rises with temperature, from 1.13 V at fast and 0 C to
 at fast and 70 C, which keeps the one-unit pair device's margin when vbe1 falls. A MIM
 capacitor from the pass device's gate to ``load_gate`` sets the dominant pole. At slow
 and 1.08 V the pass device is fully on and ``load_gate`` sits at vdd.
-The limiter's npn have the kit's self-heating switched off, as the design notes explain
-under "Enable transient stopped at the en edge".
 
 Core
 ----
@@ -72,18 +70,21 @@ The core is drawn (see the layout description) and simulated from its extraction
 1.9 pF of wiring on each npn node. The bias block stays schematic and carries estimated
 wire loads of 20 to 40 fF on its gate lines and outputs.
 
-The npn13G2 units of the schematic run with self-heating off (``selft=0``). At well under
-1 uA a unit heats by less than 10 mK, and the model's thermal limiter took NaN from poor
-starting points and stalled operating points for minutes. The extracted core keeps the
-kit's default, since the extraction gives each unit only its emitter count.
+The limiter's npn13G2 run with self-heating off (``selft=0``). They would heat by about
+3 mK, and with en low their thermal node took NaN and stopped the enable transient at
+the en edge. The core's npn keep the kit's self-heating, as the extraction gives them.
+Every DC deck starts from guesses on every loop node and on both npn nodes, from which
+the operating point converges within seconds.
 
 Headroom
 --------
 
 The table gives VDS - VDSAT in mV for each saturated device of the core at trim codes
-0000, 1000 and 1111, from ``make headroom`` (bench gain, schematic). The limit is 3 UT
-at slow and 1.08 V, 70.6 mV at 0 C and 88.7 mV at 70 C. The one-unit side carries most of
-the tail current, so its pair device is the tightest at slow and cold.
+0000, 1000 and 1111, from ``make headroom`` (bench headroom, schematic). The limit is
+3 UT at slow and 1.08 V, 70.6 mV at 0 C and 88.7 mV at 70 C. The one-unit side carries
+most of the tail current, so its pair device is the tightest at slow and cold. At fast and
+70 C the tail mirror keeps 88.3 mV, 0.4 mV under 3 UT, where the plan set no limit. The
+gain rows hold there.
 
 .. list-table::
    :header-rows: 1
@@ -100,111 +101,111 @@ the tail current, so its pair device is the tightest at slow and cold.
    * - slow_cold
      - 0 C
      - 0000
-     - 113
-     - 215
+     - 119
+     - 222
      - 269
      - 237
-     - 201
-     - 182
+     - 195
+     - 180
    * - slow_cold
      - 0 C
      - 1000
-     - 101
-     - 209
-     - 273
+     - 107
+     - 216
+     - 272
      - 239
-     - 201
-     - 182
+     - 195
+     - 180
    * - slow_cold
      - 0 C
      - 1111
-     - 88
-     - 203
+     - 94
+     - 209
      - 276
      - 242
-     - 201
-     - 182
+     - 195
+     - 180
    * - slow_cold
      - 70 C
      - 0000
-     - 133
-     - 262
+     - 141
+     - 270
      - 223
      - 183
-     - 105
-     - 105
+     - 96
+     - 100
    * - slow_cold
      - 70 C
      - 1000
-     - 116
-     - 253
+     - 124
+     - 261
      - 228
      - 187
-     - 104
-     - 105
+     - 96
+     - 100
    * - slow_cold
      - 70 C
      - 1111
-     - 97
-     - 243
+     - 105
+     - 251
      - 234
      - 191
-     - 104
-     - 105
+     - 96
+     - 100
    * - fast_hot
      - 0 C
      - 0000
-     - 157
-     - 262
+     - 167
+     - 272
      - 228
      - 196
-     - 241
-     - 150
+     - 234
+     - 149
    * - fast_hot
      - 0 C
      - 1000
-     - 141
-     - 253
+     - 151
+     - 263
      - 233
-     - 199
-     - 240
-     - 150
+     - 200
+     - 234
+     - 149
    * - fast_hot
      - 0 C
      - 1111
-     - 123
-     - 243
-     - 237
-     - 203
-     - 240
-     - 150
+     - 133
+     - 253
+     - 238
+     - 204
+     - 234
+     - 149
    * - fast_hot
      - 70 C
      - 0000
-     - 215
-     - 347
-     - 186
-     - 145
-     - 145
-     - 90
+     - 228
+     - 361
+     - 187
+     - 146
+     - 137
+     - 88
    * - fast_hot
      - 70 C
      - 1000
-     - 194
-     - 335
-     - 192
-     - 150
-     - 145
-     - 90
+     - 208
+     - 348
+     - 193
+     - 151
+     - 136
+     - 88
    * - fast_hot
      - 70 C
      - 1111
-     - 171
-     - 321
+     - 184
+     - 335
      - 199
-     - 156
-     - 145
-     - 90
+     - 157
+     - 136
+     - 88
 
 Crossings
 ---------
@@ -429,13 +430,97 @@ Budgets and mismatch
 --------------------
 
 The supply current at typical, 1.2 V and 37 C, given in the README's results, divides
-as follows: 4 uA in the beta multiplier, 6 uA in the npn stacks, 2 uA in the
+as follows: 4 uA in the beta multiplier, 6 uA in the npn stacks, 12 uA in the
 self-cascode reference, 2 uA at the tail mirror's input, 10 uA in the pair and about
 1.8 uA in the limiter.
 
 The mismatch row is the sigma of the output over 30 fixed-seed samples of the whole
-circuit at typical and 37 C, given in the README's results. ``make mismatch-spread``
-runs 100 samples and gives 2.60 C, with 2.73 mV of VBE sigma for a lone npn13G2
-instance at 3 uA beside it. One instance against eight would give about 16 C. The 48
-against 384 instances bring the npn share to about 0.42 mV of delta-VBE, or 2.3 C at the
-output, and the MOS devices and mirrors add the rest.
+circuit at typical and 37 C, given in the README's results. Beside it,
+``make mismatch-spread`` draws 200 samples at each of seeds 1001 and 2002 on the
+schematic. They give 2.230 and 2.348 C, and 2.287 C pooled over the 400 samples, against
+the aim of 2.4 C. The longest operating point of those runs took 9 s.
+
+``make mismatch-budget`` draws 200 samples at seed 3003 with only one device group's
+mismatch on (``mm_ok=0`` on every other device, in copies under build/). The first column
+is the circuit before this step (48 against 384 npn instances, the reference at its first
+size, one sense and four diode units in the limiter), the second the circuit as it
+stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Before (C)
+     - Now (C)
+   * - all
+     - every device
+     - 2.924
+     - 2.445
+   * - npn
+     - both stacks
+     - 2.095
+     - 1.934
+   * - reference
+     - self-cascode reference and ``itail``
+     - 1.492
+     - 0.660
+   * - multiplier
+     - beta multiplier, ``ibe1`` and ``ibe8`` outputs
+     - 0.385
+     - 0.338
+   * - core MOS
+     - pair, loads, trim, tail mirror, replica, lift
+     - 0.695
+     - 0.695
+   * - limiter
+     - load gate limiter
+     - 1.034
+     - 0.537
+
+The groups add in quadrature to 2.884 C before, against 2.924 C for all devices
+together, and to 2.250 C now, against 2.445 C. A 200-sample sigma has a standard error
+near 5 %, and seed 3003 draws high for this circuit beside the 2.230 and 2.348 C of the
+spread. The three seeds together give 2.34 C over 600 samples. The npn stacks set the floor. The kit gives each npn13G2 instance its own area
+factor with a sigma of 10 %, so 64 against 512 instances leave about 0.35 mV of
+delta-VBE sigma, near 1.9 C at the output.
+
+The reference was sized against its settling and current. The table gives the gate area
+of its mirror, PTAT pair and self-cascode devices, the current of the reference and
+``itail``, and the output's settling after en in one enable sequence at slow_cold and 0 C
+(from a scratch deck that saves the inner nodes, with 64 against 512 npn instances). The
+attempts and their figures are kept in ``doc/attempts/mismatch.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference devices
+     - Gate area (um2)
+     - Current (uA)
+     - Settling (us)
+     - Reference group (C)
+   * - first size
+     - 1243
+     - 4
+     - 8.7
+     - 1.49
+   * - larger units, same current, PMOS 12.5 x 12.5 um
+     - 5534
+     - 4
+     - 36.6
+     - not run
+   * - larger units, same current, PMOS 25 x 25 um
+     - 10222
+     - 4
+     - 59.5
+     - not run
+   * - four copies at four times the current
+     - 4597
+     - 10
+     - 11.0
+     - 0.80
+   * - six copies at six times the current
+     - 6833
+     - 14
+     - 10.0
+     - 0.660

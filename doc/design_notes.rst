@@ -149,8 +149,9 @@ failed on nearly every sample, and on a few the stepping that took over ran for 
 the core's stacks cured the NaN but was not kept, because the extraction gives the drawn
 units the kit's default and because ngspice's ``dc temp`` sweep then disagrees with
 separate operating points (see below). ``benches/nodeset.inc`` now guesses every loop
-node and the npn nodes, from which Newton converges directly, and gmin is stepped in a
-fixed ladder of 20 instead of the dynamic stepping.
+node and the npn nodes, from which Newton converges directly on most samples and the
+dynamic gmin stepping within seconds on the rest. A fixed ladder of 20 gmin steps was
+tried in place of the dynamic stepping and failed outright on 4 samples of 200.
 
 Load gate spread by the limiter's npn
 -------------------------------------

@@ -208,25 +208,26 @@ R-8 come from the first of these, R-9 to R-13 from the second.
      - serious
      - The mismatch row read 2.36 C over its 30 fixed seeds, but 200 samples at other
        seeds gave 2.8 to 3.1 C, so the row held by the draw of its seeds.
-     - 64 against 512 npn instances, a reference of four times the devices at four
-       times the current, a limiter whose sense device and diodes are four units each,
-       and ibe1 and ibe8 at four times their area. The budget and each attempt are in
-       the design description and the mismatch attempts record.
+     - 64 against 512 npn instances, a reference of six times the devices at six times
+       the current, a limiter whose sense device and diodes are eight units each, and
+       ibe1 and ibe8 at four times their area. 400 samples at seeds 1001 and 2002 give
+       2.287 C. The budget and each attempt are in the design description and the
+       mismatch attempts record.
      - mismatch row, ``make mismatch-spread``, ``make mismatch-budget``
    * - R-2
      - serious
      - The enable bench stopped with a time step too small at the en edge, in the
        limiter's npn13G2, at ff, 1.08 V, 70 C with res, cap and hbt at wcs.
-     - Self-heating off in every npn13G2 of the schematic (``selft=0``), whose heating at
-       these currents is under 10 mK.
+     - Self-heating off in the limiter's npn13G2 (``selft=0``), whose heating at these
+       currents is about 3 mK.
      - ``make crossings``
    * - R-3
      - moderate
      - Mismatch samples took minutes for their operating point after NaN in the npn
        thermal limiter.
-     - Self-heating off in the schematic's npn, guesses on every loop node so that Newton
-       converges directly, and a fixed ladder of 20 gmin steps in place of the dynamic
-       stepping.
+     - Guesses on every loop node and both npn nodes, from which Newton converges
+       directly or after a few seconds of gmin stepping, and self-heating off in the
+       limiter's npn.
      - ``make mismatch-spread`` (400 samples, longest operating point given in the design
        description)
    * - R-4
@@ -275,8 +276,9 @@ R-8 come from the first of these, R-9 to R-13 from the second.
      - moderate
      - The budget's shares did not add up to the measured sigma, and one 200-sample sigma
        has a standard error near 0.12 C.
-     - The shares were measured again with 200 samples each and add in quadrature to
-       within 2 % of the whole, and the target is judged on 400 pooled samples.
+     - The shares were measured again with 200 samples each. They add in quadrature to
+       2.884 C against 2.924 C measured before the change, and to 2.250 C against 2.445 C
+       after it. The target is judged on 400 pooled samples, which give 2.287 C.
      - ``make mismatch-budget``, ``make mismatch-spread``
    * - R-12
      - moderate
@@ -292,3 +294,51 @@ R-8 come from the first of these, R-9 to R-13 from the second.
        writes no second check of what the sign-off checks. The layout description and
        the README state this requirement as not met.
      - sign-off DRC of the core
+
+The changed plan of this step (64 against 512 npn instances, the wider reference, the
+limiter's sense and diode units, the longer emitter current outputs, self-heating and
+operating-point guesses, the guard on ``itail``, and the shutdown row) went to one more
+reviewer, who got only the requirements and the changed plan and ran scratch simulations
+of a copy of the circuit with the reference at four times its first size. Its findings
+are R2-1 to R2-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - moderate
+     - The extraction gives the drawn npn units the kit's self-heating. Every DC run on the
+       extracted core printed NaN from the thermal limiter, and with guesses on the npn
+       nodes only, one mismatch sample of 400 took 343 s for its operating point and two
+       took 125 to 143 s. The row's own 30 seeds took at most 16 s.
+     - Guesses on every loop node, from which the operating point converges within
+       seconds. The extraction cannot carry ``selft=0``, so the drawn core keeps the kit's
+       self-heating, which heats a unit by well under 1 mK.
+     - mismatch row on the extracted core, 200 samples at seed 2002 on the extracted core
+       (longest operating point in the design description)
+   * - R2-2
+     - moderate
+     - With the core's layout key, ``make mismatch-budget`` simulated the extracted core,
+       whose devices the group patterns cannot name, and failed without the GDS.
+     - The budget and the spread run with ``--schematic``, as the specification's row is
+       a schematic figure.
+     - ``make mismatch-budget``, ``make mismatch-spread``
+   * - R2-3
+     - minor
+     - The shutdown figure, read 1 to 6 us before an en edge at 20 us, mostly measured the
+       nodes still charging: 24.0 nA against 0.65 nA of leakage at slow_cold and 0 C, and
+       75.1 against 65.5 nA at fast_hot and 70 C.
+     - The first enable sequence holds en low until 300 us, so the window reads leakage.
+     - shutdown_current row, ``make crossings``
+   * - R2-4
+     - minor
+     - The plan gave 9 to 11 us of settling at slow_cold and 0 C, but the enable bench
+       reads 11.5 us there (the en pulse sequence) and 12.7 us at slow, 1.08 V and 70 C.
+     - None needed, the row's limit is 20 us. The results give the measured worst case.
+     - settling row

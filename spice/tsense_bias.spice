@@ -64,9 +64,9 @@ xclamp_ptat ptat_gate disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum
 * Hold the load gates about 0.5 V above one vbe instead of at vdd, because with the
 * gates on vdd the outputs and the pair drains follow the supply and move the reading.
 xlimit_resistor load_gate limit_base vss rhigh w=0.5u l=166.7u b=0 ; 526 kOhm at 37 C, 0.53 V at four times the sink current
-* Turn self-heating off in the limiter's npn, because at these currents it heats them by
-* under 10 mK, and its thermal limiter can take NaN from a poor starting point and stall
-* the operating point for minutes.
+* Turn self-heating off in the limiter's npn, which it would heat by about 3 mK. With en
+* low they float at leakage current, their thermal node took NaN, and the enable transient
+* stopped at the en edge.
 * Four diodes of eight units and a sense device of eight units set the level. With one unit
 * each the area mismatch between sense and diodes spread load_gate by 52 mV.
 xlimit_diode1 limit_base limit_base limit_emitter vss npn13G2 Nx=1 selft=0 ; each group of eight carries the sense current

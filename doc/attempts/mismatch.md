@@ -5,8 +5,9 @@ target of these attempts is at most 2.4 C over 400 samples pooled from seeds 100
 (`make mismatch-spread`), aimed at 2.2 C. Budgets come from `make mismatch-budget`, 200
 samples at seed 3003 with only the named group drawing mismatch. Settling is the output's
 settling to 0.1 C after the en edge in one enable sequence at slow_cold and 0 C, from a
-scratch deck that saves the inner nodes. Every attempt below was run on the schematic with
-the npn self-heating off and the npn node guesses in place.
+scratch deck that saves the inner nodes. Every attempt ran on the schematic. Attempts 1 to
+5 had self-heating off in the core's npn, which moves the sigma by under 0.001 C, since
+attempt 6 gave 2.2302 and 2.3480 C with it off and 2.2302 and 2.3476 C with it on.
 
 ## Starting point
 
@@ -66,4 +67,18 @@ Settling 11.1 us, limiter ringing 0.02 % at typical. All devices 2.340 C at seed
 
 Attempt 4 with ibe1 and ibe8 at 75 um x 20 um, four times their area at the same W/L.
 
-Settling 9.3 us.
+Settling 9.3 us. `make mismatch-spread` gave 2.403 C at seed 1001 and 2.417 C at seed 2002,
+2.414 C pooled over 400 samples, which misses the 2.4 C target. By group at seed 3003: all
+2.338, npn 1.934, reference 0.799, multiplier 0.329, core MOS 0.695, limiter 0.663 C.
+
+## Attempt 6
+
+Attempt 5 with every reference device six copies of its first size at six times the
+current (14 uA with itail, 4 uA more than attempt 5), the limiter's sense device and each
+diode eight units, and its resistor at 526 kOhm.
+
+Settling 10.0 us, supply current 35.5 uA at typical and 37 C, limiter ringing 0.02 % at
+typical. `make mismatch-spread` gave 2.230 C at seed 1001 and 2.348 C at seed 2002, 2.287 C
+pooled over 400 samples, which meets the 2.4 C target but not the 2.2 C aim. By group at
+seed 3003: all 2.445, npn 1.934, reference 0.660, multiplier 0.338, core MOS 0.695, limiter
+0.537 C. This is the circuit as built.
