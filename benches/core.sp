@@ -2,6 +2,7 @@ core: small-signal differential gain of the drawn core at the delta-VBE operatin
 .include ../spice/tsense.spice
 .include ../spice/tsense_bias.spice
 .include constants.inc
+.param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2
 

@@ -1,6 +1,7 @@
 gain: small-signal differential gain at the delta-VBE operating point
 .include ../spice/tsense.spice
 .include constants.inc
+.param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2
 

@@ -1,5 +1,6 @@
 headroom: saturation margins and inversion level at the operating point, schematic only
 .include ../spice/tsense.spice
+.param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2
 

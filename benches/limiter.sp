@@ -1,6 +1,7 @@
 limiter: load_gate after a step of the load current, showing the limiter loop stable
 .include ../spice/tsense.spice
 .include constants.inc
+.param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2
 

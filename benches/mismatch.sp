@@ -1,6 +1,7 @@
 mismatch: one sample of the whole circuit
 .include ../spice/tsense.spice
 .include constants.inc
+.param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2
 

@@ -1,6 +1,7 @@
 noise: output noise of outp - outn from 1 Hz to 1 kHz
 .include ../spice/tsense.spice
 .include constants.inc
+.param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2
 

@@ -1,6 +1,7 @@
 sense: output over temperature at the corner's process and supply
 .include ../spice/tsense.spice
 .include constants.inc
+.param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2
 

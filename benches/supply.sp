@@ -1,6 +1,7 @@
 supply: output over a 1.08 to 1.32 V supply
 .include ../spice/tsense.spice
 .include constants.inc
+.param guess_vdd=1.08 ; the sweep's first point
 .include nodeset.inc
 .param vdd=1.2
 
