@@ -148,10 +148,13 @@ failed on nearly every sample, and on a few the stepping that took over ran for 
 7 minutes, some after NaN in the npn thermal limiter and one without. Self-heating off in
 the core's stacks cured the NaN but was not kept, because the extraction gives the drawn
 units the kit's default and because ngspice's ``dc temp`` sweep then disagrees with
-separate operating points (see below). ``benches/nodeset.inc`` now guesses every loop
-node and the npn nodes, from which Newton converges directly on most samples and the
-dynamic gmin stepping within seconds on the rest. A fixed ladder of 20 gmin steps was
-tried in place of the dynamic stepping and failed outright on 4 samples of 200.
+separate operating points (see below). A fixed ladder of 20 gmin steps in place of the
+dynamic stepping failed outright on 4 samples of 200. ``benches/nodeset.inc`` now guesses
+every loop node and both npn nodes at the supply of the deck's first operating point,
+from which Newton converges directly or after seconds of gmin stepping. Guesses on the
+limiter's drive and sink nodes stalled the sense and supply decks at 1.08 V, where the
+limiter is in dropout and those nodes sit near 0.1 V instead of 0.64 and 0.26 V, so they
+take none.
 
 Load gate spread by the limiter's npn
 -------------------------------------
@@ -196,5 +199,6 @@ that the solver reaches depends on small changes elsewhere. Self-heating switche
 the stacks too lets the point finish in a minute, but ngspice's ``dc temp`` sweep then
 reads the output 12 to 21 uV low between 5 and 70 C against separate operating points,
 so the sense bench would read 0.193 C of nonlinearity at typical instead of 0.149 C.
-Guesses for ``ibe1``, ``ibe8`` and the emitter node also let the point finish, but have
-not been run on the other DC decks and mismatch samples. This case is open.
+Guesses on every loop node and both npn nodes, as "Operating point stalled on mismatch
+samples" describes, let the point finish, and the crossings run of the circuit as built
+gives its figures.

@@ -225,9 +225,9 @@ R-8 come from the first of these, R-9 to R-13 from the second.
      - moderate
      - Mismatch samples took minutes for their operating point after NaN in the npn
        thermal limiter.
-     - Guesses on every loop node and both npn nodes, from which Newton converges
-       directly or after a few seconds of gmin stepping, and self-heating off in the
-       limiter's npn.
+     - Guesses on the bias loops and both npn nodes at each deck's starting supply, from
+       which Newton converges directly or after seconds of gmin stepping, and
+       self-heating off in the limiter's npn.
      - ``make mismatch-spread`` (400 samples, longest operating point given in the design
        description)
    * - R-4
@@ -317,9 +317,10 @@ are R2-1 to R2-4.
        extracted core printed NaN from the thermal limiter, and with guesses on the npn
        nodes only, one mismatch sample of 400 took 343 s for its operating point and two
        took 125 to 143 s. The row's own 30 seeds took at most 16 s.
-     - Guesses on every loop node, from which the operating point converges within
-       seconds. The extraction cannot carry ``selft=0``, so the drawn core keeps the kit's
-       self-heating, which heats a unit by well under 1 mK.
+     - Guesses on the bias loops and both npn nodes at each deck's starting supply, from
+       which the operating point converges within seconds. The extraction cannot carry
+       ``selft=0``, so the drawn core keeps the kit's self-heating, which heats a unit by
+       well under 1 mK.
      - mismatch row on the extracted core, 200 samples at seed 2002 on the extracted core
        (longest operating point in the design description)
    * - R2-2
