@@ -210,19 +210,22 @@ gain rows hold there.
 Crossings
 ---------
 
-``make -j 3 crossings`` runs the gain, sense, supply, limiter and enable benches once at
-each crossing of the specification's ranges, outside CI. The crossings are ss and ff,
-each at 1.08 and 1.32 V and at 0 and 70 C, with res, cap and hbt at the process's own
-extreme (wcs with ss, bcs with ff) and at the opposite one. They are the corners of the
-scratch configuration ``benches/crossings.toml``, which adds them to
-``signoff/tsense.toml``, and each run takes its corner's temperature. The sense bench
-sweeps its own temperature and the supply bench its own supply, so their runs at 0 and
-70 C agree, and so do the supply bench's runs at 1.08 and 1.32 V. The target prints one
-line a run with its figures and the verdicts of the rows that hold at every corner, and
-fails on any run that gives no figures.
+``make -j 8 crossings`` runs the gain, headroom, sense, supply, limiter and enable benches
+once at each crossing of the specification's ranges, outside CI. The crossings are ss
+and ff, each at 1.08 and 1.32 V and at 0 and 70 C, with res, cap and hbt at the process's
+own extreme (wcs with ss, bcs with ff) and at the opposite one. They are the corners of
+the scratch configuration ``benches/crossings.toml``, which adds them to
+``signoff/tsense.toml``, and each run takes its corner's temperature. The headroom bench
+runs on the schematic, every other bench on the extracted core. The sense bench sweeps
+its own temperature and the supply bench its own supply, so their runs at 0 and 70 C
+agree, and so do the supply bench's runs at 1.08 and 1.32 V. The target prints one line
+a run with its figures and the verdicts of the rows that hold at every corner, and fails
+on any run that gives no figures.
 
-The table gives the figures of that command on commit 7c8876d. The margins are
-VDS - VDSAT from the gain bench, and "none" marks a run that gave no figures.
+The table gives the figures of that command on the circuit of commit 2d4d34e. Runs made
+before the operating-point guesses moved to each deck's starting supply were kept, since
+a guess does not move the operating point that it leads to. One supply run that had
+stalled under the earlier guesses was run again.
 
 .. list-table::
    :header-rows: 1
@@ -237,194 +240,199 @@ VDS - VDSAT from the gain bench, and "none" marks a run that gave no figures.
      - Error after enable (C)
      - Settling (us)
      - Supply current (uA)
+     - Shutdown current (nA)
    * - ss, 1.08 V, 0 C, wcs
      - -1.08
-     - 101
-     - 182
+     - 107
+     - 180
      - 0.127
-     - 0.97
-     - 0.04
-     - 4.56
-     - 9.3
-     - 19.7
+     - 0.95
+     - 0.12
+     - 4.46
+     - 11.9
+     - 28.4
+     - 1.1
    * - ss, 1.08 V, 0 C, bcs
      - -1.07
-     - 99
-     - 183
+     - 106
+     - 181
      - 0.128
-     - 1.08
+     - 1.07
      - 0.00
-     - 4.60
-     - 7.2
-     - 25.0
+     - 4.51
+     - 12.2
+     - 33.6
+     - 1.0
    * - ss, 1.08 V, 70 C, wcs
      - -1.60
-     - 116
-     - 105
+     - 124
+     - 100
      - 0.127
-     - 1.74
+     - 1.76
      - 0.00
-     - 3.21
-     - 9.7
-     - 24.1
+     - 3.10
+     - 13.9
+     - 33.4
+     - 11.7
    * - ss, 1.08 V, 70 C, bcs
-     - -1.59
-     - 112
-     - 107
+     - -1.60
+     - 120
+     - 102
      - 0.128
-     - 2.02
+     - 2.06
      - 0.00
-     - 3.28
-     - 10.1
-     - 32.2
+     - 3.18
+     - 13.5
+     - 41.5
+     - 11.7
    * - ss, 1.32 V, 0 C, wcs
      - -0.70
-     - 110
-     - 182
-     - 0.153
-     - 0.97
+     - 117
+     - 180
+     - 0.154
+     - 0.95
      - 0.02
-     - 3.59
-     - 8.0
-     - 20.0
+     - 3.51
+     - 13.2
+     - 28.8
+     - 1.3
    * - ss, 1.32 V, 0 C, bcs
      - -0.65
-     - 114
-     - 183
-     - 0.163
-     - 1.08
-     - 0.19
-     - 3.52
-     - 8.8
-     - 25.4
+     - 122
+     - 181
+     - 0.165
+     - 1.07
+     - 0.31
+     - 3.44
+     - 9.2
+     - 34.2
+     - 1.3
    * - ss, 1.32 V, 70 C, wcs
-     - -1.09
-     - 158
-     - 105
-     - 0.153
-     - 1.74
-     - 0.04
-     - 1.47
-     - 9.5
-     - 24.5
+     - -1.08
+     - 168
+     - 100
+     - 0.154
+     - 1.76
+     - 0.05
+     - 1.34
+     - 12.1
+     - 33.9
+     - 12.7
    * - ss, 1.32 V, 70 C, bcs
-     - -1.01
-     - 166
-     - 107
-     - 0.163
-     - 2.02
-     - 0.34
-     - 1.27
-     - 9.5
-     - 32.9
+     - -1.00
+     - 178
+     - 102
+     - 0.165
+     - 2.06
+     - 0.52
+     - 1.13
+     - 11.8
+     - 42.2
+     - 12.7
    * - ff, 1.08 V, 0 C, bcs
      - +1.19
-     - 97
-     - 150
-     - 0.093
-     - 1.64
+     - 104
+     - 149
+     - 0.136
+     - 1.68
      - 0.00
-     - 0.73
-     - 9.5
-     - 27.2
+     - 0.85
+     - 10.9
+     - 37.3
+     - 5.8
    * - ff, 1.08 V, 0 C, wcs
      - +1.19
-     - 99
+     - 106
      - 149
-     - 0.090
-     - 1.61
+     - 0.134
+     - 1.65
      - 0.00
-     - 0.63
-     - 14.9
-     - 21.9
+     - 0.77
+     - 15.7
+     - 32.0
+     - 5.8
    * - ff, 1.08 V, 70 C, bcs
-     - +0.30
-     - 111
-     - 90
-     - 0.093
-     - 2.62
+     - +0.37
+     - 120
+     - 88
+     - 0.136
+     - 2.70
      - 0.00
-     - 2.68
-     - 9.4
-     - 34.2
+     - 3.02
+     - 13.5
+     - 44.7
+     - 60.6
    * - ff, 1.08 V, 70 C, wcs
-     - +0.29
-     - 115
-     - 89
-     - 0.090
-     - 2.48
-     - none
-     - 2.64
-     - 10.6
-     - 26.0
+     - +0.37
+     - 123
+     - 87
+     - 0.134
+     - 2.55
+     - 0.00
+     - 3.00
+     - 14.1
+     - 36.6
+     - 60.6
    * - ff, 1.32 V, 0 C, bcs
-     - +1.77
-     - 141
-     - 150
-     - 0.121
-     - 1.64
-     - 0.14
-     - 2.36
-     - 8.9
-     - 27.8
-   * - ff, 1.32 V, 0 C, wcs
-     - +1.77
-     - 142
-     - 150
-     - 0.110
-     - 1.61
-     - 0.01
-     - 2.24
-     - 14.2
-     - 22.3
-   * - ff, 1.32 V, 70 C, bcs
-     - +1.02
-     - 194
-     - 90
-     - 0.121
-     - 2.62
-     - 0.23
-     - 5.30
+     - +1.80
+     - 151
+     - 149
+     - 0.169
+     - 1.68
+     - 0.21
+     - 2.53
      - 10.3
-     - 34.9
-   * - ff, 1.32 V, 70 C, wcs
-     - +0.98
-     - 192
-     - 89
-     - 0.110
-     - 2.48
+     - 37.9
+     - 8.1
+   * - ff, 1.32 V, 0 C, wcs
+     - +1.79
+     - 152
+     - 149
+     - 0.160
+     - 1.65
      - 0.02
-     - 5.12
-     - 9.6
-     - 26.6
+     - 2.42
+     - 15.5
+     - 32.5
+     - 8.1
+   * - ff, 1.32 V, 70 C, bcs
+     - +1.12
+     - 208
+     - 88
+     - 0.169
+     - 2.70
+     - 0.32
+     - 5.72
+     - 12.6
+     - 45.5
+     - 66.9
+   * - ff, 1.32 V, 70 C, wcs
+     - +1.08
+     - 204
+     - 88
+     - 0.160
+     - 2.55
+     - 0.03
+     - 5.55
+     - 13.3
+     - 37.2
+     - 66.8
 
-Every row that holds at every corner is met at every crossing that gave figures. The
-supply current row holds at the typical corner only, and the largest current at a
-crossing is 34.9 uA at ff, 1.32 V, 70 C, bcs. The one-unit pair device keeps at least
-97 mV, above 3 UT at 0 C (70.6 mV). The tail mirror keeps 89 mV at ff and 70 C, less
-than 1 mV above 3 UT at 70 C (88.7 mV), a rule that the headroom table applies at slow
-only.
+Every row that holds at every corner is met at every crossing. The supply current row
+holds at the typical corner only, and the largest current at a crossing is 45.5 uA at ff,
+1.32 V, 70 C, bcs. The shutdown current reaches 66.9 nA at ff and 70 C, under the
+project's 100 nA. The one-unit pair device keeps at least 104 mV, above 3 UT at 0 C
+(70.6 mV). The tail mirror keeps 87.4 to 88.3 mV at ff and 70 C, up to 1.3 mV under 3 UT
+at 70 C (88.7 mV), a rule that the headroom table applies at slow only, and the gain rows
+hold there. Settling is longest at ff, 1.08 V, 0 C, wcs, with 15.7 us.
 
-At 1.08 V the limiter's pass device is in dropout at every crossing that gave figures,
-with ``load_gate`` 2.3 to 4.2 mV below vdd, so the load step moves ``load_gate`` by at
-most 0.5 mV and the overshoot figure does not exercise the loop there. At 1.32 V the worst overshoot is
-0.34 %.
+At 1.08 V the limiter's pass device is in dropout, so the load step hardly moves
+``load_gate`` and the overshoot figure does not exercise the loop there. At 1.32 V the
+worst overshoot is 0.52 %.
 
-The limiter bench at ff, 1.08 V, 70 C, wcs gives no figures, because its operating point
-had not finished when the sign-off stopped it after 30 minutes. The self-heating node of
-the kit's npn13G2 in the core's stacks receives NaN in the first iterations, and gmin
-stepping does not recover. With self-heating switched off in the stacks too, this run
-finishes in a minute, but ngspice's ``dc temp`` sweep then reads the output 12 to 21 uV
-low between 5 and 70 C at typical against separate operating points, and the sense
-bench's nonlinearity at typical reads 0.193 C instead of 0.149 C. Guesses for ``ibe1``,
-``ibe8`` and the emitter node in ``benches/nodeset.inc`` also let this run finish, but
-were not tried on the other DC decks. The stacks keep their self-heating, and this run
-stays open.
-
-Before the change to the limiter npn that the design notes record under "Enable
-transient stopped at the en edge", the same command on commit fc68d9b stopped the enable
-bench at ff, 1.08 V, 70 C, wcs and at ss, 1.32 V, 70 C, bcs, and gave the enable
-figures of the other crossings within 0.002 C of error and 0.005 us of settling.
+Before the limiter's npn lost their self-heating (see the design notes under "Enable
+transient stopped at the en edge"), the enable bench stopped at ff, 1.08 V, 70 C, wcs and
+at ss, 1.32 V, 70 C, bcs.
 
 Budgets and mismatch
 --------------------

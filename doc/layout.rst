@@ -111,8 +111,8 @@ dummies, and each of the 166 MOS fingers as its own instance. The planted fault
 ``npn_position_swapped`` straps the one-unit instance at column 2, row 2 to ``ibe8``, and
 LVS reports 63 one-unit emitters against 64.
 
-Results of one run of ``signoff run signoff/tsense_core.toml`` on this layout, which
-ended in SIGNOFF PASS.
+Results of ``signoff run signoff/tsense_core.toml`` on this layout as ``.ci/run`` ran it
+on a clean clone, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -122,14 +122,15 @@ ended in SIGNOFF PASS.
    * - drc
      - no violation
    * - lvs
-     - match
+     - 608 devices and 12 ports match
    * - area
      - 93478 um2
    * - wiring capacitance
-     - 4.99 pF in all, and counting coupling 1.89 pF on ``ibe1``, 1.93 pF on ``ibe8``,
-       1.07 pF on ``emitter`` and 0.20 to 0.21 pF on ``tail``, ``outp`` and ``outn``
+     - 4991 fF in all, and counting coupling 1.89 pF on ``ibe1``, 1.93 pF on ``ibe8``,
+       1.07 pF on ``emitter`` and 0.20 to 0.21 pF on ``tail``, ``outp`` and ``outn``, summed
+       from ``signoff extract signoff/tsense_core.toml``
    * - core_gain, limit 3 %
-     - -1.60 % at slow_cold and 70 C to +1.76 % at fast_hot and 0 C
+     - -1.60 % at slow_cold and 70 C to +1.80 % at fast_hot and 0 C
    * - npn_position_swapped
      - caught by lvs
 

@@ -40,33 +40,38 @@ designing in `doc/design_notes.rst`.
 
 ## Results
 
-Figures from `signoff run signoff/tsense.toml` as `.ci/run` ran it on a clean clone of
-this tree, schematic with estimated wire loads, before trim at code 1000. The worst
-case is taken over the corners that each row names, at 0, 37 and 70 C where the row
-sweeps temperature. The core's estimated wire loads have since left its schematic, now
-that it is drawn, and this table has not been run again without them. The drawn core's
-own row is in `doc/layout.rst`.
+Figures from `signoff run` on `signoff/tsense.toml` and `signoff/tsense_core.toml` as
+`.ci/run` ran them on a clean clone of this tree, with the core simulated from its
+extracted layout (wiring capacitance only) and the bias block from its schematic with
+estimated wire loads, before trim at code 1000. The worst case is taken over the corners
+that each row names, at 0, 37 and 70 C where the row sweeps temperature.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, temperature error at typical | at most 5 C | 1.50 C | typical, 70 C | met |
-| function, temperature error at every corner | at most 15 C | 5.30 C | fast_hot, 70 C | met |
-| nonlinearity, 0 to 70 C | at most 0.5 C | 0.149 C | typical | met |
-| gain against the typical 37 C value | within 3 % | +1.77 % | fast_hot, 0 C | met |
-| gain_reference | within 0.3 % | +0.002 % | typical, 37 C | met |
-| supply_shift, 1.08 to 1.32 V at 37 C | at most 4 C | 2.11 C | fast_hot | met |
-| mismatch sigma, 30 fixed seeds | at most 3 C | 2.36 C | typical | met |
-| settling after enable | at most 20 us | 10.3 us | fast_hot, 70 C | met |
-| supply_current at 1.2 V and 37 C | at most 40 uA | 25.8 uA | typical | met |
+| function_typical, temperature error at typical | at most 5 C | 1.69 C | typical, 70 C | met |
+| function, temperature error at every corner | at most 15 C | 5.72 C | fast_hot, 70 C | met |
+| nonlinearity, 0 to 70 C | at most 0.5 C | 0.169 C | fast_hot | met |
+| gain against the typical 37 C value | within 3 % | +1.80 % | fast_hot, 0 C | met |
+| gain_reference | within 0.3 % | +0.015 % | typical, 37 C | met |
+| supply_shift, 1.08 to 1.32 V at 37 C | at most 4 C | 2.17 C | fast_hot | met |
+| mismatch sigma, 30 fixed seeds | at most 3 C | 1.64 C | typical | met |
+| settling after enable | at most 20 us | 13.9 us | slow_cold, 70 C | met |
+| supply_current at 1.2 V and 37 C | at most 40 uA | 35.5 uA | typical | met |
 | model_agreement | at most 0.2 C | | | pending, the model is not built |
-| noise, 1 Hz to 1 kHz (stretch) | at most 0.05 C rms | 0.040 C rms | typical | met |
-| lone_npn_spread, one npn13G2 at 3 uA (stretch) | at least 1 mV | 3.05 mV | typical, 30 seeds | shown |
-| limiter_stability, ringing after a load step | at most 25 % | 0.23 % | fast_hot, 70 C | met |
+| noise, 1 Hz to 1 kHz (stretch) | at most 0.05 C rms | 0.020 C rms | typical | met |
+| lone_npn_spread, one npn13G2 at 3 uA (stretch) | at least 1 mV | 3.39 mV | typical, 30 seeds | shown |
+| limiter_stability, ringing after a load step | at most 25 % | 0.32 % | fast_hot, 70 C | met |
+| shutdown_current with en low (the project's row) | at most 100 nA | 66.9 nA | fast_hot, 70 C | met |
+| core_gain, the drawn core alone | within 3 % | +1.80 % | fast_hot, 0 C | met |
 
-The gain row ranges from -1.60 % at slow_cold and 70 C to +1.77 %. The lone npn13G2
-instance shows the kit's own spread per instance beside the mismatch row, and
-`doc/design.rst` relates the two. The planted faults `reference_kick_dead` and `trim_finger_swapped` are caught by
-the settling and gain rows.
+The gain row ranges from -1.60 % at slow_cold and 70 C to +1.80 %. The mismatch row's
+seeds draw afresh on the extracted netlist, whose MOS fingers are separate devices, and
+give 1.64 C there. On the schematic the same 30 seeds give 2.39 C, and 400 samples at
+seeds 1001 and 2002 give 2.29 C, which `doc/design.rst` breaks down by device group. The
+lone npn13G2 instance shows the kit's own spread per instance beside the mismatch row.
+The planted faults `reference_kick_dead` and `trim_finger_swapped` are caught by the
+settling and gain rows, and `npn_position_swapped` in the layout by LVS. The drawn core
+passes DRC and LVS and measures 214.0 x 436.8 um. The whole `.ci/run` took @CIMIN@ minutes.
 
 ## Use
 
