@@ -25,25 +25,24 @@ type. Its self-cascode pair has L = 25 um like the input pair, so ``itail`` (2 u
 tracks n mu Cox UT^2 (W/L) and the pair's inversion level holds over temperature and
 process. A PTAT pair at a density ratio of 16 sets the voltage across the lower device,
 and a shield device holds the sparse device's drain at 0.24 to 0.30 V so that its
-current does not follow the supply. Every device of the reference is four copies of its
-first size, run at four times the first current (1.6 uA in the PMOS diode), which halves
-its mismatch at the same settling. ``itail`` takes 5 PMOS units against the diode's 4.
+current does not follow the supply. Every device of the reference is six copies of its
+first size, run at six times the first current (2.4 uA in the PMOS diode), which cuts
+its mismatch at the same settling. ``itail`` takes 5 PMOS units against the diode's 6.
 The reference has its own static start-up.
 
 With ``en`` low, clamps pull every mirror gate to its rail, the multiplier resistor's
 foot is opened and the start-up branches are off, so the macro draws only leakage.
 
 The load gate limiter holds ``load_gate``, which feeds the gates and drains of the diode
-loads and trim fingers, about 0.5 V above one VBE instead of at vdd. A PMOS pass
-device from vdd carries the 10 uA of the loads. An rhigh resistor of 507 kOhm from
+loads and trim fingers, about 0.5 V above one VBE instead of at vdd. A PMOS pass device
+from vdd carries the 10 uA of the loads. An rhigh resistor of 526 kOhm at 37 C from
 ``load_gate`` feeds four npn diodes and the base of a sense npn, whose collector current
 is compared with a 0.25 uA sink taken from the beta multiplier. The sense device and
-each diode are four npn13G2 units, because with one unit each their area mismatch spread
-``load_gate`` by 52 mV sigma. The loop settles where the sense
-current equals the sink, so each diode carries the sink current too and the resistor
-(470 kOhm at 37 C) carries four times it. The sink follows the beta multiplier's PTAT
-current, so ``load_gate`` rises with temperature, from 1.13 V at fast and 0 C to 1.17 V
-at fast and 70 C, which keeps the one-unit pair device's margin when vbe1 falls. A MIM
+each diode are eight npn13G2 units, because with one unit each their area mismatch
+spread ``load_gate`` by 52 mV sigma. The loop settles where the sense current equals the
+sink, so each diode carries the sink current too and the resistor carries four times it.
+The sink follows the beta multiplier's PTAT current, so ``load_gate`` rises with
+temperature, which keeps the one-unit pair device's margin when vbe1 falls. A MIM
 capacitor from the pass device's gate to ``load_gate`` sets the dominant pole. At slow
 and 1.08 V the pass device is fully on and ``load_gate`` sits at vdd.
 
@@ -446,7 +445,11 @@ The mismatch row is the sigma of the output over 30 fixed-seed samples of the wh
 circuit at typical and 37 C, given in the README's results. Beside it,
 ``make mismatch-spread`` draws 200 samples at each of seeds 1001 and 2002 on the
 schematic. They give 2.230 and 2.348 C, and 2.287 C pooled over the 400 samples, against
-the aim of 2.4 C. The longest operating point of those runs took 9 s.
+the target of 2.4 C. The longest operating point of those runs took 9 s. The row's 30
+seeds give 2.39 C on the schematic and 1.64 C on the extracted core, where every MOS
+finger draws its own mismatch. 197 samples at seed 2002 on the extracted core give
+2.30 C, so the extracted figure of the fixed seeds is a low draw. Three more samples of
+that run had no operating point after 76 to 255 s, as the pending list records.
 
 ``make mismatch-budget`` draws 200 samples at seed 3003 with only one device group's
 mismatch on (``mm_ok=0`` on every other device, in copies under build/). The first column

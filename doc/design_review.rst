@@ -317,12 +317,13 @@ are R2-1 to R2-4.
        extracted core printed NaN from the thermal limiter, and with guesses on the npn
        nodes only, one mismatch sample of 400 took 343 s for its operating point and two
        took 125 to 143 s. The row's own 30 seeds took at most 16 s.
-     - Guesses on the bias loops and both npn nodes at each deck's starting supply, from
-       which the operating point converges within seconds. The extraction cannot carry
-       ``selft=0``, so the drawn core keeps the kit's self-heating, which heats a unit by
-       well under 1 mK.
-     - mismatch row on the extracted core, 200 samples at seed 2002 on the extracted core
-       (longest operating point in the design description)
+     - Guesses on the bias loops and both npn nodes at each deck's starting supply. The
+       extraction cannot carry ``selft=0``, so the drawn core keeps the kit's
+       self-heating. Not fully mended. 200 samples at seed 2002 on the extracted core
+       still left 3 without an operating point after 76 to 255 s, and the case stands in
+       the pending list.
+     - mismatch row on the extracted core (30 seeds), 200 samples at seed 2002 on the
+       extracted core, pending row operating_point_extracted
    * - R2-2
      - moderate
      - With the core's layout key, ``make mismatch-budget`` simulated the extracted core,
