@@ -41,10 +41,11 @@ designing in `doc/design_notes.rst`.
 ## Results
 
 Figures from `signoff run` on `signoff/tsense.toml` and `signoff/tsense_core.toml` as
-`.ci/run` ran them on a clean clone of this tree at commit 20748bd, with the core simulated from its
-extracted layout (wiring capacitance only) and the bias block from its schematic with
-estimated wire loads, before trim at code 1000. The worst case is taken over the corners
-that each row names, at 0, 37 and 70 C where the row sweeps temperature.
+`.ci/run` ran them on a clean clone of this tree at commit 20748bd, with the core
+simulated from its extracted layout (wiring capacitance only) and the bias block from
+its schematic with estimated wire loads, before trim at code 1000. The worst case is
+taken over the corners that each row names, at 0, 37 and 70 C where the row sweeps
+temperature.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -67,12 +68,13 @@ that each row names, at 0, 37 and 70 C where the row sweeps temperature.
 The gain row ranges from -1.60 % at slow_cold and 70 C to +1.80 %. The mismatch row's
 seeds draw afresh on the extracted netlist, whose MOS fingers are separate devices, and
 give 1.64 C there, a low draw beside the 2.30 C of 197 samples at seed 2002 on the
-extracted core. On the schematic the same 30 seeds give 2.39 C, and 400 samples at
-seeds 1001 and 2002 give 2.29 C, which `doc/design.rst` breaks down by device group. The
-lone npn13G2 instance shows the kit's own spread per instance beside the mismatch row.
-The planted faults `reference_kick_dead` and `trim_finger_swapped` are caught by the
+extracted core. On the schematic the same 30 seeds give 2.39 C, and 400 samples at seeds
+1001 and 2002 give 2.29 C, which `doc/design.rst` breaks down by device group. The lone
+npn13G2 instance shows the kit's own spread per instance beside the mismatch row. The
+planted faults `reference_kick_dead` and `trim_finger_swapped` are caught by the
 settling and gain rows, and `npn_position_swapped` in the layout by LVS. The drawn core
-passes DRC and LVS and measures 214.0 x 436.8 um. That `.ci/run`, on commit 20748bd, took 23 minutes on this machine's 8 cores.
+passes DRC and LVS and measures 214.0 x 436.8 um. That `.ci/run`, on commit 20748bd,
+took 23 minutes on this machine's 8 cores.
 
 ## Use
 
