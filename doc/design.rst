@@ -222,9 +222,10 @@ a run with its figures and the verdicts of the rows that hold at every corner, a
 on any run that gives no figures.
 
 The table gives the figures of that command on the circuit of commit 2d4d34e. Runs made
-before the operating-point guesses moved to each deck's starting supply were kept, since
-a guess does not move the operating point that it leads to. One supply run that had
-stalled under the earlier guesses was run again.
+under earlier operating-point guesses were kept, since a guess does not move the
+operating point that it leads to. One supply run that had stalled under those guesses was
+run again, and under the guesses as built the two runs that had stalled (sense at ff,
+1.08 V, 0 C, wcs and supply at ss, 1.32 V, 70 C, wcs) took 23 and 9 s.
 
 .. list-table::
    :header-rows: 1
@@ -445,11 +446,11 @@ The mismatch row is the sigma of the output over 30 fixed-seed samples of the wh
 circuit at typical and 37 C, given in the README's results. Beside it,
 ``make mismatch-spread`` draws 200 samples at each of seeds 1001 and 2002 on the
 schematic. They give 2.230 and 2.348 C, and 2.287 C pooled over the 400 samples, against
-the target of 2.4 C. The longest operating point of those runs took 9 s. The row's 30
+the target of 2.4 C. The longest operating point of those runs took 6 s. The row's 30
 seeds give 2.39 C on the schematic and 1.64 C on the extracted core, where every MOS
-finger draws its own mismatch. 197 samples at seed 2002 on the extracted core give
-2.30 C, so the extracted figure of the fixed seeds is a low draw. Three more samples of
-that run had no operating point after 76 to 255 s, as the pending list records.
+finger draws its own mismatch. 196 samples at seed 2002 on the extracted core give
+2.31 C, so the extracted figure of the fixed seeds is a low draw. Four more samples of
+that run had no operating point after 75 to 244 s, as the pending list records.
 
 ``make mismatch-budget`` draws 200 samples at seed 3003 with only one device group's
 mismatch on (``mm_ok=0`` on every other device, in copies under build/). The first column

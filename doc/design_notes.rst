@@ -152,9 +152,10 @@ separate operating points (see below). A fixed ladder of 20 gmin steps in place 
 dynamic stepping failed outright on 4 samples of 200. ``benches/nodeset.inc`` now guesses
 every loop node and both npn nodes at the supply of the deck's first operating point,
 from which Newton converges directly or after seconds of gmin stepping. Guesses on the
-limiter's drive and sink nodes stalled the sense and supply decks at 1.08 V, where the
-limiter is in dropout and those nodes sit near 0.1 V instead of 0.64 and 0.26 V, so they
-take none.
+limiter's drive and sink nodes at their regulating levels stalled the sense and supply
+decks at 1.08 V, where the limiter is in dropout and those nodes sit near 0.1 V instead
+of 0.64 and 0.26 V, and without guesses there a few mismatch samples took over a minute.
+Those two guesses now take the dropout level below a starting supply of 1.15 V.
 
 Load gate spread by the limiter's npn
 -------------------------------------

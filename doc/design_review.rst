@@ -320,7 +320,7 @@ are R2-1 to R2-4.
      - Guesses on the bias loops and both npn nodes at each deck's starting supply. The
        extraction cannot carry ``selft=0``, so the drawn core keeps the kit's
        self-heating. Not fully mended. 200 samples at seed 2002 on the extracted core
-       still left 3 without an operating point after 76 to 255 s, and the case stands in
+       still left 4 without an operating point after 75 to 244 s, and the case stands in
        the pending list.
      - mismatch row on the extracted core (30 seeds), 200 samples at seed 2002 on the
        extracted core, pending row operating_point_extracted

@@ -67,7 +67,7 @@ temperature.
 
 The gain row ranges from -1.60 % at slow_cold and 70 C to +1.80 %. The mismatch row's
 seeds draw afresh on the extracted netlist, whose MOS fingers are separate devices, and
-give 1.64 C there, a low draw beside the 2.30 C of 197 samples at seed 2002 on the
+give 1.64 C there, a low draw beside the 2.31 C of 196 samples at seed 2002 on the
 extracted core. On the schematic the same 30 seeds give 2.39 C, and 400 samples at seeds
 1001 and 2002 give 2.29 C, which `doc/design.rst` breaks down by device group. The lone
 npn13G2 instance shows the kit's own spread per instance beside the mismatch row. The
