@@ -41,7 +41,7 @@ designing in `doc/design_notes.rst`.
 ## Results
 
 Figures from `signoff run` on `signoff/tsense.toml` and `signoff/tsense_core.toml` as
-`.ci/run` ran them on a clean clone of this tree at commit 20748bd, with the core
+`.ci/run` ran them on a clean clone of this tree at commit 807e957, with the core
 simulated from its extracted layout (wiring capacitance only) and the bias block from
 its schematic with estimated wire loads, before trim at code 1000. The worst case is
 taken over the corners that each row names, at 0, 37 and 70 C where the row sweeps
@@ -73,8 +73,8 @@ extracted core. On the schematic the same 30 seeds give 2.39 C, and 400 samples 
 npn13G2 instance shows the kit's own spread per instance beside the mismatch row. The
 planted faults `reference_kick_dead` and `trim_finger_swapped` are caught by the
 settling and gain rows, and `npn_position_swapped` in the layout by LVS. The drawn core
-passes DRC and LVS and measures 214.0 x 436.8 um. That `.ci/run`, on commit 20748bd,
-took 23 minutes on this machine's 8 cores.
+passes DRC and LVS and measures 214.0 x 436.8 um. That `.ci/run`, on commit 807e957,
+took 22 minutes on this machine's 8 cores.
 
 ## Use
 
