@@ -162,32 +162,29 @@ def last_exit(time, deviation, limit):
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
 
-def last_rising_crossing(time, signal, level):
+def rising_crossing(time, signal, level, which):
+    """Time of the first (which = 0) or last (which = -1) rising crossing of level, or None."""
     rising = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
     if rising.size == 0:
         return None
-    i = rising[-1]
+    i = rising[which]
     fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
 
-def first_entry(time, deviation, limit):
-    """Time from which deviation stays within limit to the end, or None if it ends outside."""
-    if deviation[-1] > limit:
-        return None
-    leaving = last_exit(time, deviation, limit)
+def supply_settled(time, supply):
+    """Time from which the supply stays within SUPPLY_WINDOW of its final value."""
+    leaving = last_exit(time, np.abs(supply - supply[-1]), SUPPLY_WINDOW)
     return float(time[0]) if leaving is None else leaving
 
 
 def sequence_start(time, supply, enable):
     final = supply[-1]
-    supply_settled = last_exit(time, np.abs(supply - final), SUPPLY_WINDOW)
-    if supply_settled is None:
-        supply_settled = float(time[0])
-    enabled = last_rising_crossing(time, enable, final / 2)
+    settled = supply_settled(time, supply)
+    enabled = rising_crossing(time, enable, final / 2, -1)
     if enabled is None:
-        return supply_settled
-    return max(supply_settled, enabled)
+        return settled
+    return max(settled, enabled)
 
 
 def settle_time(time, out, start, band):
@@ -214,25 +211,15 @@ def idd_ua(time, idd):
     return mean_supply_current(time, idd, time[-1] - IDD_WINDOW, time[-1]) * 1e6
 
 
-def first_rising_crossing(time, signal, level):
-    rising = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
-    if rising.size == 0:
-        return None
-    i = rising[0]
-    fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
-    return float(time[i] + fraction * (time[i + 1] - time[i]))
-
-
 def shutdown_na(time, idd, supply, enable):
     """Supply current with the supply up and en still low, before the first en edge."""
     final = supply[-1]
-    enabled = first_rising_crossing(time, enable, final / 2)
+    enabled = rising_crossing(time, enable, final / 2, 0)
     if enabled is None:
         raise FigureError("en never rises, so the record has no shutdown window")
     end = enabled - SHUTDOWN_GAP
     begin = end - SHUTDOWN_WINDOW
-    supply_settled = first_entry(time, np.abs(supply - final), SUPPLY_WINDOW)
-    if supply_settled is None or begin < supply_settled:
+    if begin < supply_settled(time, supply):
         raise FigureError(f"the supply has not settled by {begin * 1e6:.4g} us, where the shutdown window starts")
     return abs(mean_supply_current(time, idd, begin, end)) * 1e9
 

@@ -1,5 +1,7 @@
 gain: small-signal differential gain at the delta-VBE operating point
 .include ../spice/tsense.spice
+* the core's own configuration lists only the core, so the deck brings the bias block
+.include ../spice/tsense_bias.spice
 .include constants.inc
 .param guess_vdd={vdd}
 .include nodeset.inc
@@ -27,6 +29,7 @@ iaceight xdut.ibe8 0 dc 0 ac 1n
 
 .control
 op
+* The extracted core renumbers its devices, so the guard reads the bias block's itail output.
 let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
 ac dec 5 1 1k
 let gain = mag((v(outp) - v(outn)) / (v(xdut.ibe1) - v(xdut.ibe8)))

@@ -1,39 +1,0 @@
-core: small-signal differential gain of the drawn core at the delta-VBE operating point
-.include ../spice/tsense.spice
-.include ../spice/tsense_bias.spice
-.include constants.inc
-.param guess_vdd={vdd}
-.include nodeset.inc
-.param vdd=1.2
-
-.param trim=8
-vsupply vdd 0 {vdd}
-ren vdd en 1k
-vtrim3 trimlevel3 0 {vdd*floor(trim/8)}
-vtrim2 trimlevel2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
-vtrim1 trimlevel1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim0 trimlevel0 0 {vdd*(trim-2*floor(trim/2))}
-rtrim3 trimlevel3 trim3 1k
-rtrim2 trimlevel2 trim2 1k
-rtrim1 trimlevel1 trim1 1k
-rtrim0 trimlevel0 trim0 1k
-xdut vdd 0 en trim3 trim2 trim1 trim0 outp outn tsense
-xloadp outp 0 cap_cmim w=36.5u l=36.5u
-xloadn outn 0 cap_cmim w=36.5u l=36.5u
-
-* test currents with no DC part, of opposite sign into the two npn nodes
-iacone 0 xdut.ibe1 dc 0 ac 1n
-iaceight xdut.ibe8 0 dc 0 ac 1n
-
-.control
-op
-* The extracted core renumbers its devices, so the guard reads the bias block's itail output.
-let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
-ac dec 5 1 1k
-let gain = mag((v(outp) - v(outn)) / (v(xdut.ibe1) - v(xdut.ibe8)))
-let tail = gain * 0 + op1.tail_op
-set wr_singlescale
-set wr_vecnames
-wrdata gain.dat gain tail
-.endc
-.end
