@@ -203,3 +203,20 @@ so the sense bench would read 0.193 C of nonlinearity at typical instead of 0.14
 Guesses on every loop node and both npn nodes, as "Operating point stalled on mismatch
 samples" describes, let the point finish, and the crossings run of the circuit as built
 gives its figures.
+
+Shutdown window read the nodes charging
+---------------------------------------
+
+The first shutdown figure averaged the supply current 1 to 6 us before an en edge at
+20 us. The node capacitances were still charging there, and it read 24.0 nA at slow_cold
+and 0 C against 0.65 nA of leakage. The first enable sequence now holds en low until
+300 us, and the same window reads 1.1 nA at that corner.
+
+Faults no longer reaching the simulation
+----------------------------------------
+
+Once the core was simulated from its extraction, the trim fault, a patch to the core's
+schematic, no longer changed what the gain row simulated, and the kick fault's patch no
+longer applied to the widened reference. The trim fault is now a patch to the layout
+script, rebuilt before the run, and reads -7.1 % of gain. The kick fault follows the
+reference's new line and stretches settling to over 1 ms.
