@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test unit layout layout-plot signoff headroom mismatch-spread mismatch-budget crossings clean
+.PHONY: all typical test unit model-test layout layout-plot signoff headroom mismatch-spread mismatch-budget crossings clean
 
 all: typical
 
@@ -11,10 +11,16 @@ typical:
 		signoff sim signoff/tsense.toml $$bench --corner typical || exit 1; \
 	done
 
-test: unit layout signoff
+test: unit model-test layout signoff
 
 unit:
 	python3 -m pytest -q tests
+
+# the self-checking bench of the model, on the parameters committed in model/typical
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -I model/typical -o build/model/tsense_tb.vvp model/tsense.sv model/tsense_tb.sv
+	vvp -n build/model/tsense_tb.vvp
 
 layout:
 	$(PYTHON_EXE) layout/tsense_core.py
@@ -73,7 +79,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml)
 CROSSING_BENCHES := gain headroom sense supply limiter enable
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 CROSSING_SOURCES := benches/crossings.toml signoff/tsense.toml signoff/tsense.limits.toml $(wildcard spice/*.spice) \
-	benches/figures.py benches/constants.inc benches/nodeset.inc
+	benches/figures.py benches/constants.inc $(wildcard benches/nodeset*.inc)
 
 crossings: $(CROSSING_RUNS)
 	@python3 benches/crossings.py signoff/tsense.limits.toml $^

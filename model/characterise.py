@@ -1,0 +1,400 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MODEL = Path(__file__).resolve().parent
+ROOT = MODEL.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from figures import FigureError, Table, check_tail, read_constants  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+# the eight-unit stack has 512 instances against the 64 of the one-unit stack
+STACK_RATIO = 8.0
+# the fixed load and one trim unit, as drawn in spice/tsense_core.spice
+LOAD_WIDTH = 15.93e-6
+TRIM_UNIT_WIDTH = 0.5e-6
+NOMINAL_CODE = 8
+REFERENCE_TEMPERATURE = 37.0
+BLOCK_TEMPERATURES = np.arange(0.0, 71.0, 10.0)
+CIRCUIT_TEMPERATURES = np.arange(0.0, 71.0, 1.0)
+TEMPERATURE_TOLERANCE = 1e-6
+DEGREE = 2
+SUPPLY_STEP = 0.05
+# the steps that core.sp applies
+LOAD_GATE_STEP = 10e-3
+TAIL_STEP = 0.02
+EMITTER_STEP = 0.02
+OUTPUT_CURRENT = 100e-9
+# guesses for the first bias run, at the typical 37 C operating point
+GUESS_HOLD = {"ibe1": 0.603, "ibe8": 0.546, "itail": 0.357}
+GUESS_LOAD_PER_TAIL = 4.9
+# start-up ends when every bias output stays within these bands of its final value
+STARTUP_CURRENT_BAND = 1e-3
+STARTUP_VOLTAGE_BAND = 1e-3
+EN_LEVEL = 0.5
+SIMULATION_TIMEOUT = 900
+GENERATED_INCLUDES = ("hold.inc", "drive.inc")
+
+
+class ModelError(FigureError):
+    pass
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN * (np.asarray(temperature) + KELVIN) / CHARGE
+
+
+def delta_vbe(emission, ibe1, ibe8, temperature):
+    return emission * thermal_voltage(temperature) * np.log(STACK_RATIO * np.asarray(ibe1) / np.asarray(ibe8))
+
+
+def emission_coefficient(delta, ibe1, ibe8, temperature):
+    return np.asarray(delta) / (thermal_voltage(temperature) * np.log(STACK_RATIO * np.asarray(ibe1) / np.asarray(ibe8)))
+
+
+def check_grid(values, expected, what):
+    values = np.asarray(values)
+    if len(values) != len(expected) or np.max(np.abs(values - expected)) > TEMPERATURE_TOLERANCE:
+        raise ModelError(f"{what} covers {len(values)} temperatures, not {expected[0]:g} to {expected[-1]:g} C in {len(expected)} steps")
+
+
+def fit_temperature(temperature, values, relative):
+    """Coefficients of value(T) about the reference temperature, relative or absolute."""
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError("a fitted quantity holds a NaN or infinite value")
+    coefficients = np.polynomial.polynomial.polyfit(np.asarray(temperature) - REFERENCE_TEMPERATURE, values, DEGREE)
+    at_reference = coefficients[0]
+    if relative:
+        if at_reference == 0:
+            raise ModelError("a relative fit has a zero value at the reference temperature")
+        return [at_reference] + list(coefficients[1:] / at_reference)
+    return list(coefficients)
+
+
+def evaluate_fit(coefficients, temperature, relative):
+    dt = np.asarray(temperature) - REFERENCE_TEMPERATURE
+    powers = [dt ** power for power in range(1, len(coefficients))]
+    if relative:
+        return coefficients[0] * (1 + sum(c * p for c, p in zip(coefficients[1:], powers)))
+    return coefficients[0] + sum(c * p for c, p in zip(coefficients[1:], powers))
+
+
+def load_width(code):
+    # a high trim bit turns its fingers off
+    return LOAD_WIDTH + TRIM_UNIT_WIDTH * (15 - np.asarray(code))
+
+
+def trim_exponent(ratio_by_code):
+    """Exponent p in ratio(code) = ratio(8) (width(8) / width(code)) ** p, by least squares."""
+    if NOMINAL_CODE not in ratio_by_code or len(ratio_by_code) < 2:
+        raise ModelError("the trim fit needs code 8 and at least one other code")
+    nominal = np.asarray(ratio_by_code[NOMINAL_CODE])
+    x_squared = 0.0
+    product = 0.0
+    for code, ratio in ratio_by_code.items():
+        if code == NOMINAL_CODE:
+            continue
+        x = math.log(load_width(NOMINAL_CODE) / load_width(code))
+        y = np.log(np.asarray(ratio) / nominal)
+        x_squared += x * x
+        product = product + x * y
+    return product / x_squared
+
+
+def startup_delay(time, en, signals, bands):
+    """Time from the en edge until every signal stays within its band of its final value."""
+    time = np.asarray(time)
+    en = np.asarray(en)
+    rising = np.nonzero((en[:-1] < EN_LEVEL) & (en[1:] >= EN_LEVEL))[0]
+    if len(rising) != 1:
+        raise ModelError(f"the start-up run has {len(rising)} rising en edges, not one")
+    edge = time[rising[0] + 1]
+    last_outside = edge
+    for name, values in signals.items():
+        values = np.asarray(values)
+        final = values[-1]
+        outside = np.nonzero((time >= edge) & (np.abs(values - final) > bands[name](final)))[0]
+        if len(outside) and outside[-1] == len(time) - 1:
+            raise ModelError(f"{name} has not settled by the end of the start-up run")
+        if len(outside):
+            last_outside = max(last_outside, time[outside[-1] + 1])
+    return last_outside - edge
+
+
+def pwl(temperature, values):
+    pairs = ", ".join(f"{t:g}, {v:.10e}" for t, v in zip(temperature, values))
+    return f"pwl(temper, {pairs})"
+
+
+def hold_include(temperature, voltages, load_per_tail, supply_offset=0.0, enable=1):
+    lines = [f".param supply_offset={supply_offset:g}", f".param enable={enable:d}"]
+    for name in ("ibe1", "ibe8", "itail"):
+        lines.append(f"bhold_{name} {name}_hold 0 v={pwl(temperature, voltages[name])}")
+    lines.append(f"bload_per_tail load_per_tail 0 v={pwl(temperature, load_per_tail)}")
+    return "\n".join(lines) + "\n"
+
+
+def drive_include(temperature, currents, load_gate, code=NOMINAL_CODE, emitter_scale=1.0, tail_scale=1.0,
+                  load_gate_step=0.0, output_current=0.0):
+    lines = [f".param code={code:d} emitter_scale={emitter_scale:g} tail_scale={tail_scale:g}",
+             f".param load_gate_step={load_gate_step:g} output_current={output_current:g}"]
+    for name in ("ibe1", "ibe8", "itail"):
+        lines.append(f"b{name}_current {name}_current 0 v={pwl(temperature, np.asarray(currents[name]) * 1e6)}")
+    lines.append(f"bload_gate_level load_gate_level 0 v={pwl(temperature, load_gate)}")
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(template, folder, header, netlist):
+    """The template with the corner's header and the cells first, and its own includes made absolute."""
+    template = Path(template)
+    if not template.is_file():
+        raise ModelError(f"deck {template} is missing")
+    lines = template.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1] not in GENERATED_INCLUDES:
+            line = f".include {(template.parent / words[1]).resolve()}"
+        body.append(line)
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + body
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / template.name
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def simulate(template, folder, header, netlist, includes, data_name):
+    for name, text in includes.items():
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+    deck = write_deck(template, folder, header, netlist)
+    log = folder / (deck.stem + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log.open("w"),
+                                stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{deck.name} ran past {SIMULATION_TIMEOUT} s") from None
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+    return Table(folder / data_name)
+
+
+def bias_block(folder, header, netlist, voltages, load_per_tail, supply_offset=0.0, enable=1):
+    include = hold_include(BLOCK_TEMPERATURES, voltages, load_per_tail, supply_offset, enable)
+    table = simulate(MODEL / "bias.sp", folder, header, netlist, {"hold.inc": include}, "bias.dat")
+    check_grid(table.scale, BLOCK_TEMPERATURES, f"{folder.name}/bias.dat")
+    if enable:
+        check_tail(table["itail"], read_constants()["tail_nominal"])
+    return {name: table[name] for name in ("ibe1", "ibe8", "itail", "load_gate")}
+
+
+def core_block(folder, header, netlist, currents, load_gate, **steps):
+    include = drive_include(BLOCK_TEMPERATURES, currents, load_gate, **steps)
+    table = simulate(MODEL / "core.sp", folder, header, netlist, {"drive.inc": include}, "core.dat")
+    check_grid(table.scale, BLOCK_TEMPERATURES, f"{folder.name}/core.dat")
+    return table
+
+
+# the runs of the core about its operating point, each one step away from it
+CORE_STEPS = {
+    "nominal": {},
+    "load_gate_step": {"load_gate_step": LOAD_GATE_STEP},
+    "tail_step": {"tail_scale": 1 + TAIL_STEP},
+    "emitter_step": {"emitter_scale": 1 + EMITTER_STEP},
+    "output_step": {"output_current": OUTPUT_CURRENT},
+    "code0": {"code": 0},
+    "code15": {"code": 15},
+}
+
+
+def characterise(folder, header, netlist, vdd):
+    """Every block run, in order, and the fitted parameters."""
+    temperature = BLOCK_TEMPERATURES
+    guess = {name: np.full(len(temperature), level) for name, level in GUESS_HOLD.items()}
+    guess_load = np.full(len(temperature), GUESS_LOAD_PER_TAIL)
+    first = bias_block(folder / "bias_guess", header, netlist, guess, guess_load)
+    disabled = bias_block(folder / "bias_disabled", header, netlist, guess, 0 * guess_load, enable=0)
+
+    point = core_block(folder / "operating_point", header, netlist, first, first["load_gate"])
+    held = {name: point[f"{name}_voltage"] for name in ("ibe1", "ibe8", "itail")}
+    load_per_tail = point["load_gate_current"] / first["itail"]
+
+    bias = bias_block(folder / "bias", header, netlist, held, load_per_tail)
+    high = bias_block(folder / "bias_supply_high", header, netlist, held, load_per_tail, SUPPLY_STEP)
+    low = bias_block(folder / "bias_supply_low", header, netlist, held, load_per_tail, -SUPPLY_STEP)
+
+    core = {name: core_block(folder / f"core_{name}", header, netlist, bias, bias["load_gate"], **steps)
+            for name, steps in CORE_STEPS.items()}
+    off = {name: 0 * temperature for name in ("ibe1", "ibe8", "itail")}
+    core["disabled"] = core_block(folder / "core_disabled", header, netlist, off, disabled["load_gate"])
+
+    start = simulate(MODEL / "startup.sp", folder / "startup", header, netlist,
+                     {"hold.inc": hold_include(temperature, held, load_per_tail)}, "startup.dat")
+    return fit(temperature, vdd, bias, high, low, core, start)
+
+
+def fit(temperature, vdd, bias, high, low, core, start):
+    parameters = {"reference_temperature": REFERENCE_TEMPERATURE, "reference_vdd": vdd}
+
+    for name in ("ibe1", "ibe8", "itail"):
+        coefficients = fit_temperature(temperature, bias[name], relative=True)
+        parameters.update(named(name, coefficients))
+        sensitivity = (high[name] - low[name]) / (2 * SUPPLY_STEP) / bias[name]
+        parameters[f"{name}_supply"] = float(np.mean(sensitivity))
+    parameters.update(named("load_gate", fit_temperature(temperature, bias["load_gate"], relative=False)))
+    parameters["load_gate_supply"] = float(np.mean((high["load_gate"] - low["load_gate"]) / (2 * SUPPLY_STEP)))
+
+    nominal = core["nominal"]
+    delta = nominal["delta_vbe"]
+    emission = emission_coefficient(delta, bias["ibe1"], bias["ibe8"], temperature)
+    parameters.update(named("emission", fit_temperature(temperature, emission, relative=True)))
+
+    ratio = {name: table["differential"] / table["delta_vbe"] for name, table in core.items() if name != "disabled"}
+    parameters.update(named("ratio", fit_temperature(temperature, ratio["nominal"], relative=True)))
+    for name, step in (("load_gate", LOAD_GATE_STEP), ("tail", TAIL_STEP), ("emitter", EMITTER_STEP)):
+        parameters[f"ratio_{name}"] = float(np.mean((ratio[f"{name}_step"] / ratio["nominal"] - 1) / step))
+
+    exponent = trim_exponent({NOMINAL_CODE: ratio["nominal"], 0: ratio["code0"], 15: ratio["code15"]})
+    parameters.update(named("trim_exponent", fit_temperature(temperature, exponent, relative=False)))
+    parameters["load_width"] = LOAD_WIDTH
+    parameters["trim_unit_width"] = TRIM_UNIT_WIDTH
+
+    load_drop = bias["load_gate"] - nominal["common_mode"]
+    parameters.update(named("load_drop", fit_temperature(temperature, load_drop, relative=False)))
+    drop_per_code = -(core["code15"]["common_mode"] - core["code0"]["common_mode"]) / 15
+    parameters["load_drop_per_code"] = float(np.mean(drop_per_code))
+
+    resistance = (core["output_step"]["outp"] - nominal["outp"]) / OUTPUT_CURRENT
+    parameters.update(named("output_resistance", fit_temperature(temperature, resistance, relative=True)))
+
+    for side in ("outp", "outn"):
+        drop = vdd - core["disabled"][side]
+        parameters.update(named(f"{side}_disabled_drop", fit_temperature(temperature, drop, relative=False)))
+
+    bands = {
+        "ibe1": lambda final: STARTUP_CURRENT_BAND * abs(final),
+        "ibe8": lambda final: STARTUP_CURRENT_BAND * abs(final),
+        "itail": lambda final: STARTUP_CURRENT_BAND * abs(final),
+        "load_gate": lambda final: STARTUP_VOLTAGE_BAND,
+    }
+    signals = {name: start[name] for name in bands}
+    parameters["startup_delay"] = float(startup_delay(start.scale, start["en"], signals, bands))
+    return parameters
+
+
+def named(name, coefficients):
+    names = [f"{name}_at_reference"] + [f"{name}_tc{power}" for power in range(1, len(coefficients))]
+    return {key: float(value) for key, value in zip(names, coefficients)}
+
+
+def parameter_file(parameters, source):
+    lines = [f"// generated by model/characterise.py from {source}; do not edit"]
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is not a finite number")
+        lines.append(f"localparam real {name} = {value:.12e};")
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(text, expected_temperature, code):
+    """outp - outn against temperature from the model's sweep printout."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0] != "sweep":
+            continue
+        if len(words) != 5:
+            raise ModelError(f"sweep line {number} has {len(words) - 1} values, not 4: {line!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise ModelError(f"sweep line {number} holds a value that is not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"sweep line {number} holds a NaN or infinite value: {line!r}")
+        if int(values[1]) == code:
+            rows.append(values)
+    if not rows:
+        raise ModelError(f"the model's sweep printed no line for code {code}")
+    rows = np.array(rows)
+    check_grid(rows[:, 0], expected_temperature, "the model's sweep")
+    return rows[:, 2] - rows[:, 3]
+
+
+def run_model(folder, vdd, step, plusargs=(f"+code={NOMINAL_CODE}",)):
+    binary = folder / "sweep.vvp"
+    compile_log = folder / "iverilog.log"
+    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
+               str(MODEL / "tsense.sv"), str(MODEL / "tsense_sweep.sv")]
+    with compile_log.open("w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog exited {result.returncode}, see {compile_log}")
+    command = ["vvp", "-n", str(binary), f"+vdd={vdd:.6g}", f"+temperature_step={step:g}"]
+    result = subprocess.run(command + list(plusargs), capture_output=True, text=True, timeout=SIMULATION_TIMEOUT)
+    (folder / "sweep.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"vvp exited {result.returncode}, see {folder / 'sweep.log'}")
+    return result.stdout
+
+
+def error_c(model, transistors, slope):
+    model = np.asarray(model)
+    transistors = np.asarray(transistors)
+    if model.shape != transistors.shape:
+        raise ModelError(f"the model gives {model.size} values and the transistors {transistors.size}")
+    return float(np.max(np.abs(model - transistors)) / slope)
+
+
+def environment(environ):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(environ[name]).is_file():
+            raise ModelError(f"{name} names {environ[name]}, which is missing")
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise ModelError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} is not a number") from None
+    return Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), vdd
+
+
+def main(environ):
+    try:
+        folder, header, netlist, vdd = environment(environ)
+        slope = read_constants()["slope"]
+        parameters = characterise(folder, header, netlist, vdd)
+        source = f"the block runs of bench model at corner {environ['SIGNOFF_CORNER']}"
+        (folder / "tsense_parameters.svh").write_text(parameter_file(parameters, source))
+        model = read_sweep(run_model(folder, vdd, 1.0), CIRCUIT_TEMPERATURES, NOMINAL_CODE)
+
+        circuit = simulate(MODEL / "circuit.sp", folder / "circuit", header, netlist, {}, "circuit.dat")
+        check_grid(circuit.scale, CIRCUIT_TEMPERATURES, "circuit.dat")
+        check_tail(circuit["tail"], read_constants()["tail_nominal"])
+        transistors = circuit["outp"] - circuit["outn"]
+        lines = ["temperature model_mv transistors_mv error_c"]
+        for t, m, v in zip(CIRCUIT_TEMPERATURES, model, transistors):
+            lines.append(f"{t:g} {m * 1e3:.5f} {v * 1e3:.5f} {(m - v) / slope:+.4f}")
+        (folder / "agreement.txt").write_text("\n".join(lines) + "\n")
+        result = error_c(model, transistors, slope)
+    except FigureError as error:
+        print(f"error: {error}")
+        return 1
+    except Exception as error:
+        print(f"error: {type(error).__name__}: {error}")
+        return 1
+    print(f"startup_delay_us = {parameters['startup_delay'] * 1e6:.4g}")
+    print(f"error_c = {result:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ))

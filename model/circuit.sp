@@ -1,0 +1,26 @@
+circuit: the whole macro over temperature at trim code 8, for comparison with the model
+.include ../spice/tsense.spice
+.param guess_vdd={vdd}
+.include ../benches/nodeset.inc
+
+vsupply vdd 0 {vdd}
+ren vdd en 1k
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xdut vdd 0 en trim3 trim2 trim1 trim0 outp outn tsense
+xloadp outp 0 cap_cmim w=36.5u l=36.5u
+xloadn outn 0 cap_cmim w=36.5u l=36.5u
+
+.control
+save v(outp) v(outn) @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+dc temp 0 70 1
+let outp = v(outp)
+let outn = v(outn)
+let tail = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata circuit.dat outp outn tail
+.endc
+.end
