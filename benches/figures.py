@@ -29,6 +29,9 @@ STEP_EDGES = ((5e-6, -1.0), (25e-6, 1.0))
 STEP_FINAL_SHARE = 0.1
 STEP_LEAST_EXCURSION = 1e-5
 KELVIN = 273.15
+# A pole under 100 Hz would make the 1 Hz reading partly capacitive, so it is refused.
+IMPEDANCE_FREQUENCY = 1.0
+POLE_LEAST_RATIO = 100.0
 
 
 class FigureError(Exception):
@@ -278,6 +281,44 @@ def noise(table, constants, temperature):
     return {"noise_c": noise_c(table["onoise"][0], constants["slope"])}
 
 
+def rising_frequency(table):
+    frequency = table.scale
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise FigureError(f"{table.name} has frequencies that are not positive and rising")
+    return frequency
+
+
+def impedance_at_start(frequency, impedance, at):
+    if abs(frequency[0] - at) > SPAN_TOLERANCE * at:
+        raise FigureError(f"the sweep starts at {frequency[0]:.6g} Hz, not {at:g} Hz")
+    if impedance[0] <= 0:
+        raise FigureError(f"the impedance at {at:g} Hz is {impedance[0]:.4g} ohm, not positive")
+    return float(impedance[0])
+
+
+def pole_frequency(frequency, impedance):
+    """Frequency at which the impedance first falls 3 dB below its value at the first frequency."""
+    level = impedance[0] / math.sqrt(2)
+    below = np.flatnonzero(impedance < level)
+    if below.size == 0:
+        raise FigureError(
+            f"the impedance stays within 3 dB of its {frequency[0]:.6g} Hz value up to {frequency[-1]:.6g} Hz"
+        )
+    # interpolate on log frequency and log magnitude between the points that straddle the level
+    i = below[0]
+    x, y = np.log(frequency[i - 1 : i + 1]), np.log(impedance[i - 1 : i + 1])
+    fraction = (math.log(level) - y[0]) / (y[1] - y[0])
+    return float(math.exp(x[0] + fraction * (x[1] - x[0])))
+
+
+def output_impedance(frequency, impedance, at):
+    resistance = impedance_at_start(frequency, impedance, at)
+    pole = pole_frequency(frequency, impedance)
+    if pole < POLE_LEAST_RATIO * at:
+        raise FigureError(f"the pole at {pole:.4g} Hz is too close to {at:g} Hz for the reading there to be resistive")
+    return resistance, pole
+
+
 def forward_time(table):
     time = table.scale
     if np.any(np.diff(time) < 0):
@@ -287,6 +328,11 @@ def forward_time(table):
 
 def limiter(table, constants, temperature):
     return {"overshoot_pct": overshoot_pct(forward_time(table), table["load_gate"], STEP_EDGES)}
+
+
+def impedance(table, constants, temperature):
+    resistance, pole = output_impedance(rising_frequency(table), table["impedance"], IMPEDANCE_FREQUENCY)
+    return {"impedance_kohm": resistance / 1e3, "pole_khz": pole / 1e3}
 
 
 def enable(table, constants, temperature):
@@ -321,9 +367,10 @@ BENCHES = {
     "noise": ("noise.dat", noise),
     "enable": ("enable.dat", enable),
     "limiter": ("limiter.dat", limiter),
+    "impedance": ("impedance.dat", impedance),
 }
 # benches whose data carry the itail current of their operating point
-GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter")
+GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter", "impedance")
 
 
 def figures(bench, folder, constants, temperature=None):

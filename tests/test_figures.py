@@ -224,6 +224,7 @@ DC_FILES = {
     "mismatch": (["index", "vout", "tail"], [np.array([0.0]), np.array([1e-4])]),
     "noise": (["index", "onoise", "tail"], [np.array([0.0]), np.array([1e-6])]),
     "limiter": (["time", "load_gate", "tail"], [GUARD_TIME, 1.12 - recovery(GUARD_TIME, 5e-6, 2e-3, 0.3e-6) + recovery(GUARD_TIME, 25e-6, 2e-3, 0.3e-6)]),
+    "impedance": (["frequency", "impedance", "tail"], [np.array([1.0, 1e6, 1e7]), np.array([4e4, 3e4, 4e3])]),
 }
 
 
@@ -496,3 +497,67 @@ def test_command_limiter(tmp_path):
 def test_command_limiter_missing_column(tmp_path):
     write_table(tmp_path / "limiter.dat", ["time", "tail"], [STEP_TIME, np.full(STEP_TIME.size, 10e-6)])
     expect_error(*run("limiter", tmp_path), "no column load_gate")
+
+
+# impedance
+
+SWEEP = np.logspace(0, 9, 181)
+
+
+def single_pole(resistance, pole, frequency=SWEEP):
+    return resistance / np.abs(1 + 1j * frequency / pole)
+
+
+def test_impedance_single_pole(tmp_path):
+    data = table(tmp_path, ["frequency", "impedance", "tail"], [SWEEP, single_pole(45e3, 1.3e6), np.full(SWEEP.size, 10e-6)])
+    result = figures.impedance(data, CONSTANTS, None)
+    assert result["impedance_kohm"] == pytest.approx(45.0, rel=1e-6)
+    # the 6 dB point of the same pole lies at 1.73 times its frequency
+    assert result["pole_khz"] == pytest.approx(1300.0, rel=2e-3)
+
+
+def test_impedance_no_pole_in_sweep():
+    frequency = SWEEP[SWEEP <= 1e6]
+    with pytest.raises(FigureError, match="within 3 dB"):
+        figures.output_impedance(frequency, single_pole(45e3, 1.3e6, frequency), 1.0)
+
+
+def test_impedance_pole_near_reading():
+    with pytest.raises(FigureError, match="too close"):
+        figures.output_impedance(SWEEP, single_pole(45e3, 50.0), 1.0)
+
+
+def test_impedance_sweep_start():
+    frequency = SWEEP[SWEEP >= 10.0]
+    with pytest.raises(FigureError, match="starts at 10 Hz"):
+        figures.output_impedance(frequency, single_pole(45e3, 1.3e6, frequency), 1.0)
+
+
+def test_impedance_falling_frequency(tmp_path):
+    frequency = SWEEP[::-1]
+    data = table(tmp_path, ["frequency", "impedance", "tail"], [frequency, single_pole(45e3, 1.3e6, frequency), np.full(SWEEP.size, 10e-6)])
+    with pytest.raises(FigureError, match="positive and rising"):
+        figures.impedance(data, CONSTANTS, None)
+
+
+def test_command_impedance(tmp_path):
+    names = ["frequency", "impedance", "tail"]
+    write_table(tmp_path / "impedance.dat", names, [SWEEP, single_pole(22e3, 2.6e6), np.full(SWEEP.size, 10e-6)])
+    status, lines = run("impedance", tmp_path)
+    assert status == 0
+    assert printed(lines) == pytest.approx({"impedance_kohm": 22.0, "pole_khz": 2600.0}, rel=2e-3)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "missing"),
+        ("frequency impedance tail\n1 4.5e4 1e-5\n10 4.5e4\n", "cells"),
+        ("frequency impedance impedance tail\n1 4.5e4 0 1e-5\n", "repeats"),
+        ("frequency tail\n1 1e-5\n10 1e-5\n", "no column impedance"),
+    ],
+)
+def test_command_impedance_bad_file(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "impedance.dat").write_text(text)
+    expect_error(*run("impedance", tmp_path), message)

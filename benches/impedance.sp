@@ -1,0 +1,31 @@
+impedance: differential output impedance of outp - outn with the 2 pF loads on
+.include ../spice/tsense.spice
+.include constants.inc
+.param guess_vdd={vdd}
+.include nodeset.inc
+.param vdd=1.2
+
+vsupply vdd 0 {vdd}
+ren vdd en 1k
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xdut vdd 0 en trim3 trim2 trim1 trim0 outp outn tsense
+xloadp outp 0 cap_cmim w=36.5u l=36.5u
+xloadn outn 0 cap_cmim w=36.5u l=36.5u
+
+* test current of 1 A, into outp and out of outn, so that v(outp, outn) reads in ohms
+itest outn outp dc 0 ac 1
+
+.control
+op
+let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+ac dec 20 1 1g
+let impedance = mag(v(outp) - v(outn))
+let tail = impedance * 0 + op1.tail_op
+set wr_singlescale
+set wr_vecnames
+wrdata impedance.dat impedance tail
+.endc
+.end
