@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test unit layout layout-plot signoff headroom mismatch-spread mismatch-budget crossings clean
+.PHONY: all typical test unit layout layout-plot signoff headroom mismatch-spread mismatch-budget crossings noise-spectrum clean
 
 all: typical
 
@@ -87,6 +87,21 @@ $(CROSSING_RUNS): build/crossings/%.log: $(CROSSING_SOURCES) benches/$$(*D).sp |
 	status=$$?; \
 	if [ $$status -gt 1 ]; then cat $@.part; exit 1; fi; \
 	mv $@.part $@
+
+# The record names the commit that the run started from, and a failed run writes its
+# failure into the record before the recipe fails.
+NOISE_SPECTRUM_RUN := build/noise_spectrum
+NOISE_SPECTRUM_COMMAND := signoff sim -j 1 signoff/tsense.toml noise_spectrum --corner typical --out $(NOISE_SPECTRUM_RUN)
+
+noise-spectrum: | layout
+	@mkdir -p build doc/records
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	git diff --quiet HEAD -- . ':!doc/records' || commit="$$commit with uncommitted changes"; \
+	$(NOISE_SPECTRUM_COMMAND) > $(NOISE_SPECTRUM_RUN).log 2>&1; \
+	status=$$?; \
+	python3 benches/noise_spectrum.py --command "$(NOISE_SPECTRUM_COMMAND)" --commit "$$commit" --status $$status \
+		--log $(NOISE_SPECTRUM_RUN).log $(NOISE_SPECTRUM_RUN)/spec/noise_spectrum/typical/noise_spectrum.dat \
+		doc/records/noise_spectrum.txt
 
 clean:
 	rm -rf build

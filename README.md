@@ -97,6 +97,7 @@ Other targets run outside CI, and `doc/design.rst` records their results:
 | `make mismatch-budget` | 200 mismatch samples at seed 3003 with one device group drawing mismatch at a time, in copies under build/ |
 | `make -j 3 crossings` | the short benches and the enable bench at the 16 crossings of process, supply, temperature and passives |
 | `make layout-plot` | the layout picture in `doc/img/` |
+| `make noise-spectrum` | output noise density from 0.1 Hz to 100 kHz and its integral from 1 Hz to 1 kHz at the typical corner, drawn core, written to `doc/records/noise_spectrum.txt` |
 
 The specification asks for a script of the project's own that measures the latch-up tie
 distance (LU.b) and the wide-line spacing of the drawn core. That requirement is not met.
