@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test unit layout layout-plot signoff headroom mismatch-spread mismatch-budget crossings clean
+.PHONY: all typical test unit layout layout-plot plots signoff headroom mismatch-spread mismatch-budget crossings clean
 
 all: typical
 
@@ -21,6 +21,14 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# RUN is the spec folder of one signoff run, or those of the sense, enable and mismatch
+# runs of signoff sim. The plots need matplotlib, which PYTHON_EXE may lack.
+RUN ?= build/signoff/tsense/spec
+PLOT_PYTHON ?= python3
+
+plots:
+	$(PLOT_PYTHON) doc/plots.py $(RUN)
 
 # print the pending list whatever the verdict, then fail on FAIL or ERROR
 signoff:
