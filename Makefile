@@ -1,8 +1,11 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := enable sense gain
 PYTHON_EXE ?= /opt/eda/bin/python3
+# the commit that a record ran on, marked when the tree differs from it outside doc/records
+RECORD_COMMIT = $(shell commit=$$(git rev-parse --short HEAD) && \
+	{ git diff --quiet HEAD -- . ':!doc/records' || commit="$$commit with uncommitted changes"; } && echo "$$commit")
 
-.PHONY: all typical test unit model-test layout layout-plot plots signoff headroom mismatch-spread mismatch-budget crossings noise-spectrum clean
+.PHONY: all typical test unit model-test layout layout-plot plots signoff headroom mismatch-spread mismatch-budget crossings noise-spectrum model-parameters linearity trimmed clean
 
 all: typical
 
@@ -64,7 +67,14 @@ mismatch-spread:
 	done
 
 # Each group keeps its mismatch in a copy under build/, with every other device at mm_ok=0.
+# The record gives the sigma of each group, which make trimmed reads.
+BUDGET_RECORD := doc/records/mismatch_budget.txt
+
 mismatch-budget:
+	@mkdir -p doc/records
+	@printf '%s\n' "Mismatch sigma of the output at 37 C with one group's mismatch on, 200 samples on the schematic" \
+		"Written by make mismatch-budget at seed $(BUDGET_SEED)" "on commit $(RECORD_COMMIT)." "" "Group Sigma (C)" \
+		> $(BUDGET_RECORD).part
 	@for entry in $(BUDGET_GROUPS); do \
 		group=$${entry%%=*}; keep=$${entry#*=}; copy=build/mismatch/budget/$$group; \
 		rm -rf $$copy; mkdir -p $$copy/spice; cp -r benches signoff $$copy; \
@@ -73,8 +83,15 @@ mismatch-budget:
 		done; \
 		echo "$$group:"; \
 		(cd $$copy && signoff sim signoff/tsense.toml mismatch --schematic --corner typical --samples 200 \
-			--seed $(BUDGET_SEED) -j $(JOBS) --out run | grep '^row mismatch') || exit 1; \
-	done
+			--seed $(BUDGET_SEED) -j $(JOBS) --out run | grep '^row mismatch'); \
+		sigma=$$(awk -F, '$$1 == "mismatch" {print $$3}' $$copy/run/spec/values.csv 2>/dev/null); \
+		if [ -z "$$sigma" ]; then \
+			echo "FAILED: group $$group gave no sigma" >> $(BUDGET_RECORD).part; \
+			mv $(BUDGET_RECORD).part $(BUDGET_RECORD); exit 1; \
+		fi; \
+		echo "$$group $$sigma" >> $(BUDGET_RECORD).part; \
+	done; \
+	mv $(BUDGET_RECORD).part $(BUDGET_RECORD)
 
 # The margins read core devices by name, which the extracted netlist renumbers.
 headroom:
@@ -104,6 +121,30 @@ $(CROSSING_RUNS): build/crossings/%.log: $(CROSSING_SOURCES) benches/$$(*D).sp |
 
 # The record names the commit that the run started from, and a failed run writes its
 # failure into the record before the recipe fails.
+# the model's parameters at each corner, from the model bench's own block runs
+MODEL_CORNERS := typical slow_cold fast_hot
+MODEL_PARAMETERS := $(foreach corner,$(MODEL_CORNERS),build/model/parameters/$(corner)/tsense_parameters.svh)
+MODEL_SOURCES := $(wildcard model/*.sp model/*.inc model/*.py) $(wildcard spice/*.spice) $(wildcard benches/nodeset*.inc)
+
+model-parameters: $(MODEL_PARAMETERS)
+	cp build/model/parameters/typical/tsense_parameters.svh model/typical/
+
+build/model/parameters/%/tsense_parameters.svh: $(MODEL_SOURCES) | layout
+	@mkdir -p build/model/run $(@D)
+	@signoff sim -j 1 signoff/tsense.toml model --corner $* --out build/model/run/$* > build/model/run/$*.log 2>&1; \
+	grep '^model\|^row' build/model/run/$*.log
+	cp build/model/run/$*/spec/model/$*/tsense_parameters.svh $@
+
+linearity: $(MODEL_PARAMETERS)
+	@mkdir -p doc/records
+	python3 model/records.py linearity --command "make linearity" --commit "$(RECORD_COMMIT)" \
+		--out build/model/linearity doc/records/linearity.txt $^
+
+trimmed: build/model/parameters/typical/tsense_parameters.svh $(BUDGET_RECORD)
+	@mkdir -p doc/records
+	python3 model/records.py trimmed --command "make trimmed" --commit "$(RECORD_COMMIT)" --jobs $(JOBS) \
+		--budget $(BUDGET_RECORD) --out build/model/trimmed doc/records/trimmed.txt $<
+
 NOISE_SPECTRUM_RUN := build/noise_spectrum
 NOISE_SPECTRUM_COMMAND := signoff sim -j 1 signoff/tsense.toml noise_spectrum --corner typical --out $(NOISE_SPECTRUM_RUN)
 

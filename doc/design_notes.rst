@@ -220,3 +220,40 @@ schematic, no longer changed what the gain row simulated, and the kick fault's p
 longer applied to the widened reference. The trim fault is now a patch to the layout
 script, rebuilt before the run, and reads -7.1 % of gain. The kick fault follows the
 reference's new line and stretches settling to over 1 ms.
+
+Guesses on nodes that a block run lacks
+---------------------------------------
+
+The model bench first included the whole macro's guesses in its block decks. ngspice
+ignores with a warning a guess on a missing node that follows another on its line, but
+stops the deck with a syntax error when the missing node comes first, so every core deck
+stopped on the bias block's guesses. The guesses are now split into ``nodeset_bias.inc``
+and ``nodeset_core.inc``, which ``nodeset.inc`` includes, and each block deck takes its
+own part.
+
+Several cores in one deck converged in minutes
+----------------------------------------------
+
+The first core deck of the model bench held the nominal core and six stepped copies,
+eight extracted cores in all, and took 9 minutes at typical. Only the copy named
+``xdut`` had guesses. The operating point at 0 C went into gmin stepping after the npn
+thermal node received NaN. Guesses inside the subcircuit, for every copy, made it 17
+minutes. Each step now runs in its own deck, with the one core in ``xdut`` under the
+guesses, and the eight core runs take 4 to 7 s each.
+
+Known inputs read as unknown in Icarus
+--------------------------------------
+
+The model's first test of its inputs, ``$isunknown({en, trim})``, returned 1 in Icarus
+13 while ``en`` and ``trim`` held 0 and 1000. The model drove NaN on both outputs, and the
+bench failed on every sample. The model now tests the reduction of the inputs,
+``(^{en, trim}) === 1'bx``, which is X exactly when a bit is X or Z.
+
+Core with no current lost its operating point
+---------------------------------------------
+
+The model first took its en-low outputs from the core alone, driven with no current and
+with load_gate at the bias block's en-low level. Its npn nodes then float, and at
+slow_cold the sweep stopped at 40 C with a time step too small in an npn13G2 after gmin
+and source stepping failed. Leakage of both blocks sets those outputs, so the model now
+takes them from the whole macro with en low, which converges in 7 s at slow_cold.

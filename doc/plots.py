@@ -66,6 +66,12 @@ def residual_c(temperature, vout, slope):
     return (vout - line) / slope
 
 
+def fitted_line(temperature, vout):
+    """Slope in V/C and the intercept at 0 C of the best-fit line."""
+    slope, intercept = np.polyfit(temperature, vout, 1)
+    return float(slope), float(intercept)
+
+
 def read_sense(bench, constants):
     curves = {}
     for corner in SENSE_CORNERS:
@@ -231,6 +237,10 @@ def main(argv):
         return 1
     for name, (folder, runs, _) in plots.items():
         print(f"{arguments.images / name}: read {folder}, {runs} {'run' if runs == 1 else 'runs'}")
+    for corner, (temperature, vout, residual) in plots["output_temperature.png"][2].items():
+        slope, intercept = fitted_line(temperature, vout)
+        print(f"fitted line at {corner}: {slope * 1e6:.2f} uV/C, {intercept * 1e3:.3f} mV at 0 C, "
+              f"largest residual {np.max(np.abs(residual)):.3f} C")
     return 0
 
 

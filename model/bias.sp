@@ -1,5 +1,5 @@
 bias: the bias block alone over temperature
-* hold.inc sets supply_offset, enable, the held voltages and load_per_tail at each temperature
+* hold.inc sets supply_offset, the held voltages and load_per_tail at each temperature
 .include hold.inc
 .include held_bias.inc
 .param guess_vdd={vdd + supply_offset}
@@ -7,7 +7,7 @@ bias: the bias block alone over temperature
 .include ../benches/nodeset_bias.inc
 
 vsupply vdd 0 {vdd + supply_offset}
-ven en 0 {enable * (vdd + supply_offset)}
+ven en 0 {vdd + supply_offset}
 xdut vdd en ibe1_hold ibe8_hold itail_hold load_per_tail held_bias
 
 .control

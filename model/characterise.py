@@ -38,6 +38,7 @@ GUESS_LOAD_PER_TAIL = 4.9
 STARTUP_CURRENT_BAND = 1e-3
 STARTUP_VOLTAGE_BAND = 1e-3
 EN_LEVEL = 0.5
+STARTUP_SETTLED_SHARE = 0.8
 SIMULATION_TIMEOUT = 900
 GENERATED_INCLUDES = ("hold.inc", "drive.inc")
 
@@ -121,10 +122,11 @@ def startup_delay(time, en, signals, bands):
         values = np.asarray(values)
         final = values[-1]
         outside = np.nonzero((time >= edge) & (np.abs(values - final) > bands[name](final)))[0]
-        if len(outside) and outside[-1] == len(time) - 1:
-            raise ModelError(f"{name} has not settled by the end of the start-up run")
         if len(outside):
             last_outside = max(last_outside, time[outside[-1] + 1])
+    # the final values are the run's last, so a signal must stay in its band for the last fifth
+    if last_outside > edge + STARTUP_SETTLED_SHARE * (time[-1] - edge):
+        raise ModelError("a bias output has not settled within the start-up run")
     return last_outside - edge
 
 
@@ -133,8 +135,8 @@ def pwl(temperature, values):
     return f"pwl(temper, {pairs})"
 
 
-def hold_include(temperature, voltages, load_per_tail, supply_offset=0.0, enable=1):
-    lines = [f".param supply_offset={supply_offset:g}", f".param enable={enable:d}"]
+def hold_include(temperature, voltages, load_per_tail, supply_offset=0.0):
+    lines = [f".param supply_offset={supply_offset:g}"]
     for name in ("ibe1", "ibe8", "itail"):
         lines.append(f"bhold_{name} {name}_hold 0 v={pwl(temperature, voltages[name])}")
     lines.append(f"bload_per_tail load_per_tail 0 v={pwl(temperature, load_per_tail)}")
@@ -186,12 +188,11 @@ def simulate(template, folder, header, netlist, includes, data_name):
     return Table(folder / data_name)
 
 
-def bias_block(folder, header, netlist, voltages, load_per_tail, supply_offset=0.0, enable=1):
-    include = hold_include(BLOCK_TEMPERATURES, voltages, load_per_tail, supply_offset, enable)
+def bias_block(folder, header, netlist, voltages, load_per_tail, supply_offset=0.0):
+    include = hold_include(BLOCK_TEMPERATURES, voltages, load_per_tail, supply_offset)
     table = simulate(MODEL / "bias.sp", folder, header, netlist, {"hold.inc": include}, "bias.dat")
     check_grid(table.scale, BLOCK_TEMPERATURES, f"{folder.name}/bias.dat")
-    if enable:
-        check_tail(table["itail"], read_constants()["tail_nominal"])
+    check_tail(table["itail"], read_constants()["tail_nominal"])
     return {name: table[name] for name in ("ibe1", "ibe8", "itail", "load_gate")}
 
 
@@ -220,7 +221,6 @@ def characterise(folder, header, netlist, vdd):
     guess = {name: np.full(len(temperature), level) for name, level in GUESS_HOLD.items()}
     guess_load = np.full(len(temperature), GUESS_LOAD_PER_TAIL)
     first = bias_block(folder / "bias_guess", header, netlist, guess, guess_load)
-    disabled = bias_block(folder / "bias_disabled", header, netlist, guess, 0 * guess_load, enable=0)
 
     point = core_block(folder / "operating_point", header, netlist, first, first["load_gate"])
     held = {name: point[f"{name}_voltage"] for name in ("ibe1", "ibe8", "itail")}
@@ -232,15 +232,16 @@ def characterise(folder, header, netlist, vdd):
 
     core = {name: core_block(folder / f"core_{name}", header, netlist, bias, bias["load_gate"], **steps)
             for name, steps in CORE_STEPS.items()}
-    off = {name: 0 * temperature for name in ("ibe1", "ibe8", "itail")}
-    core["disabled"] = core_block(folder / "core_disabled", header, netlist, off, disabled["load_gate"])
+    # Leakage of both blocks sets the outputs with en low, so they come from the whole macro.
+    disabled = simulate(MODEL / "disabled.sp", folder / "disabled", header, netlist, {}, "disabled.dat")
+    check_grid(disabled.scale, temperature, "disabled.dat")
 
     start = simulate(MODEL / "startup.sp", folder / "startup", header, netlist,
                      {"hold.inc": hold_include(temperature, held, load_per_tail)}, "startup.dat")
-    return fit(temperature, vdd, bias, high, low, core, start)
+    return fit(temperature, vdd, bias, high, low, core, disabled, start)
 
 
-def fit(temperature, vdd, bias, high, low, core, start):
+def fit(temperature, vdd, bias, high, low, core, disabled, start):
     parameters = {"reference_temperature": REFERENCE_TEMPERATURE, "reference_vdd": vdd}
 
     for name in ("ibe1", "ibe8", "itail"):
@@ -256,7 +257,7 @@ def fit(temperature, vdd, bias, high, low, core, start):
     emission = emission_coefficient(delta, bias["ibe1"], bias["ibe8"], temperature)
     parameters.update(named("emission", fit_temperature(temperature, emission, relative=True)))
 
-    ratio = {name: table["differential"] / table["delta_vbe"] for name, table in core.items() if name != "disabled"}
+    ratio = {name: table["differential"] / table["delta_vbe"] for name, table in core.items()}
     parameters.update(named("ratio", fit_temperature(temperature, ratio["nominal"], relative=True)))
     for name, step in (("load_gate", LOAD_GATE_STEP), ("tail", TAIL_STEP), ("emitter", EMITTER_STEP)):
         parameters[f"ratio_{name}"] = float(np.mean((ratio[f"{name}_step"] / ratio["nominal"] - 1) / step))
@@ -275,7 +276,7 @@ def fit(temperature, vdd, bias, high, low, core, start):
     parameters.update(named("output_resistance", fit_temperature(temperature, resistance, relative=True)))
 
     for side in ("outp", "outn"):
-        drop = vdd - core["disabled"][side]
+        drop = vdd - disabled[side]
         parameters.update(named(f"{side}_disabled_drop", fit_temperature(temperature, drop, relative=False)))
 
     bands = {

@@ -17,7 +17,7 @@ module tsense (
     localparam real stack_ratio = 8.0;
     localparam real nominal_code = 8.0;
     localparam real load_capacitance = 2.0e-12;
-    localparam real update_step_ns = 1.0;
+    localparam real update_step_ns = 5.0;
 
     // one sample's mismatch, zero unless given as plusargs
     real npn_area_error = 0.0;

@@ -10,7 +10,7 @@ module tsense_sweep;
     real last_temperature = 70.0;
     real temperature_step = 1.0;
     real settle_ns = 500.0;
-    real startup_ns = 200000.0;
+    real startup_ns = 50000.0;
     integer code = 8;
     integer low_code, high_code, steps, index;
 

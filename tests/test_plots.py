@@ -367,3 +367,12 @@ def test_command_no_spec():
     status, _, error = run()
     assert status != 0
     assert "SPEC" in error
+
+
+def test_fitted_line_known_answer_and_sign():
+    temperature = np.arange(0.0, 71.0, 5.0)
+    slope, intercept = plots.fitted_line(temperature, 98.0e-3 + 0.373e-3 * temperature)
+    assert slope == pytest.approx(0.373e-3, rel=1e-9)
+    assert intercept == pytest.approx(98.0e-3, rel=1e-9)
+    slope, _ = plots.fitted_line(temperature, 124.1e-3 - 0.373e-3 * temperature)
+    assert slope == pytest.approx(-0.373e-3, rel=1e-9)

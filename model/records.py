@@ -1,0 +1,254 @@
+import argparse
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from characterise import MODEL, NOMINAL_CODE, ModelError, read_constants
+
+LINEARITY_TEMPERATURES = np.arange(0.0, 70.25, 0.5)
+TRIM_TEMPERATURES = np.arange(0.0, 70.5, 1.0)
+TRIM_TEMPERATURE = 37.0
+SKIN_WINDOW = (30.0, 45.0)
+FULL_WINDOW = (0.0, 70.0)
+CODES = range(16)
+SAMPLES = 1000
+SEED = 7007
+# each group of make mismatch-budget and the model offset that stands for it
+GROUP_OFFSETS = {
+    "npn": "npn_area_error",
+    "multiplier": "emitter_ratio_error",
+    "reference": "tail_error",
+    "core_mos": "pair_offset",
+    "limiter": "load_gate_error",
+}
+# the unit offsets at which the model's sensitivity to each is taken
+UNIT_OFFSETS = {
+    "npn_area_error": 0.01,
+    "emitter_ratio_error": 0.001,
+    "tail_error": 0.01,
+    "pair_offset": 1e-3,
+    "load_gate_error": 10e-3,
+}
+TIMEOUT = 600
+
+
+def read_parameter(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"parameter file {path} is missing")
+    for line in path.read_text().splitlines():
+        words = line.replace(";", "").split()
+        if len(words) == 5 and words[:2] == ["localparam", "real"] and words[2] == name and words[3] == "=":
+            try:
+                return float(words[4])
+            except ValueError:
+                raise ModelError(f"{path.name}: {name} is not a number") from None
+    raise ModelError(f"{path.name} does not set {name}")
+
+
+def compile_sweep(parameters, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "sweep.vvp"
+    command = ["iverilog", "-g2012", "-I", str(Path(parameters).parent), "-o", str(binary),
+               str(MODEL / "tsense.sv"), str(MODEL / "tsense_sweep.sv")]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog exited {result.returncode}: {result.stdout}{result.stderr}")
+    return binary
+
+
+def read_all_codes(text, temperature, codes):
+    """outp - outn indexed [code, temperature] from the sweep's printout."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0] != "sweep":
+            continue
+        if len(words) != 5:
+            raise ModelError(f"sweep line {number} has {len(words) - 1} values, not 4: {line!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise ModelError(f"sweep line {number} holds a value that is not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"sweep line {number} holds a NaN or infinite value: {line!r}")
+        found.setdefault(int(values[1]), []).append((values[0], values[2] - values[3]))
+    table = np.empty((len(codes), len(temperature)))
+    for row, code in enumerate(codes):
+        points = found.get(code)
+        if points is None:
+            raise ModelError(f"the sweep printed no line for code {code}")
+        points = np.array(points)
+        if len(points) != len(temperature) or np.max(np.abs(points[:, 0] - temperature)) > 1e-6:
+            raise ModelError(f"the sweep of code {code} does not cover {temperature[0]:g} to {temperature[-1]:g} C")
+        table[row] = points[:, 1]
+    return table
+
+
+def sweep(binary, vdd, temperature, offsets=None):
+    step = temperature[1] - temperature[0]
+    command = ["vvp", "-n", str(binary), f"+vdd={vdd:.6g}", f"+first_temperature={temperature[0]:g}",
+               f"+last_temperature={temperature[-1]:g}", f"+temperature_step={step:g}", "+all_codes"]
+    command += [f"+{name}={value:.9e}" for name, value in (offsets or {}).items()]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    if result.returncode != 0:
+        raise ModelError(f"vvp exited {result.returncode}: {result.stdout[-500:]}{result.stderr[-500:]}")
+    return read_all_codes(result.stdout, temperature, CODES)
+
+
+def fitted_line(temperature, output):
+    slope, intercept = np.polyfit(temperature, output, 1)
+    return slope, intercept
+
+
+def nonlinearity_c(temperature, output, slope_nominal):
+    slope, intercept = fitted_line(temperature, output)
+    return float(np.max(np.abs(output - (slope * temperature + intercept))) / slope_nominal)
+
+
+def trim_sample(temperature, outputs, slope, intercept):
+    """Reading errors in C before trim, after the code trim, and after the gain correction as well."""
+    at = int(np.argmin(np.abs(temperature - TRIM_TEMPERATURE)))
+    if abs(temperature[at] - TRIM_TEMPERATURE) > 1e-9:
+        raise ModelError(f"the sweep has no point at {TRIM_TEMPERATURE:g} C")
+    target = slope * TRIM_TEMPERATURE + intercept
+    untrimmed = (outputs[NOMINAL_CODE] - intercept) / slope - temperature
+    code = int(np.argmin(np.abs(outputs[:, at] - target)))
+    trimmed = (outputs[code] - intercept) / slope - temperature
+    corrected_output = outputs[code] * target / outputs[code, at]
+    corrected = (corrected_output - intercept) / slope - temperature
+    return code, untrimmed, trimmed, corrected
+
+
+def group_sigmas(path):
+    """Sigma in C of each group from the record of make mismatch-budget."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"mismatch budget record {path} is missing")
+    sigmas = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in GROUP_OFFSETS:
+            try:
+                sigmas[words[0]] = float(words[1])
+            except ValueError:
+                raise ModelError(f"{path.name}: the sigma of {words[0]} is not a number") from None
+    missing = [group for group in GROUP_OFFSETS if group not in sigmas]
+    if missing:
+        raise ModelError(f"{path.name} gives no sigma for {', '.join(missing)}")
+    return sigmas
+
+
+def offset_sigmas(sigmas, sensitivity):
+    """Sigma of each model offset that gives its group's sigma in C at the trim temperature."""
+    result = {}
+    for group, offset in GROUP_OFFSETS.items():
+        if sensitivity[offset] == 0:
+            raise ModelError(f"the model does not respond to {offset}")
+        result[offset] = sigmas[group] / abs(sensitivity[offset])
+    return result
+
+
+def linearity(parameter_files, out):
+    slope_nominal = read_constants()["slope"]
+    lines = ["Corner      Code  Slope (uV/C)  Intercept at 0 C (mV)  Nonlinearity (C)"]
+    worst = (0.0, "")
+    for parameters in parameter_files:
+        corner = Path(parameters).parent.name
+        vdd = read_parameter(parameters, "reference_vdd")
+        binary = compile_sweep(parameters, out / corner)
+        outputs = sweep(binary, vdd, LINEARITY_TEMPERATURES)
+        for code in CODES:
+            slope, intercept = fitted_line(LINEARITY_TEMPERATURES, outputs[code])
+            error = nonlinearity_c(LINEARITY_TEMPERATURES, outputs[code], slope_nominal)
+            worst = max(worst, (error, f"{corner} code {code}"))
+            lines.append(f"{corner:<10}  {code:>4}  {slope * 1e6:>12.3f}  {intercept * 1e3:>21.4f}  {error:>16.4f}")
+    lines += ["", f"Largest nonlinearity: {worst[0]:.4f} C at {worst[1]}"]
+    return lines
+
+
+def trimmed(parameters, budget, out, jobs):
+    vdd = read_parameter(parameters, "reference_vdd")
+    binary = compile_sweep(parameters, out)
+    temperature = TRIM_TEMPERATURES
+    at = int(np.argmin(np.abs(temperature - TRIM_TEMPERATURE)))
+    nominal = sweep(binary, vdd, temperature)
+    slope, intercept = fitted_line(temperature, nominal[NOMINAL_CODE])
+
+    sensitivity = {}
+    for offset, unit in UNIT_OFFSETS.items():
+        moved = sweep(binary, vdd, temperature, {offset: unit})
+        sensitivity[offset] = (moved[NOMINAL_CODE, at] - nominal[NOMINAL_CODE, at]) / slope / unit
+    sigmas = offset_sigmas(group_sigmas(budget), sensitivity)
+
+    generator = np.random.default_rng(SEED)
+    draws = [{name: generator.normal(0.0, sigma) for name, sigma in sigmas.items()} for _ in range(SAMPLES)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outputs = list(pool.map(lambda offsets: sweep(binary, vdd, temperature, offsets), draws))
+
+    results = [trim_sample(temperature, output, slope, intercept) for output in outputs]
+    codes = np.array([result[0] for result in results])
+    stages = {name: np.array([result[index] for result in results])
+              for index, name in ((1, "untrimmed"), (2, "code trim"), (3, "code trim and gain"))}
+    step = (nominal[NOMINAL_CODE + 1, at] - nominal[NOMINAL_CODE, at]) / slope
+
+    lines = [f"Nominal line at code {NOMINAL_CODE}: {slope * 1e6:.3f} uV/C, {intercept * 1e3:.4f} mV at 0 C",
+             f"Trim step at {TRIM_TEMPERATURE:g} C: {step:.3f} C per code", "",
+             "Group       Model offset          Sigma of offset  Sigma (C at 37 C)"]
+    budget_sigmas = group_sigmas(budget)
+    for group, offset in GROUP_OFFSETS.items():
+        lines.append(f"{group:<10}  {offset:<20}  {sigmas[offset]:>15.4g}  {budget_sigmas[group]:>17.3f}")
+    lines += ["", f"{SAMPLES} samples, seed {SEED}; codes taken from {codes.min()} to {codes.max()}", "",
+              "Stage               Window     Sigma (C)  Largest |error| (C)"]
+    for name, error in stages.items():
+        for window in (SKIN_WINDOW, FULL_WINDOW):
+            inside = (temperature >= window[0]) & (temperature <= window[1])
+            worst = np.max(np.abs(error[:, inside]), axis=1)
+            label = f"{window[0]:g} to {window[1]:g} C"
+            lines.append(f"{name:<18}  {label:<9}  {np.std(error[:, inside]):>9.3f}  {np.max(worst):>19.3f}")
+    return lines
+
+
+def write_record(path, title, command, commit, lines):
+    text = [title, f"Written by {command}", f"on commit {commit}.", ""] + lines
+    Path(path).write_text("\n".join(text) + "\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=("linearity", "trimmed"))
+    parser.add_argument("--command", required=True)
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--budget", type=Path)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("destination", type=Path)
+    parser.add_argument("parameters", nargs="+", type=Path)
+    arguments = parser.parse_args(argv[1:])
+    titles = {
+        "linearity": "Output and nonlinearity of the model, 0 to 70 C in 0.5 C steps, every trim code and corner",
+        "trimmed": f"One-point trim at {TRIM_TEMPERATURE:g} C on the model over mismatch samples",
+    }
+    try:
+        if arguments.record == "linearity":
+            lines = linearity(arguments.parameters, arguments.out)
+        else:
+            if arguments.budget is None or len(arguments.parameters) != 1:
+                raise ModelError("trimmed takes one parameter file and --budget")
+            lines = trimmed(arguments.parameters[0], arguments.budget, arguments.out, arguments.jobs)
+    except (ModelError, subprocess.TimeoutExpired, OSError) as error:
+        write_record(arguments.destination, titles[arguments.record], arguments.command, arguments.commit,
+                     [f"FAILED: {error}"])
+        print(f"error: {error}")
+        return 1
+    write_record(arguments.destination, titles[arguments.record], arguments.command, arguments.commit, lines)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,288 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import characterise  # noqa: E402
+import records  # noqa: E402
+from characterise import ModelError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+SLOPE = 0.360e-3
+
+
+# thermal voltage and delta-VBE, worked by hand
+def test_thermal_voltage_at_37_c():
+    assert characterise.thermal_voltage(37.0) == pytest.approx(26.7268e-3, rel=1e-5)
+
+
+def test_delta_vbe_with_more_current_in_the_one_unit_stack():
+    # 1.02 x 26.7268 mV x ln(8 x 3 / 2.5) = 1.02 x 26.7268 mV x 2.261763
+    assert characterise.delta_vbe(1.02, 3e-6, 2.5e-6, 37.0) == pytest.approx(61.659e-3, rel=1e-4)
+
+
+def test_delta_vbe_with_more_current_in_the_eight_unit_stack():
+    # 1.02 x 26.7268 mV x ln(8 x 2.5 / 3) = 1.02 x 26.7268 mV x 1.897120
+    assert characterise.delta_vbe(1.02, 2.5e-6, 3e-6, 37.0) == pytest.approx(51.718e-3, rel=1e-4)
+
+
+def test_emission_coefficient_in_both_orders():
+    assert characterise.emission_coefficient(61.659e-3, 3e-6, 2.5e-6, 37.0) == pytest.approx(1.02, rel=1e-4)
+    assert characterise.emission_coefficient(61.659e-3, 2.5e-6, 3e-6, 37.0) == pytest.approx(1.2161, rel=1e-3)
+
+
+# temperature fits
+TEMPERATURES = np.arange(0.0, 71.0, 10.0)
+
+
+def test_relative_fit_known_answer():
+    dt = TEMPERATURES - 37.0
+    values = 2e-6 * (1 + 3e-3 * dt + 1e-5 * dt**2)
+    coefficients = characterise.fit_temperature(TEMPERATURES, values, relative=True)
+    assert coefficients == pytest.approx([2e-6, 3e-3, 1e-5], rel=1e-6)
+    assert characterise.evaluate_fit(coefficients, 12.5, relative=True) == pytest.approx(
+        2e-6 * (1 + 3e-3 * -24.5 + 1e-5 * 24.5**2), rel=1e-9)
+
+
+def test_absolute_fit_keeps_the_sign_of_the_slope():
+    dt = TEMPERATURES - 37.0
+    values = 1.1 - 5e-4 * dt - 2e-6 * dt**2
+    assert characterise.fit_temperature(TEMPERATURES, values, relative=False) == pytest.approx(
+        [1.1, -5e-4, -2e-6], rel=1e-6)
+
+
+def test_fit_refuses_nan():
+    values = np.ones(len(TEMPERATURES))
+    values[3] = np.nan
+    with pytest.raises(ModelError):
+        characterise.fit_temperature(TEMPERATURES, values, relative=True)
+
+
+def test_grid_check_refuses_a_short_sweep():
+    with pytest.raises(ModelError):
+        characterise.check_grid(TEMPERATURES[:-1], TEMPERATURES, "sweep")
+    with pytest.raises(ModelError):
+        characterise.check_grid(TEMPERATURES + 5, TEMPERATURES, "sweep")
+
+
+# trim exponent
+def test_trim_exponent_known_answer_and_sign():
+    ratios = {code: 1.96 * (characterise.load_width(8) / characterise.load_width(code)) ** 0.37
+              for code in (0, 8, 15)}
+    assert characterise.trim_exponent(ratios) == pytest.approx(0.37, rel=1e-9)
+    swapped = {0: ratios[15], 8: ratios[8], 15: ratios[0]}
+    assert characterise.trim_exponent(swapped) == pytest.approx(-0.3694, rel=1e-3)
+
+
+def test_trim_exponent_needs_the_nominal_code():
+    with pytest.raises(ModelError):
+        characterise.trim_exponent({0: 1.9, 15: 2.0})
+
+
+# start-up delay
+def startup_case(tau=2e-6, edges=1):
+    time = np.arange(0.0, 100e-6, 0.01e-6)
+    en = np.where(time >= 1.005e-6, 1.2, 0.0)
+    if edges == 2:
+        en = np.where((time >= 50e-6) & (time < 60e-6), 0.0, en)
+    signal = np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / tau), 0.0)
+    return time, en, signal
+
+
+def test_startup_delay_known_answer():
+    time, en, signal = startup_case()
+    bands = {"itail": lambda final: 1e-3 * abs(final)}
+    delay = characterise.startup_delay(time, en, {"itail": signal}, bands)
+    # 2 us x ln(1000), less the 0.01 us from the edge to the signal's start
+    assert delay == pytest.approx(2e-6 * np.log(1000), abs=0.03e-6)
+
+
+def test_startup_delay_takes_the_slowest_signal_in_either_order():
+    time, en, fast = startup_case(tau=1e-6)
+    _, _, slow = startup_case(tau=3e-6)
+    bands = {name: (lambda final: 1e-3 * abs(final)) for name in ("first", "second")}
+    one = characterise.startup_delay(time, en, {"first": fast, "second": slow}, bands)
+    other = characterise.startup_delay(time, en, {"first": slow, "second": fast}, bands)
+    assert one == other == pytest.approx(3e-6 * np.log(1000), abs=0.03e-6)
+
+
+def test_startup_delay_refuses_a_signal_that_never_settles():
+    time, en, signal = startup_case(tau=40e-6)
+    with pytest.raises(ModelError):
+        characterise.startup_delay(time, en, {"itail": signal}, {"itail": lambda final: 1e-3 * abs(final)})
+
+
+def test_startup_delay_refuses_two_edges():
+    time, en, signal = startup_case(edges=2)
+    with pytest.raises(ModelError):
+        characterise.startup_delay(time, en, {"itail": signal}, {"itail": lambda final: 1e-3 * abs(final)})
+
+
+# the model's sweep printout
+def sweep_text(temperatures, code=8, differential=lambda t: 0.36e-3 * (t + 273.15)):
+    return "\n".join(f"sweep {t:.4f} {code} {0.7 + differential(t) / 2:.9e} {0.7 - differential(t) / 2:.9e}"
+                     for t in temperatures) + "\n"
+
+
+def test_read_sweep_known_answer():
+    temperatures = np.arange(0.0, 71.0, 1.0)
+    values = characterise.read_sweep(sweep_text(temperatures), temperatures, 8)
+    assert values[37] == pytest.approx(0.36e-3 * 310.15, rel=1e-8)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("sweep 5.0000 8 ", "sweep 5.0000 8 x"),
+    lambda text: text.replace("sweep 5.0000 8 ", "sweep 5.0000 8 nan "),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sweep 5.0000")),
+    lambda text: text.replace(" 8 ", " 9 "),
+    lambda text: "",
+])
+def test_read_sweep_refuses_garbled_printout(garble):
+    temperatures = np.arange(0.0, 71.0, 1.0)
+    with pytest.raises(ModelError):
+        characterise.read_sweep(garble(sweep_text(temperatures)), temperatures, 8)
+
+
+# agreement figure
+def test_error_c_known_answer_in_both_orders():
+    model = np.array([1.0e-3, 2.0e-3, 3.0e-3])
+    transistors = np.array([1.0e-3, 2.36e-3, 3.0e-3])
+    assert characterise.error_c(model, transistors, SLOPE) == pytest.approx(1.0, rel=1e-9)
+    assert characterise.error_c(transistors, model, SLOPE) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_error_c_refuses_unequal_lengths():
+    with pytest.raises(ModelError):
+        characterise.error_c(np.zeros(70), np.zeros(71), SLOPE)
+
+
+# decks, environment and parameters
+def test_write_deck_puts_the_header_first_and_resolves_own_includes(tmp_path):
+    deck = characterise.write_deck(ROOT / "model" / "bias.sp", tmp_path, "/corner/header.spice", "/corner/cells.spice")
+    lines = deck.read_text().splitlines()
+    assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
+    assert ".include hold.inc" in lines
+    assert f".include {ROOT / 'model' / 'held_bias.inc'}" in lines
+    assert f".include {ROOT / 'benches' / 'nodeset_bias.inc'}" in lines
+
+
+def test_write_deck_refuses_a_missing_template(tmp_path):
+    with pytest.raises(ModelError):
+        characterise.write_deck(tmp_path / "none.sp", tmp_path, "header", "cells")
+
+
+def test_environment_refuses_missing_variables_and_files(tmp_path):
+    with pytest.raises(ModelError):
+        characterise.environment({"SIGNOFF_DIR": str(tmp_path)})
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "typical"}
+    with pytest.raises(ModelError):
+        characterise.environment(environ)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    assert characterise.environment(environ)[3] == 1.2
+    with pytest.raises(ModelError):
+        characterise.environment(dict(environ, SIGNOFF_VDD="high"))
+
+
+def test_parameter_file_round_trip_and_nan(tmp_path):
+    text = characterise.parameter_file({"ibe1_at_reference": 2.9875e-6, "ratio_tc1": -4.9e-5}, "a test")
+    path = tmp_path / "tsense_parameters.svh"
+    path.write_text(text)
+    assert text.startswith("// generated by model/characterise.py")
+    assert records.read_parameter(path, "ratio_tc1") == pytest.approx(-4.9e-5)
+    with pytest.raises(ModelError):
+        records.read_parameter(path, "ibe8_at_reference")
+    with pytest.raises(ModelError):
+        characterise.parameter_file({"ratio_tc1": float("nan")}, "a test")
+
+
+def test_simulate_fails_on_a_missing_data_file(tmp_path):
+    template = tmp_path / "empty.sp"
+    template.write_text("empty\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(characterise.FigureError):
+        characterise.simulate(template, tmp_path / "run", "/dev/null", "/dev/null", {}, "none.dat")
+
+
+# records
+def test_nonlinearity_known_answer():
+    temperature = np.arange(0.0, 70.25, 0.5)
+    bow = 0.36e-3 * 0.2 * (1 - ((temperature - 35.0) / 35.0) ** 2)
+    output = 0.36e-3 * (temperature + 273.15) + bow
+    # the best-fit line of a parabola is flat at its mean, so the ends are furthest from it
+    expected = 0.2 * (1 - np.mean(((temperature - 35.0) / 35.0) ** 2))
+    assert expected == pytest.approx(0.2 * 2 / 3, rel=2e-2)
+    assert records.nonlinearity_c(temperature, output, SLOPE) == pytest.approx(expected, rel=1e-6)
+
+
+def test_trim_sample_picks_the_code_and_corrects_the_gain():
+    temperature = np.arange(0.0, 70.5, 1.0)
+    slope, intercept = 0.373e-3, 98.0e-3
+    line = slope * temperature + intercept
+    # each code is 1 % of gain, and this sample reads 2.4 % high at code 8
+    outputs = np.array([line * 1.024 * (1 + 0.01 * (code - 8)) for code in range(16)])
+    code, untrimmed, trimmed, corrected = records.trim_sample(temperature, outputs, slope, intercept)
+    assert code == 6
+    assert untrimmed[37] == pytest.approx(0.024 * line[37] / slope, rel=1e-6)
+    assert trimmed[37] == pytest.approx((1.024 * 0.98 - 1) * line[37] / slope, rel=1e-6)
+    assert np.max(np.abs(corrected)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_read_all_codes_refuses_a_missing_code():
+    temperature = np.arange(0.0, 3.0, 1.0)
+    text = "".join(sweep_text(temperature, code) for code in range(15))
+    with pytest.raises(ModelError):
+        records.read_all_codes(text, temperature, range(16))
+
+
+def test_group_sigmas_refuse_a_missing_group(tmp_path):
+    path = tmp_path / "budget.txt"
+    path.write_text("Group Sigma (C)\nnpn 1.9\nmultiplier 0.34\nreference 0.66\ncore_mos 0.70\n")
+    with pytest.raises(ModelError):
+        records.group_sigmas(path)
+    path.write_text(path.read_text() + "limiter 0.54\n")
+    assert records.group_sigmas(path)["limiter"] == pytest.approx(0.54)
+    with pytest.raises(ModelError):
+        records.group_sigmas(tmp_path / "none.txt")
+
+
+def test_offset_sigmas_scale_by_the_sensitivity():
+    sigmas = {group: 1.0 for group in records.GROUP_OFFSETS}
+    sensitivity = {offset: 2.0 for offset in records.GROUP_OFFSETS.values()}
+    sensitivity["pair_offset"] = -500.0
+    result = records.offset_sigmas(sigmas, sensitivity)
+    assert result["pair_offset"] == pytest.approx(0.002)
+    assert result["npn_area_error"] == pytest.approx(0.5)
+    sensitivity["tail_error"] = 0.0
+    with pytest.raises(ModelError):
+        records.offset_sigmas(sigmas, sensitivity)
+
+
+# the self-checking bench around the model, clean and with planted bugs
+def run_bench(model_folder, tmp_path):
+    binary = tmp_path / "tsense_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model" / "typical"), "-o", str(binary),
+                    str(model_folder / "tsense.sv"), str(model_folder / "tsense_tb.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+
+
+def test_bench_passes_the_model(tmp_path):
+    result = run_bench(ROOT / "model", tmp_path)
+    assert result.returncode == 0, result.stdout
+    assert "tsense_tb: PASS" in result.stdout
+
+
+@pytest.mark.parametrize("patch", sorted(CASES.glob("*.patch")), ids=lambda path: path.stem)
+def test_bench_fails_a_planted_bug(patch, tmp_path):
+    copy = tmp_path / "model"
+    shutil.copytree(ROOT / "model", copy)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    result = run_bench(copy, tmp_path)
+    assert result.returncode != 0, result.stdout
+    assert "FAIL" in result.stdout
