@@ -84,7 +84,8 @@ mismatch-budget:
 		echo "$$group:"; \
 		(cd $$copy && signoff sim signoff/tsense.toml mismatch --schematic --corner typical --samples 200 \
 			--seed $(BUDGET_SEED) -j $(JOBS) --out run | grep '^row mismatch'); \
-		sigma=$$(awk -F, '$$1 == "mismatch" {print $$3}' $$copy/run/spec/values.csv 2>/dev/null); \
+		sigma=$$(python3 -c 'import csv, sys; print(*[r["value"] for r in csv.DictReader(open(sys.argv[1])) if r["row"] == "mismatch"])' \
+			$$copy/run/spec/values.csv 2>/dev/null); \
 		if [ -z "$$sigma" ]; then \
 			echo "FAILED: group $$group gave no sigma" >> $(BUDGET_RECORD).part; \
 			mv $(BUDGET_RECORD).part $(BUDGET_RECORD); exit 1; \
