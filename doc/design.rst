@@ -1,8 +1,8 @@
 Design
 ======
 
-The macro turns delta-VBE of two npn13G2 stacks into a differential output of
-0.360 mV/C x (T + 273.15). The one-unit stack is 64 separate npn13G2 instances and the
+The macro turns delta-VBE of two npn13G2 stacks into a differential output of about
+0.360 mV/C x (T + 273.15), whose fitted line at each corner the datasheet gives. The one-unit stack is 64 separate npn13G2 instances and the
 eight-unit stack 512, in rows of eight, and both carry 3 uA from a PMOS mirror. Both
 emitters return to vss through one shared rhigh resistor. An NMOS pair with diode
 loads of the same length (L = 25 um) amplifies delta-VBE by a large-signal ratio of

@@ -71,10 +71,10 @@ their own.
      - moderate
      - The AC gain and the large-signal output ratio differ by several percent in
        moderate inversion, so a model fitted to the AC gain would miss its row.
-     - The gain rows use the AC gain against its own typed value. The model will be
-       fitted from DC runs of the blocks.
-     - gain_reference row, the model bench (not built yet, listed in
-       ``signoff/pending``)
+     - The gain rows use the AC gain against its own typed value. The model is fitted
+       from DC runs of the blocks, and its ratio is the large-signal output over
+       delta-VBE.
+     - gain_reference row, model_agreement row
    * - DR-8
      - moderate
      - A raw i(vdd) is negative, a magnitude has the wrong sigma, and an end-to-end
@@ -95,8 +95,8 @@ their own.
    * - DR-11
      - moderate
      - The core's configuration of kind analog would have no locked limits.
-     - ``tsense_core`` stands in ``signoff/pending`` as a cell not yet built.
-     - ``signoff/pending``, lock check of the next step
+     - ``signoff/tsense_core.toml`` includes the locked ``signoff/tsense_core.limits.toml``.
+     - lock check of ``signoff/tsense_core.toml``
    * - DR-12
      - serious
      - The plan gave up the mismatch row for tail room, but the room lost to many npn
@@ -256,14 +256,15 @@ R-8 come from the first of these, R-9 to R-13 from the second.
      - minor
      - The README gave the output as 0.360 mV/C x (T + 273.15), while the typical run
        gives a slope of 0.373 mV/C.
-     - The datasheet of the next step gives the fitted slope and intercept per corner.
-     - datasheet, not yet written
+     - The datasheet gives the fitted slope and intercept per corner, and the README the
+       typical line.
+     - ``doc/datasheet.rst``, from the sense runs of the named sign-off run
    * - R-9
      - serious
      - A model taking delta-VBE as ln(8 ibe8 / ibe1) errs by 0.28 C with unequal currents.
-     - The model of the next step uses ln(8 ibe1 / ibe8) and is tested with unequal
-       currents in both orders.
-     - model tests, not yet written
+     - The model uses ln(8 ibe1 / ibe8), and its fit is tested with unequal currents in
+       both orders.
+     - ``tests/test_model.py``, model_agreement row
    * - R-10
      - serious
      - The extracted netlist renumbers MOS devices, so decks that read core devices by

@@ -1,0 +1,267 @@
+tsense datasheet
+================
+
+Description
+-----------
+
+``tsense`` is a skin-temperature sensor front end in IHP SG13G2 for the ADC of a wearable
+patch chip. Two npn13G2 stacks of 64 and 512 instances carry equal currents, about 3 uA
+each, and their VBE differ by a delta-VBE proportional to absolute temperature. An NMOS
+pair with diode-connected NMOS loads of the same length amplifies it about 1.96 times, and
+the loads drive the ADC's two 2 pF sampling capacitors directly. A 4-bit code trims the
+loads' width. With ``en`` low the macro draws only leakage. The design is described in
+the design description, the drawn core in the layout description.
+
+Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``
+and ``signoff/tsense_core.toml`` on the circuit of commit 9d6627f (spec/table.md and
+spec/values.csv of build/signoff/tsense), before trim at code 1000. In those runs the core
+is simulated from its extracted layout with wiring capacitance, and the bias block from
+its schematic with estimated wire loads. The sign-off's table marks these figures "on the
+schematic", since the bias block has no layout. The netlist of every run holds the
+extracted core.
+
+Ports
+-----
+
+======== ========= ===================== ===============================================
+Port     Direction Level                 Description
+======== ========= ===================== ===============================================
+vdd      supply    1.08 to 1.32 V        analog supply
+vss      ground    0 V                   ground and substrate
+en       input     static CMOS on vdd    high enables, low takes every current to zero
+trim3:0  input     static CMOS on vdd    a high bit switches its load fingers off, so each
+                                         code step up raises the output, 1000 is nominal
+outp     output    0.64 to 0.79 V        eight-unit side, above outn when running
+outn     output    0.64 to 0.79 V        one-unit side
+======== ========= ===================== ===============================================
+
+Operating conditions
+--------------------
+
+=========================== =================================================
+Condition                   Range
+=========================== =================================================
+Supply                      1.08 to 1.32 V
+Temperature                 0 to 70 C
+Load                        2 pF from each output to vss
+Corners signed off          typical (tt, 1.2 V, 37 C), slow_cold (ss, 1.08 V,
+                            0 C, passives and npn wcs), fast_hot (ff, 1.32 V,
+                            70 C, passives and npn bcs)
+=========================== =================================================
+
+Transfer function
+-----------------
+
+The output is a straight line in temperature to within the nonlinearity. The line is
+fitted to outp - outn from 0 to 70 C in 5 C steps by the sense bench at each corner's
+process and supply (``make plots`` prints it from the same run).
+
+=========== ============== ===================== ==================
+Corner      Slope (uV/C)   Intercept at 0 C (mV) Nonlinearity (C)
+=========== ============== ===================== ==================
+typical     373.38         97.948                0.158
+slow_cold   366.97         96.684                0.127
+fast_hot    376.34         99.189                0.169
+=========== ============== ===================== ==================
+
+The reading T = (outp - outn - intercept) / slope takes the typical line. The
+specification's temperature error divides an output error by its typical slope of
+0.360 mV/C, the slope of a line through absolute zero, which the fitted line departs
+from because the stage's ratio and the npn emission coefficient move with temperature.
+
+Every trim code at every corner is in the linearity record (``make linearity``, on the
+model). At typical, codes 0000 and 1111 give 343.1 and 408.4 uV/C, and one code step at
+37 C is 2.889 C of reading (trimmed record). The largest nonlinearity over all codes and
+corners is 0.207 C, at fast_hot and code 1111, in 0.5 C steps.
+
+Specification
+-------------
+
+Rows of the specification with their worst figure over the corners and temperatures that
+each names, and the typical figure at typical and 37 C. Every figure is from the
+transistors of the run above, except model_agreement, which compares the model with them.
+
+======================================= ============== ============ ============ ===================== =========================
+Row                                     Limit          Typical      Worst        Where                 Source
+======================================= ============== ============ ============ ===================== =========================
+function_typical, temperature error     at most 5 C    0.208 C      1.69 C       typical, 70 C         extracted core
+function, temperature error             at most 15 C   0.208 C      5.72 C       fast_hot, 70 C        extracted core
+nonlinearity, 0 to 70 C                 at most 0.5 C  0.158 C      0.169 C      fast_hot              extracted core
+gain against typical 37 C               within 3 %     +0.015 %     +1.80 %      fast_hot, 0 C         extracted core
+gain_reference                          within 0.3 %   +0.015 %     +0.015 %     typical, 37 C         extracted core
+supply_shift, 1.08 to 1.32 V            at most 4 C    1.69 C       2.17 C       fast_hot, 37 C        extracted core
+mismatch sigma, 30 fixed seeds          at most 3 C    1.64 C       1.64 C       typical               extracted core
+settling after enable                   at most 20 us  10.8 us      13.9 us      slow_cold, 70 C       extracted core
+supply_current                          at most 40 uA  35.5 uA      35.5 uA      typical, 37 C         extracted core
+model_agreement                         at most 0.2 C  0.00081 C    0.00081 C    typical, 0 to 70 C    model against extracted
+noise, 1 Hz to 1 kHz (stretch)          at most 0.05 C 0.0199 C rms 0.0199 C rms typical               extracted core
+limiter_stability                       at most 25 %   0.016 %      0.32 %       fast_hot, 70 C        extracted core
+lone_npn_spread (stretch)               at least 1 mV  3.39 mV      3.39 mV      typical, 30 seeds     one npn13G2
+shutdown_current (the project's row)    at most 100 nA 8.19 nA      66.9 nA      fast_hot, 70 C        extracted core
+core_gain, the core alone               within 3 %     +0.015 %     +1.80 %      fast_hot, 0 C         extracted core
+======================================= ============== ============ ============ ===================== =========================
+
+The gain row ranges from -1.60 % at slow_cold and 70 C to +1.80 %. Both configurations
+end in SIGNOFF PASS, and the planted faults ``reference_kick_dead``,
+``trim_finger_swapped``, ``trim_bus_reversed`` and ``npn_position_swapped`` are each
+caught, the model fault with a model error of 20.8 C.
+
+Output impedance
+----------------
+
+The impedance bench feeds a differential test current into the outputs with the 2 pF
+loads on (``signoff sim signoff/tsense.toml impedance --corner typical,slow_cold,fast_hot``
+at commit 9d6627f).
+
+=========== =================================== =====================
+Corner      Differential impedance at 1 Hz      Pole with 2 pF loads
+=========== =================================== =====================
+typical     45.5 kOhm                           1.27 MHz
+slow_cold   44.3 kOhm                           1.29 MHz
+fast_hot    46.9 kOhm                           1.27 MHz
+=========== =================================== =====================
+
+The pair runs unbalanced by delta-VBE, so the one-unit side's load carries more current
+and sets the lower half of the impedance. The pole includes each output's own device and
+wiring capacitance beside the 2 pF.
+
+Start-up, settling and current
+------------------------------
+
+After ``en`` rises the reference and the beta multiplier start, and the output settles
+to within 0.1 C of its final value in 10.3 to 13.9 us over the corners. During start-up
+outp - outn swings to about -200 mV for 1 us before it rises, as the start-up plot shows,
+so the ADC should sample after the settling time.
+
+=========== ====================== ====================== ============================
+Corner      Settling (us), 0/37/70 Supply current, 37 C   Shutdown current, 0/37/70 C
+=========== ====================== ====================== ============================
+typical     12.5 / 10.8 / 13.2     35.5 uA                2.46 / 8.19 / 26.4 nA
+slow_cold   11.9 / 13.3 / 13.9     31.0 uA                1.09 / 3.37 / 11.7 nA
+fast_hot    10.3 / 10.8 / 12.6     41.7 uA                8.07 / 23.6 / 66.9 nA
+=========== ====================== ====================== ============================
+
+Each corner runs at its own supply. The supply current row applies at typical only, and
+the other corners' currents are the enable bench's, which the function row runs at each
+corner.
+
+Supply, noise and mismatch
+--------------------------
+
+A supply moved from 1.08 to 1.32 V at 37 C moves the reading by 1.69 C at typical, and by
+at most 2.17 C, at fast_hot. The output noise from 1 Hz to 1 kHz is 7.17 uV rms, 0.0199 C
+rms. Its density falls from 8.3 uV per root Hz at 0.1 Hz to a floor of 66 nV per root Hz
+above 10 kHz (noise spectrum record, ``make noise-spectrum``).
+
+The mismatch row's 30 fixed seeds give 1.64 C on the extracted core. Beside them, 400
+samples at seeds 1001 and 2002 on the schematic give 2.287 C (``make mismatch-spread``,
+recorded in the design description), and the mismatch budget record gives 2.445 C at seed
+3003, of which the npn stacks make 1.934 C. One lone npn13G2 instance at 3 uA spreads by
+3.39 mV over the row's seeds, the kit's own spread for each instance.
+
+Trimmed accuracy
+----------------
+
+The trimmed record (``make trimmed``) draws 1000 samples of the model, each with an
+offset for each device group of the mismatch budget, sized so that the group alone gives
+its budget sigma at 37 C. Each sample takes the code that reads best at 37 C, and then a
+one-point gain correction at 37 C such as the ADC path can apply.
+
+============================== ================== =================== ==================
+Stage                          Window             Sigma (C)           Largest error (C)
+============================== ================== =================== ==================
+before trim                    30 to 45 C         2.310               6.849
+code trim at 37 C              30 to 45 C         0.815               1.557
+code trim and gain at 37 C     30 to 45 C         0.017               0.109
+code trim and gain at 37 C     0 to 70 C          0.100               0.623
+============================== ================== =================== ==================
+
+The codes taken run from 0110 to 1010. The pair's offset, which the gain correction
+cannot take out, leaves most of what remains away from 37 C.
+
+Area
+----
+
+The drawn core measures 214.0 x 436.8 um, 93478 um2 in the LVS run of
+``signoff/tsense_core.toml``. The bias block is not drawn.
+
+Model
+-----
+
+``model/tsense.sv`` is a real-number SystemVerilog model with the macro's pins and real
+inputs for vdd and temperature. Its equations follow the circuit.
+
+- The bias block's ``ibe1``, ``ibe8`` and ``itail`` are quadratics in temperature about
+  37 C, each with a relative supply sensitivity, and ``load_gate`` a quadratic in volts
+  with its own.
+- delta-VBE is NF(T) (kT/q) ln(8 ibe1 / ibe8), with the emission coefficient NF(T) a
+  quadratic about 1.025.
+- The stage's ratio, about 1.962 at 37 C, is a quadratic in temperature, scaled by the
+  load width at the code against code 1000 to the power of the trim exponent (about
+  0.37), and by its sensitivities to ``load_gate``, ``itail`` and the emitter currents.
+- The common mode is ``load_gate`` less the load's drop.
+- After ``en`` rises the outputs hold their en-low values for the start-up delay, then
+  settle with the time constant of the outp side's output resistance and the 2 pF load.
+  With ``en`` low they take the values of the whole macro's en-low operating point. An
+  X or Z on ``en`` or ``trim`` gives NaN on both outputs.
+- Mismatch offsets of one sample are plusargs, zero unless given.
+
+The command bench ``model`` fits the parameters from DC runs of each block alone at the
+run's corner, 0 to 70 C in 10 C steps. The bias block runs with each output held at its
+npn node voltage from a core run at the same temperature, and the core runs driven by
+those currents and ``load_gate``, with one step at a time of ``load_gate``, ``itail``,
+the emitter currents, the output current and the trim code. The start-up delay comes
+from a transient of the bias block alone, and the en-low outputs from the whole macro. The
+bench then runs the model in Icarus from 0 to 70 C in 1 C steps, simulates the whole
+circuit over the same temperatures, and prints the largest difference.
+
+=========== ================ ================= ==================
+Corner      Model error (C)  Start-up delay    Output resistance
+=========== ================ ================= ==================
+typical     0.00081          9.83 us           31.6 kOhm
+slow_cold   0.0023           13.6 us           33.8 kOhm
+fast_hot    0.017            11.5 us           29.5 kOhm
+=========== ================ ================= ==================
+
+The typical model error is the model_agreement row's. The other corners are from
+``make model-parameters`` at commit da928d5, outside CI.
+
+The model leaves out three things. Its settling follows one output's resistance and the
+2 pF alone, a time constant of 63 ns against the 125 ns of the impedance bench's pole. It
+does not show the start-up swing. Its en-low outputs are the DC operating point, where
+leakage has settled, and read 46 mV apart at typical, while the enable bench shows the
+outputs within a few mV of each other 300 us after the supply rises, still charging.
+``model/tsense_tb.sv`` checks the model in Icarus, and ``make test`` runs it.
+
+Plots
+-----
+
+.. figure:: img/output_temperature.png
+
+   outp - outn against temperature at the three corners, from the sense runs of the
+   ``signoff run`` above.
+
+.. figure:: img/nonlinearity.png
+
+   Residual from each corner's best-fit line, in C at 0.360 mV/C, from the same runs.
+
+.. figure:: img/startup.png
+
+   Start-up of the enable bench's first sequence at typical and 37 C, from the same
+   ``signoff run``.
+
+.. figure:: img/mismatch.png
+
+   Sensed minus true temperature over the mismatch row's 30 fixed seeds at typical, from
+   the same ``signoff run``.
+
+.. figure:: img/tsense_core_layout.png
+
+   The drawn core, from ``make layout-plot``.
+
+Records
+-------
+
+The records of the targets outside CI are in ``doc/records/``, each with its command and
+commit: the noise spectrum, the mismatch budget, the model's linearity and the trimmed
+accuracy.

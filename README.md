@@ -1,8 +1,9 @@
 # tsense
 
 `tsense` is a skin-temperature sensor front end in IHP SG13G2 for a wearable patch chip.
-It gives the chip's ADC a differential voltage proportional to absolute temperature,
-0.360 mV/C x (T + 273.15), from 0 to 70 C on a 1.08 to 1.32 V supply. Two npn13G2 stacks
+It gives the chip's ADC a differential voltage that rises with temperature along a
+fitted line of 97.95 mV at 0 C and 373.4 uV/C at typical, from 0 to 70 C on a 1.08 to
+1.32 V supply. Two npn13G2 stacks
 of 64 and 512 instances carry equal currents and set delta-VBE. An NMOS differential
 pair with diode-connected NMOS loads of the same length amplifies it about 1.97 times,
 and the loads drive the ADC's 2 pF sampling capacitors directly. The pair's tail comes
@@ -24,9 +25,10 @@ pair's inversion level, and with it the gain, holds over temperature and process
                                    tsense_core
 ```
 
-Design details are in `doc/design.rst`, the review of the plan in
-`doc/design_review.rst`, the drawn core in `doc/layout.rst`, and the failures met while
-designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. Design details are in `doc/design.rst`, the review
+of the plan in `doc/design_review.rst`, the drawn core in `doc/layout.rst`, and the
+failures met while designing in `doc/design_notes.rst`. `model/tsense.sv` is the
+real-number SystemVerilog model, whose parameters the model bench fits from block runs.
 
 ## Ports
 
@@ -36,16 +38,16 @@ designing in `doc/design_notes.rst`.
 | vss | ground | 0 V | ground and substrate |
 | en | input | static CMOS on vdd | high enables, low takes every current to zero |
 | trim[3:0] | input | static CMOS on vdd | a high bit switches its load fingers off on both sides, code 1000 is nominal, one step is 0.75 to 1.1 % of gain |
-| outp, outn | output | about 0.64 to 0.79 V at typical | outp - outn is 0.360 mV/C x (T + 273.15), outp on the eight-unit side |
+| outp, outn | output | about 0.64 to 0.79 V at typical | outp - outn is 97.95 mV + 373.4 uV/C x T at typical, with each corner's line in the datasheet, outp on the eight-unit side |
 
 ## Results
 
-Figures from `signoff run` on `signoff/tsense.toml` and `signoff/tsense_core.toml` as
-`.ci/run` ran them on a clean clone of this tree at commit 807e957, with the core
-simulated from its extracted layout (wiring capacitance only) and the bias block from
-its schematic with estimated wire loads, before trim at code 1000. The worst case is
-taken over the corners that each row names, at 0, 37 and 70 C where the row sweeps
-temperature.
+Figures from `signoff run` on `signoff/tsense.toml` and `signoff/tsense_core.toml` on the
+circuit of commit 9d6627f, with the core simulated from its extracted layout (wiring
+capacitance only) and the bias block from its schematic with estimated wire loads,
+before trim at code 1000. The worst case is taken over the corners that each row names,
+at 0, 37 and 70 C where the row sweeps temperature. Both configurations end in SIGNOFF
+PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -58,7 +60,7 @@ temperature.
 | mismatch sigma, 30 fixed seeds | at most 3 C | 1.64 C | typical | met |
 | settling after enable | at most 20 us | 13.9 us | slow_cold, 70 C | met |
 | supply_current at 1.2 V and 37 C | at most 40 uA | 35.5 uA | typical | met |
-| model_agreement | at most 0.2 C | | | pending, the model is not built |
+| model_agreement, model against the extracted core, 0 to 70 C | at most 0.2 C | 0.00081 C | typical | met |
 | noise, 1 Hz to 1 kHz (stretch) | at most 0.05 C rms | 0.020 C rms | typical | met |
 | lone_npn_spread, one npn13G2 at 3 uA (stretch) | at least 1 mV | 3.39 mV | typical, 30 seeds | shown |
 | limiter_stability, ringing after a load step | at most 25 % | 0.32 % | fast_hot, 70 C | met |
@@ -72,9 +74,9 @@ extracted core. On the schematic the same 30 seeds give 2.39 C, and 400 samples 
 1001 and 2002 give 2.29 C, which `doc/design.rst` breaks down by device group. The lone
 npn13G2 instance shows the kit's own spread per instance beside the mismatch row. The
 planted faults `reference_kick_dead` and `trim_finger_swapped` are caught by the
-settling and gain rows, and `npn_position_swapped` in the layout by LVS. The drawn core
-passes DRC and LVS and measures 214.0 x 436.8 um. That `.ci/run`, on commit 807e957,
-took 22 minutes on this machine's 8 cores.
+settling and gain rows, `trim_bus_reversed` by the model's agreement (20.8 C), and
+`npn_position_swapped` in the layout by LVS. The drawn core passes DRC and LVS and
+measures 214.0 x 436.8 um.
 
 ## Use
 
@@ -85,19 +87,27 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 
 ```sh
 make        # enable, sense and gain benches at the typical corner
-make test   # figure tests, the core's layout, then signoff run on every configuration in signoff/
+make test   # figure and model tests, the model's Icarus bench, the core's layout, then signoff run on every configuration in signoff/
 ```
 
-Other targets run outside CI, and `doc/design.rst` records their results:
+Other targets run outside CI. The records in `doc/records/` give each one's command,
+commit and result, and `doc/design.rst` gives the others':
 
 | Target | Runs |
 |---|---|
 | `make headroom` | saturation margins at slow and fast, 0 and 70 C, trim 0000, 1000 and 1111, schematic |
 | `make mismatch-spread` | 200 mismatch samples at each of seeds 1001 and 2002, schematic |
-| `make mismatch-budget` | 200 mismatch samples at seed 3003 with one device group drawing mismatch at a time, in copies under build/ |
+| `make mismatch-budget` | 200 mismatch samples at seed 3003 with one device group drawing mismatch at a time, in copies under build/, written to `doc/records/mismatch_budget.txt` |
 | `make -j 3 crossings` | the short benches and the enable bench at the 16 crossings of process, supply, temperature and passives |
 | `make layout-plot` | the layout picture in `doc/img/` |
 | `make noise-spectrum` | output noise density from 0.1 Hz to 100 kHz and its integral from 1 Hz to 1 kHz at the typical corner, drawn core, written to `doc/records/noise_spectrum.txt` |
+| `make -j 3 model-parameters` | the model bench at each corner, whose parameters go to build/model/parameters/ and, for typical, to `model/typical/` |
+| `make linearity` | the model's output and nonlinearity from 0 to 70 C in 0.5 C steps at every trim code and corner, written to `doc/records/linearity.txt` |
+| `make trimmed` | a one-point trim at 37 C on 1000 mismatch samples of the model, written to `doc/records/trimmed.txt` |
+| `make plots RUN=build/signoff/tsense/spec` | the datasheet's plots in `doc/img/` from the spec folder of a `signoff run`, with matplotlib |
+
+`make test` also runs `model/tsense_tb.sv`, the model's self-checking bench, in Icarus
+Verilog (`iverilog -g2012`), which `.ci/run` installs where it is missing.
 
 The specification asks for a script of the project's own that measures the latch-up tie
 distance (LU.b) and the wide-line spacing of the drawn core. That requirement is not met.
