@@ -304,8 +304,8 @@ def parameter_file(parameters, source):
     return "\n".join(lines) + "\n"
 
 
-def read_sweep(text, expected_temperature, code):
-    """outp - outn against temperature from the model's sweep printout."""
+def sweep_lines(text):
+    """Temperature, code, outp and outn of each line of the model's sweep printout."""
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
@@ -319,8 +319,13 @@ def read_sweep(text, expected_temperature, code):
             raise ModelError(f"sweep line {number} holds a value that is not a number: {line!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise ModelError(f"sweep line {number} holds a NaN or infinite value: {line!r}")
-        if int(values[1]) == code:
-            rows.append(values)
+        rows.append(values)
+    return rows
+
+
+def read_sweep(text, expected_temperature, code):
+    """outp - outn against temperature from the model's sweep printout."""
+    rows = [row for row in sweep_lines(text) if int(row[1]) == code]
     if not rows:
         raise ModelError(f"the model's sweep printed no line for code {code}")
     rows = np.array(rows)
@@ -328,15 +333,18 @@ def read_sweep(text, expected_temperature, code):
     return rows[:, 2] - rows[:, 3]
 
 
-def run_model(folder, vdd, step, plusargs=(f"+code={NOMINAL_CODE}",)):
-    binary = folder / "sweep.vvp"
-    compile_log = folder / "iverilog.log"
-    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
+def compile_model(include_folder, binary):
+    """The model with its sweep driver, on the parameter file in include_folder."""
+    command = ["iverilog", "-g2012", "-I", str(include_folder), "-o", str(binary),
                str(MODEL / "tsense.sv"), str(MODEL / "tsense_sweep.sv")]
-    with compile_log.open("w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=SIMULATION_TIMEOUT)
     if result.returncode != 0:
-        raise ModelError(f"iverilog exited {result.returncode}, see {compile_log}")
+        raise ModelError(f"iverilog exited {result.returncode}: {result.stdout}{result.stderr}")
+    return binary
+
+
+def run_model(folder, vdd, step, plusargs=(f"+code={NOMINAL_CODE}",)):
+    binary = compile_model(folder, folder / "sweep.vvp")
     command = ["vvp", "-n", str(binary), f"+vdd={vdd:.6g}", f"+temperature_step={step:g}"]
     result = subprocess.run(command + list(plusargs), capture_output=True, text=True, timeout=SIMULATION_TIMEOUT)
     (folder / "sweep.log").write_text(result.stdout + result.stderr)

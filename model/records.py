@@ -1,5 +1,4 @@
 import argparse
-import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from characterise import MODEL, NOMINAL_CODE, ModelError, read_constants
+from characterise import NOMINAL_CODE, ModelError, compile_model, read_constants, sweep_lines
 
 LINEARITY_TEMPERATURES = np.arange(0.0, 70.25, 0.5)
 TRIM_TEMPERATURES = np.arange(0.0, 70.5, 1.0)
@@ -52,31 +51,14 @@ def read_parameter(path, name):
 
 def compile_sweep(parameters, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "sweep.vvp"
-    command = ["iverilog", "-g2012", "-I", str(Path(parameters).parent), "-o", str(binary),
-               str(MODEL / "tsense.sv"), str(MODEL / "tsense_sweep.sv")]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    if result.returncode != 0:
-        raise ModelError(f"iverilog exited {result.returncode}: {result.stdout}{result.stderr}")
-    return binary
+    return compile_model(Path(parameters).parent, folder / "sweep.vvp")
 
 
 def read_all_codes(text, temperature, codes):
     """outp - outn indexed [code, temperature] from the sweep's printout."""
     found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0] != "sweep":
-            continue
-        if len(words) != 5:
-            raise ModelError(f"sweep line {number} has {len(words) - 1} values, not 4: {line!r}")
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise ModelError(f"sweep line {number} holds a value that is not a number: {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ModelError(f"sweep line {number} holds a NaN or infinite value: {line!r}")
-        found.setdefault(int(values[1]), []).append((values[0], values[2] - values[3]))
+    for row in sweep_lines(text):
+        found.setdefault(int(row[1]), []).append((row[0], row[2] - row[3]))
     table = np.empty((len(codes), len(temperature)))
     for row, code in enumerate(codes):
         points = found.get(code)
