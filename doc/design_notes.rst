@@ -257,3 +257,21 @@ with load_gate at the bias block's en-low level. Its npn nodes then float, and a
 slow_cold the sweep stopped at 40 C with a time step too small in an npn13G2 after gmin
 and source stepping failed. Leakage of both blocks sets those outputs, so the model now
 takes them from the whole macro with en low, which converges in 7 s at slow_cold.
+
+CI past 30 minutes with a third fault
+-------------------------------------
+
+With the model's fault beside the two others in ``signoff/tsense.toml``, the sign-off
+gave each fault a share of the 8 cores, and the nine 4-minute enable runs of
+``reference_kick_dead`` ran two at a time for 20 minutes. ``.ci/run`` took 1883 s. The
+layout's trim fault now runs in ``signoff/tsense_core.toml`` on the core_gain row of the
+drawn core alone, which reads it at -7.14 % as the gain row did, and leaves the kick fault
+four cores.
+
+Two layout builds at once failed
+--------------------------------
+
+With both layout faults in ``signoff/tsense_core.toml``, their two builds of the layout
+ran at once, and the second stopped in the import of the kit's PCell library, which
+writes and then removes one fixed file in /tmp. The layout script now takes a file lock
+around that import.

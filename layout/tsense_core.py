@@ -1,3 +1,4 @@
+import fcntl
 import os
 import sys
 from pathlib import Path
@@ -5,7 +6,12 @@ from pathlib import Path
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# Import the kit's PCell library under a lock, because its import writes and then removes
+# one fixed file in /tmp, and two layout builds at once made the second fail.
+with open("/tmp/sg13g2_pycell_lib.lock", "w") as lock:
+    fcntl.flock(lock, fcntl.LOCK_EX)
+    import sg13g2_pycell_lib  # noqa: E402,F401
 
 OUT = Path(__file__).resolve().parent.parent / "build/gds/tsense_core.gds"
 LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),

@@ -73,9 +73,9 @@ give 1.64 C there, a low draw beside the 2.31 C of 196 samples at seed 2002 on t
 extracted core. On the schematic the same 30 seeds give 2.39 C, and 400 samples at seeds
 1001 and 2002 give 2.29 C, which `doc/design.rst` breaks down by device group. The lone
 npn13G2 instance shows the kit's own spread per instance beside the mismatch row. The
-planted faults `reference_kick_dead` and `trim_finger_swapped` are caught by the
-settling and gain rows, `trim_bus_reversed` by the model's agreement (20.8 C), and
-`npn_position_swapped` in the layout by LVS. The drawn core passes DRC and LVS and
+planted fault `reference_kick_dead` is caught by the settling row, `trim_bus_reversed`
+by the model's agreement (20.8 C), and in the drawn core's own configuration
+`trim_finger_swapped` by the core_gain row (-7.14 %) and `npn_position_swapped` by LVS. The drawn core passes DRC and LVS and
 measures 214.0 x 436.8 um.
 
 ## Use
