@@ -184,7 +184,7 @@ def trimmed(parameters, budget, out, jobs):
     budget_sigmas = group_sigmas(budget)
     for group, offset in GROUP_OFFSETS.items():
         lines.append(f"{group:<10}  {offset:<20}  {sigmas[offset]:>15.4g}  {budget_sigmas[group]:>17.3f}")
-    lines += ["", f"{SAMPLES} samples, seed {SEED}; codes taken from {codes.min()} to {codes.max()}", "",
+    lines += ["", f"{SAMPLES} samples at seed {SEED} took codes {codes.min()} to {codes.max()}", "",
               "Stage               Window     Sigma (C)  Largest |error| (C)"]
     for name, error in stages.items():
         for window in (SKIN_WINDOW, FULL_WINDOW):
