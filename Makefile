@@ -120,8 +120,6 @@ $(CROSSING_RUNS): build/crossings/%.log: $(CROSSING_SOURCES) benches/$$(*D).sp |
 	if [ $$status -gt 1 ]; then cat $@.part; exit 1; fi; \
 	mv $@.part $@
 
-# The record names the commit that the run started from, and a failed run writes its
-# failure into the record before the recipe fails.
 # the model's parameters at each corner, from the model bench's own block runs
 MODEL_CORNERS := typical slow_cold fast_hot
 MODEL_PARAMETERS := $(foreach corner,$(MODEL_CORNERS),build/model/parameters/$(corner)/tsense_parameters.svh)
@@ -146,13 +144,14 @@ trimmed: build/model/parameters/typical/tsense_parameters.svh $(BUDGET_RECORD)
 	python3 model/records.py trimmed --command "make trimmed" --commit "$(RECORD_COMMIT)" --jobs $(JOBS) \
 		--budget $(BUDGET_RECORD) --out build/model/trimmed doc/records/trimmed.txt $<
 
+# The record names the commit that the run started from, and a failed run writes its
+# failure into the record before the recipe fails.
 NOISE_SPECTRUM_RUN := build/noise_spectrum
 NOISE_SPECTRUM_COMMAND := signoff sim -j 1 signoff/tsense.toml noise_spectrum --corner typical --out $(NOISE_SPECTRUM_RUN)
 
 noise-spectrum: | layout
 	@mkdir -p build doc/records
-	@commit=$$(git rev-parse --short HEAD) || exit 1; \
-	git diff --quiet HEAD -- . ':!doc/records' || commit="$$commit with uncommitted changes"; \
+	@commit="$(RECORD_COMMIT)"; [ -n "$$commit" ] || exit 1; \
 	$(NOISE_SPECTRUM_COMMAND) > $(NOISE_SPECTRUM_RUN).log 2>&1; \
 	status=$$?; \
 	python3 benches/noise_spectrum.py --command "$(NOISE_SPECTRUM_COMMAND)" --commit "$$commit" --status $$status \

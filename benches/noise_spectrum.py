@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from figures import FigureError, Table, check_tail, read_constants
+from figures import FigureError, Table, check_tail, read_constants, rising_frequency
 
 DECADES = (0.1, 1.0, 10.0, 100.0, 1e3, 1e4, 1e5)
 BAND = (1.0, 1e3)
@@ -36,9 +36,7 @@ def integrated(frequency, density, low, high):
 
 
 def spectrum(table, constants):
-    frequency = table.scale
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise FigureError(f"{table.name} has frequencies that are not positive and rising")
+    frequency = rising_frequency(table)
     density = table["density"]
     if np.any(density <= 0):
         raise FigureError(f"{table.name} has a noise density that is not positive")

@@ -56,7 +56,7 @@ def delta_vbe(emission, ibe1, ibe8, temperature):
 
 
 def emission_coefficient(delta, ibe1, ibe8, temperature):
-    return np.asarray(delta) / (thermal_voltage(temperature) * np.log(STACK_RATIO * np.asarray(ibe1) / np.asarray(ibe8)))
+    return np.asarray(delta) / delta_vbe(1.0, ibe1, ibe8, temperature)
 
 
 def check_grid(values, expected, what):
@@ -77,14 +77,6 @@ def fit_temperature(temperature, values, relative):
             raise ModelError("a relative fit has a zero value at the reference temperature")
         return [at_reference] + list(coefficients[1:] / at_reference)
     return list(coefficients)
-
-
-def evaluate_fit(coefficients, temperature, relative):
-    dt = np.asarray(temperature) - REFERENCE_TEMPERATURE
-    powers = [dt ** power for power in range(1, len(coefficients))]
-    if relative:
-        return coefficients[0] * (1 + sum(c * p for c, p in zip(coefficients[1:], powers)))
-    return coefficients[0] + sum(c * p for c, p in zip(coefficients[1:], powers))
 
 
 def load_width(code):
@@ -179,8 +171,9 @@ def simulate(template, folder, header, netlist, includes, data_name):
     deck = write_deck(template, folder, header, netlist)
     log = folder / (deck.stem + ".log")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log.open("w"),
-                                stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT)
+        with log.open("w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise ModelError(f"{deck.name} ran past {SIMULATION_TIMEOUT} s") from None
     if result.returncode != 0:

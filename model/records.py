@@ -165,7 +165,8 @@ def trimmed(parameters, budget, out, jobs):
     for offset, unit in UNIT_OFFSETS.items():
         moved = sweep(binary, vdd, temperature, {offset: unit})
         sensitivity[offset] = (moved[NOMINAL_CODE, at] - nominal[NOMINAL_CODE, at]) / slope / unit
-    sigmas = offset_sigmas(group_sigmas(budget), sensitivity)
+    budget_sigmas = group_sigmas(budget)
+    sigmas = offset_sigmas(budget_sigmas, sensitivity)
 
     generator = np.random.default_rng(SEED)
     draws = [{name: generator.normal(0.0, sigma) for name, sigma in sigmas.items()} for _ in range(SAMPLES)]
@@ -181,7 +182,6 @@ def trimmed(parameters, budget, out, jobs):
     lines = [f"Nominal line at code {NOMINAL_CODE}: {slope * 1e6:.3f} uV/C, {intercept * 1e3:.4f} mV at 0 C",
              f"Trim step at {TRIM_TEMPERATURE:g} C: {step:.3f} C per code", "",
              "Group       Model offset          Sigma of offset  Sigma (C at 37 C)"]
-    budget_sigmas = group_sigmas(budget)
     for group, offset in GROUP_OFFSETS.items():
         lines.append(f"{group:<10}  {offset:<20}  {sigmas[offset]:>15.4g}  {budget_sigmas[group]:>17.3f}")
     lines += ["", f"{SAMPLES} samples at seed {SEED} took codes {codes.min()} to {codes.max()}", "",

@@ -46,8 +46,6 @@ def test_relative_fit_known_answer():
     values = 2e-6 * (1 + 3e-3 * dt + 1e-5 * dt**2)
     coefficients = characterise.fit_temperature(TEMPERATURES, values, relative=True)
     assert coefficients == pytest.approx([2e-6, 3e-3, 1e-5], rel=1e-6)
-    assert characterise.evaluate_fit(coefficients, 12.5, relative=True) == pytest.approx(
-        2e-6 * (1 + 3e-3 * -24.5 + 1e-5 * 24.5**2), rel=1e-9)
 
 
 def test_absolute_fit_keeps_the_sign_of_the_slope():
