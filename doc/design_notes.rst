@@ -275,3 +275,12 @@ With both layout faults in ``signoff/tsense_core.toml``, their two builds of the
 ran at once, and the second stopped in the import of the kit's PCell library, which
 writes and then removes one fixed file in /tmp. The layout script now takes a file lock
 around that import.
+
+Mismatch budget record held words for sigmas
+--------------------------------------------
+
+The first record of ``make mismatch-budget`` split values.csv on every comma, and the
+quoted place "typical, sigma of 200 samples" put the words "sigma of 200 samples" where
+each group's sigma belonged. ``make trimmed`` refused the record, since no group had a
+number. The target now reads the file as CSV and writes a failure into the record when a
+group gives no sigma.
