@@ -15,7 +15,8 @@ the design description, the drawn core in the layout description.
 Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``
 and ``signoff/tsense_core.toml`` on the circuit of commit 9d6627f (spec/table.md and
 spec/values.csv of build/signoff/tsense), before trim at code 1000. ``.ci/run`` on
-clean clones at commits f7b8c3b and 9aab03d gave the same values in every row. In those runs the core
+clean clones at commits f7b8c3b, 9aab03d and 14b9d33 gave the same values in every
+row. In those runs the core
 is simulated from its extracted layout with wiring capacitance, and the bias block from
 its schematic with estimated wire loads. The sign-off's table marks these figures "on the
 schematic", since the bias block has no layout. The netlist of every run holds the

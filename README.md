@@ -76,9 +76,9 @@ npn13G2 instance shows the kit's own spread per instance beside the mismatch row
 planted fault `reference_kick_dead` is caught by the settling row, `trim_bus_reversed`
 by the model's agreement (20.8 C), and in the drawn core's own configuration
 `trim_finger_swapped` by the core_gain row (-7.14 %) and `npn_position_swapped` by LVS. The drawn core passes DRC and LVS and
-measures 214.0 x 436.8 um. `.ci/run` on clean clones at commits f7b8c3b and 9aab03d gave
-the same figures in every row and ended both configurations in SIGNOFF PASS. On this
-machine's 8 cores they took 1626 s and 1377 s (27 and 23 minutes).
+measures 214.0 x 436.8 um. `.ci/run` on clean clones at commits f7b8c3b, 9aab03d and
+14b9d33 gave the same figures in every row and ended both configurations in SIGNOFF
+PASS. On this machine's 8 cores they took 1626, 1377 and 1360 s (27, 23 and 23 minutes).
 
 ## Use
 
