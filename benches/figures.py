@@ -21,6 +21,12 @@ SETTLE_BAND_C = 0.1
 RECORD_AFTER_START = 40e-6
 TIME_TOLERANCE = 1e-12
 IDD_WINDOW = 5e-6
+# With its reference in the zero-current state the macro draws 6.5 to 17.4 uA, and running
+# 28.4 to 45.5 uA, over the three corners, 0 to 70 C and 1.08 to 1.32 V. Fail under 22 uA,
+# near the geometric mean of the two nearest levels, which leaves each about a quarter of margin.
+RUNNING_LEAST_CURRENT = 22e-6
+# the start-up record must end with the output held this long within its band
+STARTUP_HOLD = 20e-6
 # the shutdown current is averaged over 5 us that end 1 us before the first en edge
 SHUTDOWN_WINDOW = 5e-6
 SHUTDOWN_GAP = 1e-6
@@ -108,6 +114,16 @@ class Table:
         if name not in self.names:
             raise FigureError(f"{self.name} has no column {name}")
         return self.rows[:, self.names.index(name)]
+
+
+def check_running(supply_current):
+    """Fail where the supply current shows the references in their zero-current state."""
+    lowest = float(np.min(supply_current))
+    if lowest < RUNNING_LEAST_CURRENT:
+        raise FigureError(
+            f"the supply current of {lowest * 1e6:.4g} uA is under {RUNNING_LEAST_CURRENT * 1e6:.4g} uA, "
+            f"so the references have not started"
+        )
 
 
 def check_tail(tail, tail_nominal):
@@ -326,8 +342,25 @@ def forward_time(table):
     return time
 
 
+def pass_headroom(time, supply, load_gate, drive, first_edge):
+    """The pass device's drop before the first step, and the lowest level of its gate over the record, both in mV.
+
+    Where the loop regulates, the drop is the supply less the limiter's set point, and the
+    gate sits a threshold below the supply. In dropout the drop falls to a few mV and the
+    gate to the floor of the sink, about 0.1 V.
+    """
+    before = time < first_edge
+    if not np.any(before):
+        raise FigureError(f"the record has no point before the step at {first_edge * 1e6:.4g} us")
+    drop = float(supply[before][-1] - load_gate[before][-1])
+    return drop * 1e3, float(np.min(drive)) * 1e3
+
+
 def limiter(table, constants, temperature):
-    return {"overshoot_pct": overshoot_pct(forward_time(table), table["load_gate"], STEP_EDGES)}
+    time = forward_time(table)
+    load_gate = table["load_gate"]
+    headroom, drive = pass_headroom(time, table["supply"], load_gate, table["drive"], STEP_EDGES[0][0])
+    return {"overshoot_pct": overshoot_pct(time, load_gate, STEP_EDGES), "headroom_mv": headroom, "drive_mv": drive}
 
 
 def impedance(table, constants, temperature):
@@ -359,6 +392,35 @@ def enable(table, constants, temperature):
     }
 
 
+def only_rising_edge(time, enable, level):
+    rising = np.flatnonzero((enable[:-1] < level) & (enable[1:] >= level))
+    if rising.size != 1:
+        raise FigureError(f"en rises {rising.size} times in the record, not once")
+    return rising_crossing(time, enable, level, 0)
+
+
+def startup(table, constants, temperature):
+    time = forward_time(table)
+    supply, out, idd = table["supply"], table["out"], table["idd"]
+    edge = only_rising_edge(time, table["en"], supply[-1] / 2)
+    if supply_settled(time, supply) > edge:
+        raise FigureError(f"the supply has not settled by the en edge at {edge * 1e6:.4g} us")
+    current = mean_supply_current(time, idd, time[-1] - IDD_WINDOW, time[-1])
+    if current < RUNNING_LEAST_CURRENT:
+        raise FigureError(
+            f"the supply current over the last {IDD_WINDOW * 1e6:g} us is {current * 1e6:.4g} uA, under "
+            f"{RUNNING_LEAST_CURRENT * 1e6:.4g} uA, so the macro is not running"
+        )
+    settled = last_exit(time, np.abs(out - out[-1]), SETTLE_BAND_C * constants["slope"])
+    settled = edge if settled is None or settled < edge else settled
+    if time[-1] - settled < STARTUP_HOLD - TIME_TOLERANCE:
+        raise FigureError(
+            f"the output holds its band for the last {(time[-1] - settled) * 1e6:.4g} us of the record, "
+            f"not the {STARTUP_HOLD * 1e6:g} us needed"
+        )
+    return {"settle_us": (settled - edge) * 1e6}
+
+
 BENCHES = {
     "sense": ("sense.dat", sense),
     "gain": ("gain.dat", gain),
@@ -368,8 +430,9 @@ BENCHES = {
     "enable": ("enable.dat", enable),
     "limiter": ("limiter.dat", limiter),
     "impedance": ("impedance.dat", impedance),
+    "startup": ("startup.dat", startup),
 }
-# benches whose data carry the itail current of their operating point
+# benches whose data carry the supply current of their operating point
 GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter", "impedance")
 
 
@@ -379,7 +442,7 @@ def figures(bench, folder, constants, temperature=None):
     file_name, compute = BENCHES[bench]
     table = Table(Path(folder) / file_name)
     if bench in GUARDED_BENCHES:
-        check_tail(table["tail"], constants["tail_nominal"])
+        check_running(table["supply_current"])
     return {name: float(value) for name, value in compute(table, constants, temperature).items()}
 
 

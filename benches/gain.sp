@@ -29,13 +29,12 @@ iaceight xdut.ibe8 0 dc 0 ac 1n
 
 .control
 op
-* The extracted core renumbers its devices, so the guard reads the bias block's itail output.
-let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+let supply_current_op = -i(vsupply)
 ac dec 5 1 1k
 let gain = mag((v(outp) - v(outn)) / (v(xdut.ibe1) - v(xdut.ibe8)))
-let tail = gain * 0 + op1.tail_op
+let supply_current = gain * 0 + op1.supply_current_op
 set wr_singlescale
 set wr_vecnames
-wrdata gain.dat gain tail
+wrdata gain.dat gain supply_current
 .endc
 .end

@@ -20,12 +20,12 @@ itest outn outp dc 0 ac 1
 
 .control
 op
-let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+let supply_current_op = -i(vsupply)
 ac dec 20 1 1g
 let impedance = mag(v(outp) - v(outn))
-let tail = impedance * 0 + op1.tail_op
+let supply_current = impedance * 0 + op1.supply_current_op
 set wr_singlescale
 set wr_vecnames
-wrdata impedance.dat impedance tail
+wrdata impedance.dat impedance supply_current
 .endc
 .end

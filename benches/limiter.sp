@@ -18,12 +18,15 @@ istep xdut.load_gate 0 pulse(0 1u 5u 10n 10n 20u 1)
 
 .control
 op
-let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+let supply_current_op = -i(vsupply)
 tran 5n 45u
 let load_gate = v(xdut.load_gate)
-let tail = load_gate * 0 + op1.tail_op
+* the pass device's source and gate, read from nets for its headroom
+let supply = v(vdd)
+let drive = v(xdut.xbias.limit_drive)
+let supply_current = load_gate * 0 + op1.supply_current_op
 set wr_singlescale
 set wr_vecnames
-wrdata limiter.dat load_gate tail
+wrdata limiter.dat load_gate supply drive supply_current
 .endc
 .end

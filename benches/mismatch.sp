@@ -22,11 +22,11 @@ xlone lone lone 0 0 npn13G2 Nx=1
 .control
 op
 let vout = v(outp) - v(outn)
-let tail = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+let supply_current = -i(vsupply)
 let lone_vbe_mv = v(lone) * 1000
 print lone_vbe_mv
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.dat vout tail
+wrdata mismatch.dat vout supply_current
 .endc
 .end

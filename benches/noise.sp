@@ -20,13 +20,13 @@ iacone 0 xdut.ibe1 dc 0 ac 1n
 
 .control
 op
-let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+let supply_current_op = -i(vsupply)
 noise v(outp, outn) iacone dec 20 1 1k
 setplot noise2
 let onoise = onoise_total
-let tail = onoise * 0 + op1.tail_op
+let supply_current = onoise * 0 + op1.supply_current_op
 set wr_singlescale
 set wr_vecnames
-wrdata noise.dat onoise tail
+wrdata noise.dat onoise supply_current
 .endc
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from figures import FigureError, Table, check_tail, read_constants, rising_frequency
+from figures import FigureError, Table, check_running, read_constants, rising_frequency
 
 DECADES = (0.1, 1.0, 10.0, 100.0, 1e3, 1e4, 1e5)
 BAND = (1.0, 1e3)
@@ -40,7 +40,7 @@ def spectrum(table, constants):
     density = table["density"]
     if np.any(density <= 0):
         raise FigureError(f"{table.name} has a noise density that is not positive")
-    check_tail(table["tail"], constants["tail_nominal"])
+    check_running(table["supply_current"])
     densities = [(at, density_at(frequency, density, at)) for at in DECADES]
     total = integrated(frequency, density, *BAND)
     return densities, total, total / constants["slope"]

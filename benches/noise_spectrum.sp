@@ -20,13 +20,13 @@ iacone 0 xdut.ibe1 dc 0 ac 1n
 
 .control
 op
-let tail_op = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+let supply_current_op = -i(vsupply)
 noise v(outp, outn) iacone dec 20 0.1 100k
 setplot noise1
 let density = onoise_spectrum
-let tail = density * 0 + op1.tail_op
+let supply_current = density * 0 + op1.supply_current_op
 set wr_singlescale
 set wr_vecnames
-wrdata noise_spectrum.dat density tail
+wrdata noise_spectrum.dat density supply_current
 .endc
 .end

@@ -16,12 +16,12 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-save v(outp) v(outn) @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+save v(outp) v(outn) i(vsupply)
 dc temp 0 70 5
 let vout = v(outp) - v(outn)
-let tail = @n.xdut.xbias.xitail.nsg13_lv_pmos[ids]
+let supply_current = -i(vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata sense.dat vout tail
+wrdata sense.dat vout supply_current
 .endc
 .end

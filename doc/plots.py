@@ -77,7 +77,7 @@ def read_sense(bench, constants):
     for corner in SENSE_CORNERS:
         table = figures.Table(run_folder(bench, corner) / "sense.dat")
         scale_named(table, "temp-sweep")
-        figures.check_tail(table["tail"], constants["tail_nominal"])
+        figures.check_running(table["supply_current"])
         order = np.argsort(table.scale, kind="stable")
         temperature, vout = table.scale[order], table["vout"][order]
         curves[corner] = (temperature, vout, residual_c(temperature, vout, constants["slope"]))

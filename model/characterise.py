@@ -9,7 +9,7 @@ import numpy as np
 MODEL = Path(__file__).resolve().parent
 ROOT = MODEL.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from figures import FigureError, Table, check_tail, read_constants  # noqa: E402
+from figures import FigureError, Table, check_running, check_tail, read_constants  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -380,7 +380,7 @@ def main(environ):
 
         circuit = simulate(MODEL / "circuit.sp", folder / "circuit", header, netlist, {}, "circuit.dat")
         check_grid(circuit.scale, CIRCUIT_TEMPERATURES, "circuit.dat")
-        check_tail(circuit["tail"], read_constants()["tail_nominal"])
+        check_running(circuit["supply_current"])
         transistors = circuit["outp"] - circuit["outn"]
         lines = ["temperature model_mv transistors_mv error_c"]
         for t, m, v in zip(CIRCUIT_TEMPERATURES, model, transistors):

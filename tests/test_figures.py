@@ -187,18 +187,18 @@ def test_supply_short_sweep(supply):
 # mismatch and noise
 
 def test_mismatch_signed(tmp_path):
-    data = table(tmp_path, ["index", "vout", "tail"], [[0.0], [-0.72e-3], [10e-6]])
+    data = table(tmp_path, ["index", "vout", "supply_current"], [[0.0], [-0.72e-3], [35e-6]])
     assert figures.mismatch(data, CONSTANTS, None)["output_c"] == pytest.approx(-2.0, rel=1e-9)
 
 
 def test_mismatch_two_rows(tmp_path):
-    data = table(tmp_path, ["index", "vout", "tail"], [[0.0, 1.0], [1e-3, 2e-3], [10e-6, 10e-6]])
+    data = table(tmp_path, ["index", "vout", "supply_current"], [[0.0, 1.0], [1e-3, 2e-3], [35e-6, 35e-6]])
     with pytest.raises(FigureError):
         figures.mismatch(data, CONSTANTS, None)
 
 
 def test_noise(tmp_path):
-    data = table(tmp_path, ["index", "onoise", "tail"], [[0.0], [18e-6], [10e-6]])
+    data = table(tmp_path, ["index", "onoise", "supply_current"], [[0.0], [18e-6], [35e-6]])
     assert figures.noise(data, CONSTANTS, None)["noise_c"] == pytest.approx(0.05, rel=1e-9)
 
 
@@ -207,7 +207,7 @@ def test_noise_negative():
         figures.noise_c(-18e-6, SLOPE)
 
 
-# tail guard
+# running guard
 
 GUARD_TIME = np.linspace(0.0, 45e-6, 9001)
 
@@ -218,30 +218,62 @@ def recovery(time, edge, amplitude, tau):
 
 
 DC_FILES = {
-    "sense": (["temp-sweep", "vout", "tail"], [SENSE_T, SLOPE * (SENSE_T + 273.15)]),
-    "gain": (["frequency", "gain", "tail"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
-    "supply": (["v-sweep", "vout", "tail"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
-    "mismatch": (["index", "vout", "tail"], [np.array([0.0]), np.array([1e-4])]),
-    "noise": (["index", "onoise", "tail"], [np.array([0.0]), np.array([1e-6])]),
-    "limiter": (["time", "load_gate", "tail"], [GUARD_TIME, 1.12 - recovery(GUARD_TIME, 5e-6, 2e-3, 0.3e-6) + recovery(GUARD_TIME, 25e-6, 2e-3, 0.3e-6)]),
-    "impedance": (["frequency", "impedance", "tail"], [np.array([1.0, 1e6, 1e7]), np.array([4e4, 3e4, 4e3])]),
+    "sense": (["temp-sweep", "vout", "supply_current"], [SENSE_T, SLOPE * (SENSE_T + 273.15)]),
+    "gain": (["frequency", "gain", "supply_current"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
+    "supply": (["v-sweep", "vout", "supply_current"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
+    "mismatch": (["index", "vout", "supply_current"], [np.array([0.0]), np.array([1e-4])]),
+    "noise": (["index", "onoise", "supply_current"], [np.array([0.0]), np.array([1e-6])]),
+    "limiter": (["time", "load_gate", "supply", "drive", "supply_current"],
+                [GUARD_TIME, 1.12 - recovery(GUARD_TIME, 5e-6, 2e-3, 0.3e-6) + recovery(GUARD_TIME, 25e-6, 2e-3, 0.3e-6),
+                 np.full(GUARD_TIME.size, 1.2), np.full(GUARD_TIME.size, 0.75)]),
+    "impedance": (["frequency", "impedance", "supply_current"], [np.array([1.0, 1e6, 1e7]), np.array([4e4, 3e4, 4e3])]),
 }
 
 
-def write_dc(folder, bench, low_tail):
+def write_dc(folder, bench, lowest):
     names, columns = DC_FILES[bench]
-    tail = np.full(len(columns[0]), 12e-6)
-    tail[-1] = low_tail
-    write_table(folder / f"{bench}.dat", names, columns + [tail])
+    supply_current = np.full(len(columns[0]), 40e-6)
+    supply_current[-1] = lowest
+    write_table(folder / f"{bench}.dat", names, columns + [supply_current])
 
 
 @pytest.mark.parametrize("bench", DC_FILES)
-def test_tail_guard(tmp_path, bench):
-    write_dc(tmp_path, bench, 4.99e-6)
-    with pytest.raises(FigureError, match="tail current 4.99 uA is below half"):
+def test_running_guard(tmp_path, bench):
+    write_dc(tmp_path, bench, 21.9e-6)
+    with pytest.raises(FigureError, match="supply current of 21.9 uA is under 22 uA"):
         figures.figures(bench, tmp_path, CONSTANTS)
-    write_dc(tmp_path, bench, 5.01e-6)
+    write_dc(tmp_path, bench, 22.1e-6)
     assert figures.figures(bench, tmp_path, CONSTANTS)
+
+
+@pytest.mark.parametrize("current, passes", [(28.4e-6, True), (45.5e-6, True), (17.4e-6, False), (6.5e-6, False), (-35e-6, False)])
+def test_running_guard_measured_levels(current, passes):
+    # the lowest and highest running and dead levels measured, and a current of the wrong sign
+    if passes:
+        figures.check_running(np.array([40e-6, current]))
+    else:
+        with pytest.raises(FigureError, match="have not started"):
+            figures.check_running(np.array([40e-6, current]))
+
+
+@pytest.mark.parametrize("bench", DC_FILES)
+def test_running_guard_missing_column(tmp_path, bench):
+    names, columns = DC_FILES[bench]
+    write_table(tmp_path / f"{bench}.dat", names[:-1], columns)
+    with pytest.raises(FigureError, match="no column supply_current"):
+        figures.figures(bench, tmp_path, CONSTANTS)
+
+
+def test_running_guard_garbled_column(tmp_path):
+    (tmp_path / "supply.dat").write_text("v-sweep vout supply_current\n1.08 0.11 35e-6\n1.32 0.11 35u\n")
+    with pytest.raises(FigureError, match="not a number"):
+        figures.figures("supply", tmp_path, CONSTANTS)
+
+
+def test_tail_current_guard():
+    figures.check_tail(np.array([2e-6, 1.01e-6]), 2e-6)
+    with pytest.raises(FigureError, match="below half"):
+        figures.check_tail(np.array([2e-6, 0.99e-6]), 2e-6)
 
 
 # enable
@@ -389,7 +421,7 @@ def test_command_enable(tmp_path):
 def test_command_gain(tmp_path):
     frequency = np.array([1.0, 10.0, 100.0])
     gain = PRODUCT["gain_typical"] * np.array([1.02, 1.0, 0.9])
-    write_table(tmp_path / "gain.dat", ["frequency", "gain", "tail"], [frequency, gain, np.full(3, 10e-6)])
+    write_table(tmp_path / "gain.dat", ["frequency", "gain", "supply_current"], [frequency, gain, np.full(3, 35e-6)])
     status, lines = run("gain", tmp_path)
     assert status == 0
     assert printed(lines) == pytest.approx({"gain_error_pct": 2.0}, abs=1e-4)
@@ -397,7 +429,7 @@ def test_command_gain(tmp_path):
 
 def test_command_sense(tmp_path):
     vout = PRODUCT["slope"] * (SENSE_T + 273.15) + 1e-6 * (SENSE_T - 35) ** 2
-    write_table(tmp_path / "sense.dat", ["temp-sweep", "vout", "tail"], [SENSE_T, vout, np.full(SENSE_T.size, 10e-6)])
+    write_table(tmp_path / "sense.dat", ["temp-sweep", "vout", "supply_current"], [SENSE_T, vout, np.full(SENSE_T.size, 35e-6)])
     status, lines = run("sense", tmp_path)
     assert status == 0
     assert printed(lines) == pytest.approx({"nonlinearity_c": 1e-6 * (35**2 - 1400 / 3) / PRODUCT["slope"]}, rel=1e-5)
@@ -408,9 +440,9 @@ def expect_error(status, lines, text):
     assert len(lines) == 1 and lines[0].startswith("error:") and text in lines[0]
 
 
-def test_command_tail_guard(tmp_path):
-    write_dc(tmp_path, "supply", 0.0)
-    expect_error(*run("supply", tmp_path), "below half its nominal value")
+def test_command_running_guard(tmp_path):
+    write_dc(tmp_path, "supply", 12e-6)
+    expect_error(*run("supply", tmp_path), "the references have not started")
 
 
 def test_command_unknown_bench(tmp_path):
@@ -486,17 +518,65 @@ def test_overshoot_short_record_fails():
         figures.overshoot_pct(short, step_response(0.2, 0.2)[: short.size], figures.STEP_EDGES)
 
 
+def drive_dip(time):
+    # the pass device's gate at 756 mV, pulled 12 mV lower while the step draws its current
+    return 0.756 - 0.012 * ((time >= 5e-6) & (time < 25e-6))
+
+
+def test_headroom_known_answer():
+    load_gate = step_response(0.25, 0.1)
+    headroom, drive = figures.pass_headroom(STEP_TIME, np.full(STEP_TIME.size, 1.2), load_gate, drive_dip(STEP_TIME), 5e-6)
+    assert headroom == pytest.approx(80.0, abs=1e-6)
+    assert drive == pytest.approx(744.0, abs=1e-6)
+
+
+def test_headroom_reads_before_the_step():
+    # a drop that the step widens to 82 mV must still read as the 80 mV before it
+    load_gate = np.where(STEP_TIME < 5e-6, 1.12, 1.118)
+    headroom, _ = figures.pass_headroom(STEP_TIME, np.full(STEP_TIME.size, 1.2), load_gate, drive_dip(STEP_TIME), 5e-6)
+    assert headroom == pytest.approx(80.0, abs=1e-6)
+
+
+def test_headroom_in_dropout():
+    # load_gate follows vdd 3 mV below it, and the gate sits on the sink's floor
+    supply = np.full(STEP_TIME.size, 1.08)
+    headroom, drive = figures.pass_headroom(STEP_TIME, supply, supply - 3e-3, np.full(STEP_TIME.size, 0.11), 5e-6)
+    assert headroom == pytest.approx(3.0, abs=1e-6)
+    assert drive == pytest.approx(110.0, abs=1e-6)
+
+
+def test_headroom_needs_a_point_before_the_step():
+    late = STEP_TIME[STEP_TIME >= 5e-6]
+    with pytest.raises(FigureError, match="no point before the step"):
+        figures.pass_headroom(late, np.full(late.size, 1.2), np.full(late.size, 1.12), np.full(late.size, 0.75), 5e-6)
+
+
+LIMITER_NAMES = ["time", "load_gate", "supply", "drive", "supply_current"]
+
+
+def limiter_columns():
+    return [STEP_TIME, step_response(0.25, 0.1), np.full(STEP_TIME.size, 1.2), drive_dip(STEP_TIME), np.full(STEP_TIME.size, 35e-6)]
+
+
 def test_command_limiter(tmp_path):
-    names = ["time", "load_gate", "tail"]
-    write_table(tmp_path / "limiter.dat", names, [STEP_TIME, step_response(0.25, 0.1), np.full(STEP_TIME.size, 10e-6)])
+    write_table(tmp_path / "limiter.dat", LIMITER_NAMES, limiter_columns())
     status, lines = run("limiter", tmp_path)
     assert status == 0
-    assert printed(lines) == pytest.approx({"overshoot_pct": 25.0}, abs=0.2)
+    assert printed(lines) == pytest.approx({"overshoot_pct": 25.0, "headroom_mv": 80.0, "drive_mv": 744.0}, abs=0.2)
 
 
-def test_command_limiter_missing_column(tmp_path):
-    write_table(tmp_path / "limiter.dat", ["time", "tail"], [STEP_TIME, np.full(STEP_TIME.size, 10e-6)])
-    expect_error(*run("limiter", tmp_path), "no column load_gate")
+@pytest.mark.parametrize("missing", ["load_gate", "supply", "drive"])
+def test_command_limiter_missing_column(tmp_path, missing):
+    keep = [k for k, name in enumerate(LIMITER_NAMES) if name != missing]
+    columns = limiter_columns()
+    write_table(tmp_path / "limiter.dat", [LIMITER_NAMES[k] for k in keep], [columns[k] for k in keep])
+    expect_error(*run("limiter", tmp_path), f"no column {missing}")
+
+
+def test_command_limiter_garbled_drive(tmp_path):
+    text = "time load_gate supply drive supply_current\n0 1.12 1.2 0.75 35e-6\n1e-6 1.12 1.2 0.75m 35e-6\n"
+    (tmp_path / "limiter.dat").write_text(text)
+    expect_error(*run("limiter", tmp_path), "not a number")
 
 
 # impedance
@@ -509,7 +589,7 @@ def single_pole(resistance, pole, frequency=SWEEP):
 
 
 def test_impedance_single_pole(tmp_path):
-    data = table(tmp_path, ["frequency", "impedance", "tail"], [SWEEP, single_pole(45e3, 1.3e6), np.full(SWEEP.size, 10e-6)])
+    data = table(tmp_path, ["frequency", "impedance", "supply_current"], [SWEEP, single_pole(45e3, 1.3e6), np.full(SWEEP.size, 35e-6)])
     result = figures.impedance(data, CONSTANTS, None)
     assert result["impedance_kohm"] == pytest.approx(45.0, rel=1e-6)
     # the 6 dB point of the same pole lies at 1.73 times its frequency
@@ -535,14 +615,14 @@ def test_impedance_sweep_start():
 
 def test_impedance_falling_frequency(tmp_path):
     frequency = SWEEP[::-1]
-    data = table(tmp_path, ["frequency", "impedance", "tail"], [frequency, single_pole(45e3, 1.3e6, frequency), np.full(SWEEP.size, 10e-6)])
+    data = table(tmp_path, ["frequency", "impedance", "supply_current"], [frequency, single_pole(45e3, 1.3e6, frequency), np.full(SWEEP.size, 35e-6)])
     with pytest.raises(FigureError, match="positive and rising"):
         figures.impedance(data, CONSTANTS, None)
 
 
 def test_command_impedance(tmp_path):
-    names = ["frequency", "impedance", "tail"]
-    write_table(tmp_path / "impedance.dat", names, [SWEEP, single_pole(22e3, 2.6e6), np.full(SWEEP.size, 10e-6)])
+    names = ["frequency", "impedance", "supply_current"]
+    write_table(tmp_path / "impedance.dat", names, [SWEEP, single_pole(22e3, 2.6e6), np.full(SWEEP.size, 35e-6)])
     status, lines = run("impedance", tmp_path)
     assert status == 0
     assert printed(lines) == pytest.approx({"impedance_kohm": 22.0, "pole_khz": 2600.0}, rel=2e-3)
@@ -552,12 +632,121 @@ def test_command_impedance(tmp_path):
     "text, message",
     [
         (None, "missing"),
-        ("frequency impedance tail\n1 4.5e4 1e-5\n10 4.5e4\n", "cells"),
-        ("frequency impedance impedance tail\n1 4.5e4 0 1e-5\n", "repeats"),
-        ("frequency tail\n1 1e-5\n10 1e-5\n", "no column impedance"),
+        ("frequency impedance supply_current\n1 4.5e4 35e-6\n10 4.5e4\n", "cells"),
+        ("frequency impedance impedance supply_current\n1 4.5e4 0 35e-6\n", "repeats"),
+        ("frequency supply_current\n1 35e-6\n10 35e-6\n", "no column impedance"),
     ],
 )
 def test_command_impedance_bad_file(tmp_path, text, message):
     if text is not None:
         (tmp_path / "impedance.dat").write_text(text)
     expect_error(*run("impedance", tmp_path), message)
+
+
+# start-up
+
+START_TIME = np.round(np.arange(0.0, 80.001, 0.05), 6) * 1e-6
+START_EDGE = 20e-6
+START_FINAL = 0.111
+RUNNING = 35e-6
+
+
+def start_record(begin=START_EDGE, tau=2e-6, current=RUNNING, enable_times=(START_EDGE,), supply_end=10e-6, falling=False):
+    """The output leaves 0 at begin and nears its final value with time constant tau."""
+    supply = np.interp(START_TIME, [0.0, supply_end], [0.0, FINAL])
+    points, levels, level = [0.0], [0.0], 0.0
+    for time in enable_times:
+        points += [time - 0.005e-6, time + 0.005e-6]
+        levels += [level, FINAL - level]
+        level = FINAL - level
+    enable = np.interp(START_TIME, points, levels)
+    if falling:
+        enable = FINAL - enable
+    after = np.clip(START_TIME - begin, 0.0, None)
+    out = np.where(START_TIME < begin, 0.0, START_FINAL * (1 - np.exp(-after / tau)))
+    idd = -np.where(START_TIME < START_EDGE, 30e-9, current)
+    return ["time", "supply", "en", "out", "idd"], [START_TIME, supply, enable, out, idd]
+
+
+def start_settle(begin, tau):
+    # the output enters the band around its final value where the exponential falls to it
+    return begin - START_EDGE + tau * math.log(START_FINAL / BAND)
+
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_startup_clean(tmp_path, tau):
+    data = table(tmp_path, *start_record(tau=tau))
+    result = figures.startup(data, CONSTANTS, 37.0)
+    assert result["settle_us"] == pytest.approx(start_settle(START_EDGE, tau) * 1e6, abs=0.02)
+
+
+def test_startup_delayed_but_held(tmp_path):
+    # settled 39.5 us after the edge, held 20.5 us to the end of the record
+    begin = START_EDGE + 39.5e-6 - 2e-6 * math.log(START_FINAL / BAND)
+    data = table(tmp_path, *start_record(begin=begin))
+    assert figures.startup(data, CONSTANTS, 37.0)["settle_us"] == pytest.approx(39.5, abs=0.02)
+
+
+def test_startup_late(tmp_path):
+    # settled 40.5 us after the edge, so held only 19.5 us
+    begin = START_EDGE + 40.5e-6 - 2e-6 * math.log(START_FINAL / BAND)
+    data = table(tmp_path, *start_record(begin=begin))
+    with pytest.raises(FigureError, match="holds its band for the last 19.5"):
+        figures.startup(data, CONSTANTS, 37.0)
+
+
+def test_startup_stuck(tmp_path):
+    names, columns = start_record(current=12e-6)
+    columns[names.index("out")] = np.zeros(START_TIME.size)
+    data = table(tmp_path, names, columns)
+    with pytest.raises(FigureError, match="12 uA, under 22 uA, so the macro is not running"):
+        figures.startup(data, CONSTANTS, 37.0)
+
+
+@pytest.mark.parametrize("current, passes", [(22.1e-6, True), (21.9e-6, False), (-RUNNING, False)])
+def test_startup_current_threshold(tmp_path, current, passes):
+    data = table(tmp_path, *start_record(current=current))
+    if passes:
+        assert figures.startup(data, CONSTANTS, 37.0)["settle_us"] > 0
+    else:
+        with pytest.raises(FigureError, match="not running"):
+            figures.startup(data, CONSTANTS, 37.0)
+
+
+@pytest.mark.parametrize(
+    "options, message",
+    [
+        ({"enable_times": ()}, "en rises 0 times"),
+        ({"enable_times": (START_EDGE, 30e-6, 35e-6)}, "en rises 2 times"),
+        ({"falling": True}, "en rises 0 times"),
+        ({"supply_end": 25e-6}, "has not settled by the en edge"),
+    ],
+)
+def test_startup_bad_sequence(tmp_path, options, message):
+    data = table(tmp_path, *start_record(**options))
+    with pytest.raises(FigureError, match=message):
+        figures.startup(data, CONSTANTS, 37.0)
+
+
+def test_command_startup(tmp_path):
+    write_table(tmp_path / "startup.dat", *start_record(tau=1.5e-6))
+    status, lines = run("startup", tmp_path)
+    assert status == 0
+    band = 0.1 * PRODUCT["slope"]
+    expected = 1.5 * math.log(START_FINAL / band)
+    assert printed(lines) == pytest.approx({"settle_us": expected}, abs=0.02)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "missing"),
+        ("time supply en out idd\n0 0 0 0 0\n1e-6 1.2 0 0.1\n", "cells"),
+        ("time supply en out idd\n0 0 0 0 0\n1e-6 1.2 abc 0.1 -35e-6\n", "not a number"),
+        ("time supply en idd\n0 0 0 0\n1e-6 1.2 1.2 -35e-6\n", "no column out"),
+    ],
+)
+def test_command_startup_bad_file(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "startup.dat").write_text(text)
+    expect_error(*run("startup", tmp_path), message)
