@@ -347,7 +347,7 @@ def pass_headroom(time, supply, load_gate, drive, first_edge):
 
     Where the loop regulates, the drop is the supply less the limiter's set point, and the
     gate sits a threshold below the supply. In dropout the drop falls to a few mV and the
-    gate to the floor of the sink, about 0.1 V.
+    gate sinks toward vss.
     """
     before = time < first_edge
     if not np.any(before):
