@@ -25,7 +25,8 @@ IDD_WINDOW = 5e-6
 # 28.4 to 45.5 uA, over the three corners, 0 to 70 C and 1.08 to 1.32 V. Fail under 22 uA,
 # near the geometric mean of the two nearest levels, which leaves each about a quarter of margin.
 RUNNING_LEAST_CURRENT = 22e-6
-# the start-up record must end with the output held this long within its band
+# the start-up record after the en edge, and the hold in its band that must end it
+STARTUP_RECORD = 60e-6
 STARTUP_HOLD = 20e-6
 # the shutdown current is averaged over 5 us that end 1 us before the first en edge
 SHUTDOWN_WINDOW = 5e-6
@@ -399,26 +400,41 @@ def only_rising_edge(time, enable, level):
     return rising_crossing(time, enable, level, 0)
 
 
-def startup(table, constants, temperature):
-    time = forward_time(table)
-    supply, out, idd = table["supply"], table["out"], table["idd"]
-    edge = only_rising_edge(time, table["en"], supply[-1] / 2)
+def startup_settle(time, supply, enable, out, idd, band):
+    """Settling time from the single en edge, the mean supply current over the last 5 us, and why it did not settle.
+
+    A macro that draws less than RUNNING_LEAST_CURRENT at the end of the record, or whose
+    output has not held its band for STARTUP_HOLD by then, has not settled within the record,
+    so its settling time is given as the whole record after the edge. The row then fails
+    with a value, as a planted fault needs, where an error would not count as its catch.
+    """
+    edge = only_rising_edge(time, enable, supply[-1] / 2)
     if supply_settled(time, supply) > edge:
         raise FigureError(f"the supply has not settled by the en edge at {edge * 1e6:.4g} us")
+    if time[-1] - edge < STARTUP_RECORD - TIME_TOLERANCE:
+        raise FigureError(
+            f"the record runs {(time[-1] - edge) * 1e6:.4g} us after the en edge, not the {STARTUP_RECORD * 1e6:g} us needed"
+        )
     current = mean_supply_current(time, idd, time[-1] - IDD_WINDOW, time[-1])
-    if current < RUNNING_LEAST_CURRENT:
-        raise FigureError(
-            f"the supply current over the last {IDD_WINDOW * 1e6:g} us is {current * 1e6:.4g} uA, under "
-            f"{RUNNING_LEAST_CURRENT * 1e6:.4g} uA, so the macro is not running"
-        )
-    settled = last_exit(time, np.abs(out - out[-1]), SETTLE_BAND_C * constants["slope"])
+    settled = last_exit(time, np.abs(out - out[-1]), band)
     settled = edge if settled is None or settled < edge else settled
-    if time[-1] - settled < STARTUP_HOLD - TIME_TOLERANCE:
-        raise FigureError(
-            f"the output holds its band for the last {(time[-1] - settled) * 1e6:.4g} us of the record, "
-            f"not the {STARTUP_HOLD * 1e6:g} us needed"
-        )
-    return {"settle_us": (settled - edge) * 1e6}
+    if current < RUNNING_LEAST_CURRENT:
+        reason = (f"the supply current over the last {IDD_WINDOW * 1e6:g} us is {current * 1e6:.4g} uA, "
+                  f"under {RUNNING_LEAST_CURRENT * 1e6:.4g} uA, so the macro is not running")
+    elif time[-1] - settled < STARTUP_HOLD - TIME_TOLERANCE:
+        reason = (f"the output holds its band for the last {(time[-1] - settled) * 1e6:.4g} us of the record, "
+                  f"not the {STARTUP_HOLD * 1e6:g} us needed")
+    else:
+        return settled - edge, current, None
+    return time[-1] - edge, current, reason
+
+
+def startup(table, constants, temperature):
+    settle, current, reason = startup_settle(
+        forward_time(table), table["supply"], table["en"], table["out"], table["idd"], SETTLE_BAND_C * constants["slope"]
+    )
+    notes = [] if reason is None else [f"not settled within the record: {reason}"]
+    return {"settle_us": settle * 1e6, "idd_ua": current * 1e6}, notes
 
 
 BENCHES = {
@@ -436,14 +452,22 @@ BENCHES = {
 GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter", "impedance")
 
 
-def figures(bench, folder, constants, temperature=None):
+def figures_and_notes(bench, folder, constants, temperature=None):
+    """The bench's figures, and the notes of a bench that explains a figure."""
     if bench not in BENCHES:
         raise FigureError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES)}")
     file_name, compute = BENCHES[bench]
     table = Table(Path(folder) / file_name)
     if bench in GUARDED_BENCHES:
         check_running(table["supply_current"])
-    return {name: float(value) for name, value in compute(table, constants, temperature).items()}
+    results, notes = compute(table, constants, temperature), []
+    if isinstance(results, tuple):
+        results, notes = results
+    return {name: float(value) for name, value in results.items()}, notes
+
+
+def figures(bench, folder, constants, temperature=None):
+    return figures_and_notes(bench, folder, constants, temperature)[0]
 
 
 def read_temperature(text):
@@ -466,7 +490,7 @@ def main(argv, environ):
         if not folder:
             raise FigureError("SIGNOFF_DIR is not set")
         temperature = read_temperature(environ.get("SIGNOFF_TEMP"))
-        results = figures(argv[1], folder, read_constants(), temperature)
+        results, notes = figures_and_notes(argv[1], folder, read_constants(), temperature)
     except FigureError as error:
         print(f"error: {error}")
         return 1
@@ -474,6 +498,8 @@ def main(argv, environ):
     except Exception as error:
         print(f"error: {type(error).__name__}: {error}")
         return 1
+    for note in notes:
+        print(f"note: {note}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

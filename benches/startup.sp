@@ -1,13 +1,11 @@
 startup: supply up with en low, then en rising once and the output settling
 .include ../spice/tsense.spice
-* the bias block's own configuration lists only the bias block, so the deck brings the core
-.include ../spice/tsense_core.spice
 .include constants.inc
 * Factor with KLU, as the enable bench does, for its speed at fast and 70 C.
 .option klu
 .param vdd=1.2
 
-* supply ramp in 10 us with en low, then en rising at 20 us
+* supply ramp in 10 us with en low, then en rising at 20 us and 61 us of record after it
 * The deck sets no guess on any inner net, since a layout fault removes every unlabelled
 * net and a guess on an inner net can make a dead circuit look started.
 vsupply vdd 0 pwl 0 0 10u {vdd}
@@ -21,7 +19,7 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(vdd) v(en) v(outp) v(outn) i(vsupply)
-tran 0.1u 80u
+tran 0.1u 81u
 let supply = v(vdd)
 let en = v(en)
 let out = v(outp) - v(outn)

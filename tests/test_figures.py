@@ -673,44 +673,58 @@ def start_settle(begin, tau):
     return begin - START_EDGE + tau * math.log(START_FINAL / BAND)
 
 
+def start_figures(tmp_path, **options):
+    return figures.startup(table(tmp_path, *start_record(**options)), CONSTANTS, 37.0)
+
+
 @pytest.mark.parametrize("tau", [1e-6, 2e-6])
 def test_startup_clean(tmp_path, tau):
-    data = table(tmp_path, *start_record(tau=tau))
-    result = figures.startup(data, CONSTANTS, 37.0)
+    result, notes = start_figures(tmp_path, tau=tau)
     assert result["settle_us"] == pytest.approx(start_settle(START_EDGE, tau) * 1e6, abs=0.02)
+    assert result["idd_ua"] == pytest.approx(35.0, rel=1e-9)
+    assert notes == []
 
 
 def test_startup_delayed_but_held(tmp_path):
     # settled 39.5 us after the edge, held 20.5 us to the end of the record
-    begin = START_EDGE + 39.5e-6 - 2e-6 * math.log(START_FINAL / BAND)
-    data = table(tmp_path, *start_record(begin=begin))
-    assert figures.startup(data, CONSTANTS, 37.0)["settle_us"] == pytest.approx(39.5, abs=0.02)
+    result, notes = start_figures(tmp_path, begin=START_EDGE + 39.5e-6 - 2e-6 * math.log(START_FINAL / BAND))
+    assert result["settle_us"] == pytest.approx(39.5, abs=0.02)
+    assert notes == []
 
 
+# A start that is not shown settled reads as the whole 60 us after the edge, over the row's 20 us.
 def test_startup_late(tmp_path):
     # settled 40.5 us after the edge, so held only 19.5 us
-    begin = START_EDGE + 40.5e-6 - 2e-6 * math.log(START_FINAL / BAND)
-    data = table(tmp_path, *start_record(begin=begin))
-    with pytest.raises(FigureError, match="holds its band for the last 19.5"):
-        figures.startup(data, CONSTANTS, 37.0)
+    result, notes = start_figures(tmp_path, begin=START_EDGE + 40.5e-6 - 2e-6 * math.log(START_FINAL / BAND))
+    assert result["settle_us"] == pytest.approx(60.0, abs=1e-6)
+    assert len(notes) == 1 and "holds its band for the last 19.5 us" in notes[0]
 
 
 def test_startup_stuck(tmp_path):
     names, columns = start_record(current=12e-6)
     columns[names.index("out")] = np.zeros(START_TIME.size)
-    data = table(tmp_path, names, columns)
-    with pytest.raises(FigureError, match="12 uA, under 22 uA, so the macro is not running"):
-        figures.startup(data, CONSTANTS, 37.0)
+    result, notes = figures.startup(table(tmp_path, names, columns), CONSTANTS, 37.0)
+    assert result == pytest.approx({"settle_us": 60.0, "idd_ua": 12.0}, abs=1e-6)
+    assert len(notes) == 1 and "12 uA, under 22 uA, so the macro is not running" in notes[0]
 
 
 @pytest.mark.parametrize("current, passes", [(22.1e-6, True), (21.9e-6, False), (-RUNNING, False)])
 def test_startup_current_threshold(tmp_path, current, passes):
-    data = table(tmp_path, *start_record(current=current))
+    result, notes = start_figures(tmp_path, current=current)
     if passes:
-        assert figures.startup(data, CONSTANTS, 37.0)["settle_us"] > 0
+        assert result["settle_us"] == pytest.approx(start_settle(START_EDGE, 2e-6) * 1e6, abs=0.02)
+        assert notes == []
     else:
-        with pytest.raises(FigureError, match="not running"):
-            figures.startup(data, CONSTANTS, 37.0)
+        assert result["settle_us"] == pytest.approx(60.0, abs=1e-6)
+        assert "not running" in notes[0]
+
+
+def test_startup_short_record(tmp_path):
+    names, columns = start_record()
+    keep = START_TIME <= 79e-6
+    data = table(tmp_path, names, [column[keep] for column in columns])
+    with pytest.raises(FigureError, match="59 us after the en edge, not the 60 us needed"):
+        figures.startup(data, CONSTANTS, 37.0)
 
 
 @pytest.mark.parametrize(
@@ -734,7 +748,15 @@ def test_command_startup(tmp_path):
     assert status == 0
     band = 0.1 * PRODUCT["slope"]
     expected = 1.5 * math.log(START_FINAL / band)
-    assert printed(lines) == pytest.approx({"settle_us": expected}, abs=0.02)
+    assert printed(lines) == pytest.approx({"settle_us": expected, "idd_ua": 35.0}, abs=0.02)
+
+
+def test_command_startup_not_running(tmp_path):
+    write_table(tmp_path / "startup.dat", *start_record(current=12e-6))
+    status, lines = run("startup", tmp_path)
+    assert status == 0
+    assert lines[0].startswith("note: not settled within the record") and "=" not in lines[0]
+    assert printed(lines[1:]) == pytest.approx({"settle_us": 60.0, "idd_ua": 12.0}, abs=1e-6)
 
 
 @pytest.mark.parametrize(
