@@ -21,9 +21,10 @@ SETTLE_BAND_C = 0.1
 RECORD_AFTER_START = 40e-6
 TIME_TOLERANCE = 1e-12
 IDD_WINDOW = 5e-6
-# With its reference in the zero-current state the macro draws 6.5 to 17.4 uA, and running
-# 28.4 to 45.5 uA, over the three corners, 0 to 70 C and 1.08 to 1.32 V. Fail under 22 uA,
-# near the geometric mean of the two nearest levels, which leaves each about a quarter of margin.
+# From 0 to 70 C and 1.08 to 1.32 V the macro draws 6.5 to 17.4 uA with its reference in
+# the zero-current state, over the three corners and four crossings, and 28.4 to 45.5 uA
+# running, over the three corners and all sixteen crossings. Fail under 22 uA, near the
+# geometric mean of the two nearest levels, which leaves each about a quarter of margin.
 RUNNING_LEAST_CURRENT = 22e-6
 # the start-up record after the en edge, and the hold in its band that must end it
 STARTUP_RECORD = 60e-6
