@@ -23,11 +23,21 @@ NOMINAL_CODE = 8
 REFERENCE_TEMPERATURE = 37.0
 BLOCK_TEMPERATURES = np.arange(0.0, 71.0, 10.0)
 CIRCUIT_TEMPERATURES = np.arange(0.0, 71.0, 1.0)
+# Each temperature point of the whole macro takes about a second, nearly all of it in the
+# MOS models' temperature set-up, so the supply and code cases take 10 C steps.
+CASE_TEMPERATURES = np.arange(0.0, 71.0, 10.0)
 TEMPERATURE_TOLERANCE = 1e-6
+SUPPLY_TOLERANCE = 1e-6
 DEGREE = 2
-SUPPLY_STEP = 0.05
+# the bias runs at both ends of the supply range and in its middle
+SUPPLIES = (1.08, 1.2, 1.32)
+# the whole macro's cases beside the nominal run, each a supply and a trim code
+SUPPLY_CASES = ((1.08, NOMINAL_CODE), (1.32, NOMINAL_CODE), (1.2, 0), (1.2, 15))
 # the steps that core.sp applies
-LOAD_GATE_STEP = 10e-3
+# Over the supply range load_gate rises up to about 50 mV above its level at the corner's
+# supply (slow_cold at 1.32 V) and falls up to about 70 mV below it (typical at 1.08 V).
+LOAD_GATE_STEP = 50e-3
+LOAD_GATE_LOW_STEP = -0.1
 TAIL_STEP = 0.02
 EMITTER_STEP = 0.02
 OUTPUT_CURRENT = 100e-9
@@ -40,7 +50,7 @@ STARTUP_VOLTAGE_BAND = 1e-3
 EN_LEVEL = 0.5
 STARTUP_SETTLED_SHARE = 0.8
 SIMULATION_TIMEOUT = 900
-GENERATED_INCLUDES = ("hold.inc", "drive.inc")
+GENERATED_INCLUDES = ("hold.inc", "drive.inc", "case.inc")
 
 
 class ModelError(FigureError):
@@ -85,20 +95,82 @@ def load_width(code):
 
 
 def trim_exponent(ratio_by_code):
-    """Exponent p in ratio(code) = ratio(8) (width(8) / width(code)) ** p, by least squares."""
-    if NOMINAL_CODE not in ratio_by_code or len(ratio_by_code) < 2:
-        raise ModelError("the trim fit needs code 8 and at least one other code")
-    nominal = np.asarray(ratio_by_code[NOMINAL_CODE])
-    x_squared = 0.0
-    product = 0.0
-    for code, ratio in ratio_by_code.items():
-        if code == NOMINAL_CODE:
-            continue
-        x = math.log(load_width(NOMINAL_CODE) / load_width(code))
-        y = np.log(np.asarray(ratio) / nominal)
-        x_squared += x * x
-        product = product + x * y
-    return product / x_squared
+    """Exponent p and curvature q in ratio(code) = ratio(8) exp((p + q x) x), x = ln(width(8) / width(code)).
+
+    Both come by least squares over the codes other than 8, at each temperature.
+    """
+    codes = [code for code in ratio_by_code if code != NOMINAL_CODE]
+    if NOMINAL_CODE not in ratio_by_code or len({float(load_width(code)) for code in codes}) < 2:
+        raise ModelError("the trim fit needs code 8 and at least two other codes")
+    nominal = np.asarray(ratio_by_code[NOMINAL_CODE], dtype=float)
+    x = np.array([math.log(load_width(NOMINAL_CODE) / load_width(code)) for code in codes])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        y = np.array([np.log(np.asarray(ratio_by_code[code], dtype=float) / nominal) for code in codes])
+    if not np.all(np.isfinite(y)):
+        raise ModelError("a trim code's gain is not a positive number")
+    design = np.column_stack([x, x * x])
+    exponent, curvature = np.linalg.lstsq(design, y.reshape(len(codes), -1), rcond=None)[0]
+    return exponent.reshape(nominal.shape), curvature.reshape(nominal.shape)
+
+
+def trim_factor(code, exponent, curvature):
+    x = np.log(load_width(NOMINAL_CODE) / load_width(code))
+    return np.exp((exponent + curvature * x) * x)
+
+
+def supply_sensitivity(supplies, values, reference):
+    """Linear and square coefficients of a quantity against the supply about the reference supply.
+
+    Both are relative to the value at the reference supply, by least squares at each temperature.
+    """
+    supplies = np.asarray(supplies, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(supplies) < 3 or values.shape[0] != len(supplies):
+        raise ModelError(f"a supply fit needs runs at three supplies or more, and has {values.shape[0]}")
+    at = np.nonzero(np.abs(supplies - reference) < SUPPLY_TOLERANCE)[0]
+    if len(at) != 1:
+        raise ModelError(f"a supply fit has no run at the reference supply of {reference:g} V")
+    square, linear, _ = np.polyfit(supplies - reference, values, 2)
+    return linear / values[at[0]], square / values[at[0]]
+
+
+def load_gate_lines(supplies, load_gate, reference):
+    """The limiter's regulated line, as a level at the reference supply and a slope, and the pass device's drop.
+
+    The regulated line runs through the two highest supplies. The drop is taken at the
+    lowest, below the limiter's set point, where the pass device is fully on.
+    """
+    supplies = np.asarray(supplies, dtype=float)
+    load_gate = np.asarray(load_gate, dtype=float)
+    if len(supplies) < 3 or load_gate.shape[0] != len(supplies):
+        raise ModelError(f"the load_gate fit needs bias runs at three supplies, and has {load_gate.shape[0]}")
+    order = np.argsort(supplies)
+    supplies = supplies[order]
+    load_gate = load_gate[order]
+    if np.min(np.diff(supplies)) < SUPPLY_TOLERANCE:
+        raise ModelError("the load_gate fit has two bias runs at one supply")
+    if np.any(load_gate <= 0) or np.any(load_gate >= supplies.reshape(-1, *[1] * (load_gate.ndim - 1))):
+        raise ModelError("a bias run's load_gate lies outside 0 to its supply")
+    slope = (load_gate[-1] - load_gate[-2]) / (supplies[-1] - supplies[-2])
+    level = load_gate[-1] + slope * (reference - supplies[-1])
+    drop = supplies[0] - load_gate[0]
+    return level, slope, drop
+
+
+def load_gate_sensitivity(changes):
+    """Linear and square coefficients of the gain's relative change against a load_gate step.
+
+    changes maps each step in V to ratio / nominal - 1. The fit runs through zero at the
+    nominal load_gate.
+    """
+    steps = np.array(list(changes), dtype=float)
+    if len(steps) < 2 or len(set(steps)) != len(steps) or np.any(steps == 0):
+        raise ModelError("the load_gate fit needs two different nonzero steps")
+    values = [np.asarray(change, dtype=float) for change in changes.values()]
+    shape = values[0].shape
+    design = np.column_stack([steps, steps * steps])
+    linear, square = np.linalg.lstsq(design, np.array(values).reshape(len(steps), -1), rcond=None)[0]
+    return linear.reshape(shape), square.reshape(shape)
 
 
 def startup_delay(time, en, signals, bands):
@@ -145,18 +217,28 @@ def drive_include(temperature, currents, load_gate, code=NOMINAL_CODE, emitter_s
     return "\n".join(lines) + "\n"
 
 
-def write_deck(template, folder, header, netlist):
-    """The template with the corner's header and the cells first, and its own includes made absolute."""
+def write_deck(template, folder, header, netlist, temperatures=None):
+    """The template with the corner's header and the cells first, and its own includes made absolute.
+
+    With temperatures given, they replace the range of the template's one temperature sweep.
+    """
     template = Path(template)
     if not template.is_file():
         raise ModelError(f"deck {template} is missing")
     lines = template.read_text().splitlines()
     body = []
+    sweeps = 0
     for line in lines[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1] not in GENERATED_INCLUDES:
             line = f".include {(template.parent / words[1]).resolve()}"
+        if words[:2] == ["dc", "temp"]:
+            sweeps += 1
+            if temperatures is not None:
+                line = temperature_sweep(temperatures)
         body.append(line)
+    if temperatures is not None and sweeps != 1:
+        raise ModelError(f"deck {template.name} has {sweeps} temperature sweeps, not one")
     deck = [lines[0], f".include {header}", f".include {netlist}"] + body
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / template.name
@@ -164,11 +246,19 @@ def write_deck(template, folder, header, netlist):
     return path
 
 
-def simulate(template, folder, header, netlist, includes, data_name):
+def temperature_sweep(temperatures):
+    temperatures = np.asarray(temperatures, dtype=float)
+    steps = np.diff(temperatures)
+    if len(temperatures) < 2 or np.any(steps <= 0) or np.ptp(steps) > TEMPERATURE_TOLERANCE:
+        raise ModelError("a temperature sweep needs two or more rising temperatures in equal steps")
+    return f"dc temp {temperatures[0]:g} {temperatures[-1]:g} {steps[0]:g}"
+
+
+def simulate(template, folder, header, netlist, includes, data_name, temperatures=None):
     for name, text in includes.items():
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text(text)
-    deck = write_deck(template, folder, header, netlist)
+    deck = write_deck(template, folder, header, netlist, temperatures)
     log = folder / (deck.stem + ".log")
     try:
         with log.open("w") as output:
@@ -200,6 +290,7 @@ def core_block(folder, header, netlist, currents, load_gate, **steps):
 CORE_STEPS = {
     "nominal": {},
     "load_gate_step": {"load_gate_step": LOAD_GATE_STEP},
+    "load_gate_low_step": {"load_gate_step": LOAD_GATE_LOW_STEP},
     "tail_step": {"tail_scale": 1 + TAIL_STEP},
     "emitter_step": {"emitter_scale": 1 + EMITTER_STEP},
     "output_step": {"output_current": OUTPUT_CURRENT},
@@ -219,9 +310,11 @@ def characterise(folder, header, netlist, vdd):
     held = {name: point[f"{name}_voltage"] for name in ("ibe1", "ibe8", "itail")}
     load_per_tail = point["load_gate_current"] / first["itail"]
 
-    bias = bias_block(folder / "bias", header, netlist, held, load_per_tail)
-    high = bias_block(folder / "bias_supply_high", header, netlist, held, load_per_tail, SUPPLY_STEP)
-    low = bias_block(folder / "bias_supply_low", header, netlist, held, load_per_tail, -SUPPLY_STEP)
+    # the corner's own supply is among the bias runs, so that the core runs take their inputs from it
+    supplies = sorted({round(supply, 6) for supply in SUPPLIES + (vdd,)})
+    supply_runs = {supply: bias_block(folder / f"bias_{supply:g}V", header, netlist, held, load_per_tail, supply - vdd)
+                   for supply in supplies}
+    bias = supply_runs[round(vdd, 6)]
 
     core = {name: core_block(folder / f"core_{name}", header, netlist, bias, bias["load_gate"], **steps)
             for name, steps in CORE_STEPS.items()}
@@ -231,19 +324,25 @@ def characterise(folder, header, netlist, vdd):
 
     start = simulate(MODEL / "startup.sp", folder / "startup", header, netlist,
                      {"hold.inc": hold_include(temperature, held, load_per_tail)}, "startup.dat")
-    return fit(temperature, vdd, bias, high, low, core, disabled, start)
+    return fit(temperature, vdd, supply_runs, core, disabled, start)
 
 
-def fit(temperature, vdd, bias, high, low, core, disabled, start):
+def fit(temperature, vdd, supply_runs, core, disabled, start):
     parameters = {"reference_temperature": REFERENCE_TEMPERATURE, "reference_vdd": vdd}
+    supplies = list(supply_runs)
+    bias = supply_runs[round(vdd, 6)]
 
     for name in ("ibe1", "ibe8", "itail"):
         coefficients = fit_temperature(temperature, bias[name], relative=True)
         parameters.update(named(name, coefficients))
-        sensitivity = (high[name] - low[name]) / (2 * SUPPLY_STEP) / bias[name]
-        parameters[f"{name}_supply"] = float(np.mean(sensitivity))
-    parameters.update(named("load_gate", fit_temperature(temperature, bias["load_gate"], relative=False)))
-    parameters["load_gate_supply"] = float(np.mean((high["load_gate"] - low["load_gate"]) / (2 * SUPPLY_STEP)))
+        linear, square = supply_sensitivity(supplies, [supply_runs[supply][name] for supply in supplies], vdd)
+        parameters.update(named(f"{name}_supply", fit_temperature(temperature, linear, relative=False)))
+        parameters.update(named(f"{name}_supply_square", fit_temperature(temperature, square, relative=False)))
+
+    level, slope, drop = load_gate_lines(supplies, [supply_runs[supply]["load_gate"] for supply in supplies], vdd)
+    parameters.update(named("regulated_level", fit_temperature(temperature, level, relative=False)))
+    parameters.update(named("regulated_supply", fit_temperature(temperature, slope, relative=False)))
+    parameters.update(named("pass_drop", fit_temperature(temperature, drop, relative=False)))
 
     nominal = core["nominal"]
     delta = nominal["delta_vbe"]
@@ -252,11 +351,16 @@ def fit(temperature, vdd, bias, high, low, core, disabled, start):
 
     ratio = {name: table["differential"] / table["delta_vbe"] for name, table in core.items()}
     parameters.update(named("ratio", fit_temperature(temperature, ratio["nominal"], relative=True)))
-    for name, step in (("load_gate", LOAD_GATE_STEP), ("tail", TAIL_STEP), ("emitter", EMITTER_STEP)):
+    for name, step in (("tail", TAIL_STEP), ("emitter", EMITTER_STEP)):
         parameters[f"ratio_{name}"] = float(np.mean((ratio[f"{name}_step"] / ratio["nominal"] - 1) / step))
+    linear, square = load_gate_sensitivity({LOAD_GATE_STEP: ratio["load_gate_step"] / ratio["nominal"] - 1,
+                                            LOAD_GATE_LOW_STEP: ratio["load_gate_low_step"] / ratio["nominal"] - 1})
+    parameters.update(named("ratio_load_gate", fit_temperature(temperature, linear, relative=False)))
+    parameters["ratio_load_gate_square"] = float(np.mean(square))
 
-    exponent = trim_exponent({NOMINAL_CODE: ratio["nominal"], 0: ratio["code0"], 15: ratio["code15"]})
+    exponent, curvature = trim_exponent({NOMINAL_CODE: ratio["nominal"], 0: ratio["code0"], 15: ratio["code15"]})
     parameters.update(named("trim_exponent", fit_temperature(temperature, exponent, relative=False)))
+    parameters.update(named("trim_curvature", fit_temperature(temperature, curvature, relative=False)))
     parameters["load_width"] = LOAD_WIDTH
     parameters["trim_unit_width"] = TRIM_UNIT_WIDTH
 
@@ -336,14 +440,44 @@ def compile_model(include_folder, binary):
     return binary
 
 
-def run_model(folder, vdd, step, plusargs=(f"+code={NOMINAL_CODE}",)):
+def run_model(folder, vdd, step, plusargs=(f"+code={NOMINAL_CODE}",), log=None):
     binary = compile_model(folder, folder / "sweep.vvp")
     command = ["vvp", "-n", str(binary), f"+vdd={vdd:.6g}", f"+temperature_step={step:g}"]
     result = subprocess.run(command + list(plusargs), capture_output=True, text=True, timeout=SIMULATION_TIMEOUT)
-    (folder / "sweep.log").write_text(result.stdout + result.stderr)
+    log = log or folder / "sweep.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ModelError(f"vvp exited {result.returncode}, see {folder / 'sweep.log'}")
+        raise ModelError(f"vvp exited {result.returncode}, see {log}")
     return result.stdout
+
+
+def case_include(supply, code):
+    if not 0 <= code <= 15 or code != int(code):
+        raise ModelError(f"trim code {code} is not one of 0 to 15")
+    return f".param supply={supply:g} code={int(code):d}\n"
+
+
+def agreement_lines(temperature, model, transistors, slope):
+    lines = ["temperature model_mv transistors_mv error_c"]
+    for t, m, v in zip(temperature, model, transistors):
+        lines.append(f"{t:g} {m * 1e3:.5f} {v * 1e3:.5f} {(m - v) / slope:+.4f}")
+    return lines
+
+
+def supply_case(folder, header, netlist, supply, code, slope):
+    """Largest difference in C between the model and the whole macro at one supply and trim code."""
+    case = folder / f"case_{supply:g}V_code{code}"
+    temperature = CASE_TEMPERATURES
+    step = temperature[1] - temperature[0]
+    model = read_sweep(run_model(folder, supply, step, (f"+code={code}",), case / "sweep.log"), temperature, code)
+    circuit = simulate(MODEL / "circuit.sp", case, header, netlist, {"case.inc": case_include(supply, code)},
+                       "circuit.dat", temperature)
+    check_grid(circuit.scale, temperature, f"{case.name}/circuit.dat")
+    check_tail(circuit["tail"], read_constants()["tail_nominal"])
+    transistors = circuit["outp"] - circuit["outn"]
+    (case / "agreement.txt").write_text("\n".join(agreement_lines(temperature, model, transistors, slope)) + "\n")
+    return error_c(model, transistors, slope)
 
 
 def error_c(model, transistors, slope):
@@ -352,6 +486,13 @@ def error_c(model, transistors, slope):
     if model.shape != transistors.shape:
         raise ModelError(f"the model gives {model.size} values and the transistors {transistors.size}")
     return float(np.max(np.abs(model - transistors)) / slope)
+
+
+def worst_error(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)) or np.any(errors < 0):
+        raise ModelError(f"the agreement cases gave {errors.size} errors, not all finite magnitudes")
+    return float(np.max(errors))
 
 
 def environment(environ):
@@ -378,15 +519,20 @@ def main(environ):
         (folder / "tsense_parameters.svh").write_text(parameter_file(parameters, source))
         model = read_sweep(run_model(folder, vdd, 1.0), CIRCUIT_TEMPERATURES, NOMINAL_CODE)
 
-        circuit = simulate(MODEL / "circuit.sp", folder / "circuit", header, netlist, {}, "circuit.dat")
+        circuit = simulate(MODEL / "circuit.sp", folder / "circuit", header, netlist,
+                           {"case.inc": case_include(vdd, NOMINAL_CODE)}, "circuit.dat")
         check_grid(circuit.scale, CIRCUIT_TEMPERATURES, "circuit.dat")
         check_tail(circuit["tail"], read_constants()["tail_nominal"])
         transistors = circuit["outp"] - circuit["outn"]
-        lines = ["temperature model_mv transistors_mv error_c"]
-        for t, m, v in zip(CIRCUIT_TEMPERATURES, model, transistors):
-            lines.append(f"{t:g} {m * 1e3:.5f} {v * 1e3:.5f} {(m - v) / slope:+.4f}")
+        lines = agreement_lines(CIRCUIT_TEMPERATURES, model, transistors, slope)
         (folder / "agreement.txt").write_text("\n".join(lines) + "\n")
         result = error_c(model, transistors, slope)
+
+        supply_errors = [supply_case(folder, header, netlist, supply, code, slope) for supply, code in SUPPLY_CASES]
+        lines = ["supply_v code error_c"]
+        lines += [f"{supply:g} {code:d} {error:.4f}" for (supply, code), error in zip(SUPPLY_CASES, supply_errors)]
+        (folder / "supply_agreement.txt").write_text("\n".join(lines) + "\n")
+        supply_result = worst_error(supply_errors)
     except FigureError as error:
         print(f"error: {error}")
         return 1
@@ -395,6 +541,7 @@ def main(environ):
         return 1
     print(f"startup_delay_us = {parameters['startup_delay'] * 1e6:.4g}")
     print(f"error_c = {result:.4g}")
+    print(f"supply_error_c = {supply_result:.4g}")
     return 0
 
 

@@ -50,6 +50,14 @@ module tsense (
         return at_reference + tc1 * dt + tc2 * dt * dt;
     endfunction
 
+    function automatic real supply_factor(input real linear, input real square, input real dv);
+        return 1.0 + linear * dv + square * dv * dv;
+    endfunction
+
+    function automatic real lower(input real first, input real second);
+        return first < second ? first : second;
+    endfunction
+
     function automatic real load_width_of(input real code);
         // a high trim bit turns its fingers off
         return load_width + trim_unit_width * (15.0 - code);
@@ -60,9 +68,9 @@ module tsense (
     always #(update_step_ns) tick = ~tick;
 
     always @(en, trim, vdd, temperature, tick) begin : equations
-        real dt, dv, thermal_voltage, code, share;
+        real dt, dv, thermal_voltage, code, share, width_log, load_gate_step;
         bit running;
-        real ibe1_fit, ibe8_fit, itail_fit, load_gate_fit;
+        real ibe1_fit, ibe8_fit, itail_fit, regulated, drop, load_gate_fit;
 
         dt = temperature - reference_temperature;
         dv = vdd - reference_vdd;
@@ -73,21 +81,40 @@ module tsense (
         ibe1_fit = relative(ibe1_at_reference, ibe1_tc1, ibe1_tc2, dt);
         ibe8_fit = relative(ibe8_at_reference, ibe8_tc1, ibe8_tc2, dt);
         itail_fit = relative(itail_at_reference, itail_tc1, itail_tc2, dt);
-        load_gate_fit = absolute(load_gate_at_reference, load_gate_tc1, load_gate_tc2, dt);
-        ibe1 = ibe1_fit * (1.0 + ibe1_supply * dv) * (1.0 + emitter_ratio_error);
-        ibe8 = ibe8_fit * (1.0 + ibe8_supply * dv);
-        itail = itail_fit * (1.0 + itail_supply * dv) * (1.0 + tail_error);
-        load_gate = load_gate_fit + load_gate_supply * dv + load_gate_error;
+        ibe1 = ibe1_fit * (1.0 + emitter_ratio_error)
+            * supply_factor(absolute(ibe1_supply_at_reference, ibe1_supply_tc1, ibe1_supply_tc2, dt),
+                            absolute(ibe1_supply_square_at_reference, ibe1_supply_square_tc1,
+                                     ibe1_supply_square_tc2, dt), dv);
+        ibe8 = ibe8_fit
+            * supply_factor(absolute(ibe8_supply_at_reference, ibe8_supply_tc1, ibe8_supply_tc2, dt),
+                            absolute(ibe8_supply_square_at_reference, ibe8_supply_square_tc1,
+                                     ibe8_supply_square_tc2, dt), dv);
+        itail = itail_fit * (1.0 + tail_error)
+            * supply_factor(absolute(itail_supply_at_reference, itail_supply_tc1, itail_supply_tc2, dt),
+                            absolute(itail_supply_square_at_reference, itail_supply_square_tc1,
+                                     itail_supply_square_tc2, dt), dv);
+
+        // load gate limiter, in dropout below its set point
+        regulated = absolute(regulated_level_at_reference, regulated_level_tc1, regulated_level_tc2, dt);
+        drop = absolute(pass_drop_at_reference, pass_drop_tc1, pass_drop_tc2, dt);
+        load_gate_fit = lower(regulated, reference_vdd - drop);
+        // the limiter's own mismatch moves its regulated level, and nothing in dropout
+        load_gate = lower(regulated + absolute(regulated_supply_at_reference, regulated_supply_tc1,
+                                               regulated_supply_tc2, dt) * dv + load_gate_error, vdd - drop);
+        load_gate_step = load_gate - load_gate_fit;
 
         // npn pair
         emission = relative(emission_at_reference, emission_tc1, emission_tc2, dt);
         delta_vbe = emission * thermal_voltage * $ln(stack_ratio * (1.0 + npn_area_error) * ibe1 / ibe8);
 
         // ratio stage
+        width_log = $ln(load_width_of(nominal_code) / load_width_of(code));
         ratio = relative(ratio_at_reference, ratio_tc1, ratio_tc2, dt)
-            * $pow(load_width_of(nominal_code) / load_width_of(code),
-                   absolute(trim_exponent_at_reference, trim_exponent_tc1, trim_exponent_tc2, dt))
-            * (1.0 + ratio_load_gate * (load_gate - load_gate_fit))
+            * $exp(width_log * (absolute(trim_exponent_at_reference, trim_exponent_tc1, trim_exponent_tc2, dt)
+                                + width_log * absolute(trim_curvature_at_reference, trim_curvature_tc1,
+                                                       trim_curvature_tc2, dt)))
+            * (1.0 + absolute(ratio_load_gate_at_reference, ratio_load_gate_tc1, ratio_load_gate_tc2, dt)
+                     * load_gate_step + ratio_load_gate_square * load_gate_step * load_gate_step)
             * (1.0 + ratio_tail * (itail / itail_fit - 1.0))
             * (1.0 + ratio_emitter * ((ibe1 + ibe8) / (ibe1_fit + ibe8_fit) - 1.0));
         differential = ratio * (delta_vbe + pair_offset);

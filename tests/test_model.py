@@ -70,17 +70,117 @@ def test_grid_check_refuses_a_short_sweep():
 
 
 # trim exponent
-def test_trim_exponent_known_answer_and_sign():
-    ratios = {code: 1.96 * (characterise.load_width(8) / characterise.load_width(code)) ** 0.37
-              for code in (0, 8, 15)}
-    assert characterise.trim_exponent(ratios) == pytest.approx(0.37, rel=1e-9)
+def test_trim_factor_known_answer():
+    # x = ln(19.43 / 15.93) = 0.198614 at code 15, and exp((0.37 + 0.05 x) x) = exp(0.075459)
+    assert characterise.trim_factor(15, 0.37, 0.05) == pytest.approx(1.078380, rel=1e-6)
+    # x = ln(19.43 / 23.43) = -0.187199 at code 0, and exp((0.37 - 0.05 x') x) with x' = |x|
+    assert characterise.trim_factor(0, 0.37, 0.05) == pytest.approx(0.934717, rel=1e-6)
+    assert characterise.trim_factor(8, 0.37, 0.05) == 1.0
+
+
+@pytest.mark.parametrize("curvature", [0.05, -0.05, 0.0])
+def test_trim_exponent_known_answer_and_sign(curvature):
+    ratios = {code: 1.96 * characterise.trim_factor(code, 0.37, curvature) for code in (0, 8, 15)}
+    exponent, fitted_curvature = characterise.trim_exponent(ratios)
+    assert exponent == pytest.approx(0.37, rel=1e-9)
+    assert fitted_curvature == pytest.approx(curvature, abs=1e-9)
     swapped = {0: ratios[15], 8: ratios[8], 15: ratios[0]}
-    assert characterise.trim_exponent(swapped) == pytest.approx(-0.3694, rel=1e-3)
+    assert characterise.trim_exponent(swapped)[0] == pytest.approx(-0.37, rel=0.02)
 
 
-def test_trim_exponent_needs_the_nominal_code():
+def test_trim_exponent_holds_at_every_fitted_code_and_temperature():
+    exponent = 0.36 + 1e-4 * (TEMPERATURES - 37.0)
+    ratios = {code: 1.96 * characterise.trim_factor(code, exponent, 0.03) for code in (0, 8, 15)}
+    fitted = characterise.trim_exponent(ratios)
+    for code in (0, 15):
+        assert characterise.trim_factor(code, *fitted) == pytest.approx(ratios[code] / 1.96, rel=1e-12)
+
+
+def test_trim_exponent_needs_the_nominal_code_and_two_others():
     with pytest.raises(ModelError):
         characterise.trim_exponent({0: 1.9, 15: 2.0})
+    with pytest.raises(ModelError):
+        characterise.trim_exponent({0: 1.9, 8: 1.96})
+    with pytest.raises(ModelError):
+        characterise.trim_exponent({0: -1.9, 8: 1.96, 15: 2.0})
+
+
+# supply fits
+SUPPLIES = [1.08, 1.2, 1.32]
+
+
+def test_supply_sensitivity_known_answer_and_sign():
+    itail = np.array([2e-6 * (1 + 0.05 * (supply - 1.2) - 0.06 * (supply - 1.2) ** 2) for supply in SUPPLIES])
+    assert characterise.supply_sensitivity(SUPPLIES, itail, 1.2) == pytest.approx((0.05, -0.06), rel=1e-9)
+    assert characterise.supply_sensitivity(SUPPLIES[::-1], itail[::-1], 1.2) == pytest.approx((0.05, -0.06), rel=1e-9)
+    assert characterise.supply_sensitivity(SUPPLIES, itail[::-1], 1.2) == pytest.approx((-0.05, -0.06), rel=1e-9)
+    # at 1.08 V the value is 0.993136 of the 1.2 V one and the slope 0.05 + 2 x 0.06 x 0.12 = 0.0644
+    assert characterise.supply_sensitivity(SUPPLIES, itail, 1.08) == pytest.approx(
+        (0.0644 / 0.993136, -0.06 / 0.993136), rel=1e-9)
+
+
+def test_supply_sensitivity_over_temperature():
+    slopes = np.array([0.056, 0.050, 0.045])
+    values = np.array([2e-6 * (1 + slopes * (supply - 1.2)) for supply in SUPPLIES])
+    linear, square = characterise.supply_sensitivity(SUPPLIES, values, 1.2)
+    assert linear == pytest.approx(slopes, rel=1e-9)
+    assert square == pytest.approx([0.0] * 3, abs=1e-9)
+
+
+def test_supply_sensitivity_needs_three_supplies_and_the_reference():
+    with pytest.raises(ModelError):
+        characterise.supply_sensitivity(SUPPLIES, np.ones(3), 1.1)
+    with pytest.raises(ModelError):
+        characterise.supply_sensitivity(SUPPLIES[:2], np.ones(2), 1.2)
+
+
+def limiter(supply, level=1.125, slope=0.03, drop=0.003):
+    return min(level + slope * (supply - 1.2), supply - drop)
+
+
+def test_load_gate_lines_known_answer_in_both_orders():
+    load_gate = [limiter(supply) for supply in SUPPLIES]
+    assert load_gate[0] == pytest.approx(1.077)
+    assert characterise.load_gate_lines(SUPPLIES, load_gate, 1.2) == pytest.approx((1.125, 0.03, 0.003))
+    assert characterise.load_gate_lines(SUPPLIES[::-1], load_gate[::-1], 1.2) == pytest.approx((1.125, 0.03, 0.003))
+    # the regulated level moves with the reference supply, and the drop does not
+    assert characterise.load_gate_lines(SUPPLIES, load_gate, 1.08) == pytest.approx((1.1214, 0.03, 0.003))
+
+
+def test_load_gate_lines_over_temperature():
+    load_gate = np.array([[limiter(supply, level) for level in (1.105, 1.127, 1.145)] for supply in SUPPLIES])
+    level, slope, drop = characterise.load_gate_lines(SUPPLIES, load_gate, 1.2)
+    assert level == pytest.approx([1.105, 1.127, 1.145])
+    assert slope == pytest.approx([0.03] * 3)
+    assert drop == pytest.approx([0.003] * 3)
+
+
+@pytest.mark.parametrize("supplies, load_gate", [
+    ([1.08, 1.2], [1.077, 1.125]),
+    ([1.08, 1.2, 1.2], [1.077, 1.125, 1.125]),
+    ([1.08, 1.2, 1.32], [1.077, 1.125, 1.33]),
+    ([1.08, 1.2, 1.32], [1.077, -1.125, 1.129]),
+])
+def test_load_gate_lines_refuse_garbled_runs(supplies, load_gate):
+    with pytest.raises(ModelError):
+        characterise.load_gate_lines(supplies, load_gate, 1.2)
+
+
+def test_load_gate_sensitivity_known_answer_in_both_orders():
+    def change(step):
+        return 0.062 * step + 0.03 * step**2
+    changes = {0.01: change(0.01), -0.1: change(-0.1)}
+    assert characterise.load_gate_sensitivity(changes) == pytest.approx((0.062, 0.03), rel=1e-9)
+    reversed_order = {-0.1: change(-0.1), 0.01: change(0.01)}
+    assert characterise.load_gate_sensitivity(reversed_order) == pytest.approx((0.062, 0.03), rel=1e-9)
+    falling = {0.01: -change(0.01), -0.1: -change(-0.1)}
+    assert characterise.load_gate_sensitivity(falling) == pytest.approx((-0.062, -0.03), rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [{0.01: 6e-4}, {0.01: 6e-4, 0.0: 0.0}])
+def test_load_gate_sensitivity_refuses_too_few_steps(changes):
+    with pytest.raises(ModelError):
+        characterise.load_gate_sensitivity(changes)
 
 
 # start-up delay
@@ -155,6 +255,22 @@ def test_error_c_known_answer_in_both_orders():
     assert characterise.error_c(transistors, model, SLOPE) == pytest.approx(1.0, rel=1e-9)
 
 
+def test_agreement_lines_give_the_model_less_the_transistors():
+    lines = characterise.agreement_lines([0.0, 70.0], [98.0e-3, 124.0e-3], [98.036e-3, 123.928e-3], SLOPE)
+    assert lines[1:] == ["0 98.00000 98.03600 -0.1000", "70 124.00000 123.92800 +0.2000"]
+
+
+def test_worst_error_in_both_orders():
+    assert characterise.worst_error([0.12, 0.05, 0.3, 0.01]) == pytest.approx(0.3)
+    assert characterise.worst_error([0.01, 0.3, 0.05, 0.12]) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("errors", [[], [0.1, float("nan")], [0.1, -0.2]])
+def test_worst_error_refuses_no_value_or_a_bad_one(errors):
+    with pytest.raises(ModelError):
+        characterise.worst_error(errors)
+
+
 def test_error_c_refuses_unequal_lengths():
     with pytest.raises(ModelError):
         characterise.error_c(np.zeros(70), np.zeros(71), SLOPE)
@@ -168,6 +284,35 @@ def test_write_deck_puts_the_header_first_and_resolves_own_includes(tmp_path):
     assert ".include hold.inc" in lines
     assert f".include {ROOT / 'model' / 'held_bias.inc'}" in lines
     assert f".include {ROOT / 'benches' / 'nodeset_bias.inc'}" in lines
+
+
+def test_write_deck_sets_the_temperature_sweep(tmp_path):
+    temperatures = np.arange(0.0, 71.0, 10.0)
+    deck = characterise.write_deck(ROOT / "model" / "circuit.sp", tmp_path, "header", "cells", temperatures)
+    lines = deck.read_text().splitlines()
+    assert "dc temp 0 70 10" in lines
+    assert not any(line.startswith("dc temp") and line != "dc temp 0 70 10" for line in lines)
+    assert ".include case.inc" in lines
+    with pytest.raises(ModelError):
+        characterise.write_deck(ROOT / "model" / "disabled.sp", tmp_path, "header", "cells", [0.0, 10.0, 30.0])
+    template = tmp_path / "plain.sp"
+    template.write_text("plain\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ModelError):
+        characterise.write_deck(template, tmp_path / "run", "header", "cells", [0.0, 10.0])
+
+
+def test_temperature_sweep_refuses_uneven_steps():
+    assert characterise.temperature_sweep([0.0, 35.0, 70.0]) == "dc temp 0 70 35"
+    with pytest.raises(ModelError):
+        characterise.temperature_sweep([0.0, 10.0, 30.0])
+    with pytest.raises(ModelError):
+        characterise.temperature_sweep([70.0, 0.0])
+
+
+def test_case_include_sets_supply_and_code():
+    assert characterise.case_include(1.08, 15) == ".param supply=1.08 code=15\n"
+    with pytest.raises(ModelError):
+        characterise.case_include(1.2, 16)
 
 
 def test_write_deck_refuses_a_missing_template(tmp_path):
@@ -260,6 +405,47 @@ def test_offset_sigmas_scale_by_the_sensitivity():
     sensitivity["tail_error"] = 0.0
     with pytest.raises(ModelError):
         records.offset_sigmas(sigmas, sensitivity)
+
+
+# the model's load_gate, the lower of the regulated level and vdd less the pass device's drop
+def probe_load_gate(parameters, vdd, tmp_path):
+    binary = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(parameters.parent), "-o", str(binary),
+                    str(ROOT / "model" / "tsense.sv"), str(CASES / "load_gate_probe.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+vdd={vdd}"], capture_output=True, text=True, timeout=60)
+    lines = [line.split() for line in result.stdout.splitlines() if line.startswith("load_gate ")]
+    assert result.returncode == 0 and len(lines) == 1, result.stdout
+    return float(lines[0][1])
+
+
+def parameters_with(tmp_path, **changes):
+    lines = (ROOT / "model" / "typical" / "tsense_parameters.svh").read_text().splitlines()
+    for name, value in changes.items():
+        found = [index for index, line in enumerate(lines) if line.startswith(f"localparam real {name} = ")]
+        assert len(found) == 1
+        lines[found[0]] = f"localparam real {name} = {value:.12e};"
+    folder = tmp_path / "parameters"
+    folder.mkdir()
+    (folder / "tsense_parameters.svh").write_text("\n".join(lines) + "\n")
+    return folder / "tsense_parameters.svh"
+
+
+@pytest.mark.parametrize("level, vdd, regulates", [
+    (1.125, 1.08, False),
+    (1.125, 1.32, True),
+    (0.9, 1.08, True),
+    (1.5, 1.32, False),
+])
+def test_model_load_gate_is_the_lower_line(level, vdd, regulates, tmp_path):
+    parameters = parameters_with(tmp_path, regulated_level_at_reference=level)
+    reference = records.read_parameter(parameters, "reference_vdd")
+    slope = records.read_parameter(parameters, "regulated_supply_at_reference")
+    drop = records.read_parameter(parameters, "pass_drop_at_reference")
+    regulated = level + slope * (vdd - reference)
+    assert (regulated < vdd - drop) == regulates
+    expected = regulated if regulates else vdd - drop
+    # at 37 C every temperature term is zero
+    assert probe_load_gate(parameters, vdd, tmp_path) == pytest.approx(expected, abs=1e-9)
 
 
 # the self-checking bench around the model, clean and with planted bugs
