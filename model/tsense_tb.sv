@@ -7,7 +7,9 @@ module tsense_tb;
     real temperature = 37.0;
     real outp, outn;
     real disabled_p, disabled_n, cold, hot, slope, code_low, code_middle, code_high, step;
+    real below_code, supply_low, supply_middle, supply_high, low_gate, high_gate;
     integer checks = 0;
+    integer code;
     integer errors = 0;
 
     // the typical slope of the specification, and the trim step that the design aims at
@@ -17,6 +19,11 @@ module tsense_tb;
     localparam real least_step = 0.003;
     localparam real most_step = 0.03;
     localparam real settled = 1.0e-6;
+    // the limiter's set point lies between 1.08 and 1.2 V at 37 C
+    localparam real low_supply = 1.08;
+    localparam real high_supply = 1.32;
+    localparam real most_dropout = 0.02;
+    localparam real least_headroom = 0.1;
 
     tsense dut (.en(en), .trim(trim), .vdd(vdd), .temperature(temperature), .outp(outp), .outn(outn));
 
@@ -80,6 +87,30 @@ module tsense_tb;
         check(code_low < code_middle && code_middle < code_high, "each higher code raises the output");
         step = $pow(code_high / code_low, 1.0 / 15.0) - 1.0;
         check(step > least_step && step < most_step, $sformatf("trim step %g %%", step * 100.0));
+        below_code = 0.0;
+        for (code = 0; code < 16; code = code + 1) begin
+            trim = code;
+            #5000;
+            check(outp - outn > below_code, $sformatf("code %0d raises the output above code %0d", code, code - 1));
+            below_code = outp - outn;
+        end
+
+        // supply below and above the limiter's set point
+        trim = 4'b1000;
+        vdd = low_supply;
+        #5000 supply_low = outp - outn;
+        low_gate = dut.load_gate;
+        vdd = high_supply;
+        #5000 supply_high = outp - outn;
+        high_gate = dut.load_gate;
+        vdd = 1.2;
+        #5000 supply_middle = outp - outn;
+        check(low_gate < low_supply && low_supply - low_gate < most_dropout,
+              $sformatf("load_gate %g V follows vdd in dropout", low_gate));
+        check(high_supply - high_gate > least_headroom,
+              $sformatf("load_gate %g V regulates at %g V", high_gate, high_supply));
+        check(supply_middle - supply_low > supply_high - supply_middle && supply_middle > supply_low,
+              "the output moves more per volt below the set point than above it");
 
         // en low again
         trim = 4'b1000;
@@ -90,6 +121,8 @@ module tsense_tb;
 
         $display("tsense_tb: cold %.4f mV, hot %.4f mV, slope %.5f mV/C, codes 0 8 15 %.4f %.4f %.4f mV",
                  cold * 1e3, hot * 1e3, slope * 1e3, code_low * 1e3, code_middle * 1e3, code_high * 1e3);
+        $display("tsense_tb: at 1.08 1.2 1.32 V %.4f %.4f %.4f mV, load_gate %.4f V at 1.08 V and %.4f V at 1.32 V",
+                 supply_low * 1e3, supply_middle * 1e3, supply_high * 1e3, low_gate, high_gate);
         if (errors != 0)
             $fatal(1, "tsense_tb: %0d of %0d checks and output samples failed", errors, checks);
         $display("tsense_tb: PASS, %0d checks and every output sample", checks);
