@@ -50,6 +50,9 @@ STARTUP_VOLTAGE_BAND = 1e-3
 EN_LEVEL = 0.5
 STARTUP_SETTLED_SHARE = 0.8
 SIMULATION_TIMEOUT = 900
+# The model's outputs settle into 2 pF with about 70 ns, and a 10 C step of 3.7 mV read after
+# 500 ns still lagged by 0.0075 C, so every temperature of the model's sweep waits 2 us.
+MODEL_SETTLE_NS = 2000
 GENERATED_INCLUDES = ("hold.inc", "drive.inc", "case.inc")
 
 
@@ -442,7 +445,8 @@ def compile_model(include_folder, binary):
 
 def run_model(folder, vdd, step, plusargs=(f"+code={NOMINAL_CODE}",), log=None):
     binary = compile_model(folder, folder / "sweep.vvp")
-    command = ["vvp", "-n", str(binary), f"+vdd={vdd:.6g}", f"+temperature_step={step:g}"]
+    command = ["vvp", "-n", str(binary), f"+vdd={vdd:.6g}", f"+temperature_step={step:g}",
+               f"+settle_ns={MODEL_SETTLE_NS:g}"]
     result = subprocess.run(command + list(plusargs), capture_output=True, text=True, timeout=SIMULATION_TIMEOUT)
     log = log or folder / "sweep.log"
     log.parent.mkdir(parents=True, exist_ok=True)

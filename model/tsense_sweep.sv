@@ -22,6 +22,7 @@ module tsense_sweep;
         if ($value$plusargs("last_temperature=%f", last_temperature)) ;
         if ($value$plusargs("temperature_step=%f", temperature_step)) ;
         if ($value$plusargs("code=%d", code)) ;
+        if ($value$plusargs("settle_ns=%f", settle_ns)) ;
         low_code = code;
         high_code = code;
         if ($test$plusargs("all_codes")) begin
