@@ -98,7 +98,7 @@ module tsense (
         regulated = absolute(regulated_level_at_reference, regulated_level_tc1, regulated_level_tc2, dt);
         drop = absolute(pass_drop_at_reference, pass_drop_tc1, pass_drop_tc2, dt);
         load_gate_fit = lower(regulated, reference_vdd - drop);
-        // the limiter's own mismatch moves its regulated level, and nothing in dropout
+        // The limiter's mismatch moves its regulated level only, since in dropout load_gate follows vdd.
         load_gate = lower(regulated + absolute(regulated_supply_at_reference, regulated_supply_tc1,
                                                regulated_supply_tc2, dt) * dv + load_gate_error, vdd - drop);
         load_gate_step = load_gate - load_gate_fit;
