@@ -478,7 +478,7 @@ def supply_case(folder, header, netlist, supply, code, slope):
     circuit = simulate(MODEL / "circuit.sp", case, header, netlist, {"case.inc": case_include(supply, code)},
                        "circuit.dat", temperature)
     check_grid(circuit.scale, temperature, f"{case.name}/circuit.dat")
-    check_tail(circuit["tail"], read_constants()["tail_nominal"])
+    check_running(circuit["supply_current"])
     transistors = circuit["outp"] - circuit["outn"]
     (case / "agreement.txt").write_text("\n".join(agreement_lines(temperature, model, transistors, slope)) + "\n")
     return error_c(model, transistors, slope)
