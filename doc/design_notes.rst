@@ -284,3 +284,63 @@ quoted place "typical, sigma of 200 samples" put the words "sigma of 200 samples
 each group's sigma belonged. ``make trimmed`` refused the record, since no group had a
 number. The target now reads the file as CSV and writes a failure into the record when a
 group gives no sigma.
+
+Start-up fault raised an error instead of a figure
+--------------------------------------------------
+
+The start-up figure first stopped with an error when the macro was not running at the end
+of its record. The sign-off does not count a run that gives no value as the catch of a
+planted fault, so ``reference_kick_dead`` stood uncaught on the bias block's row. A start
+that is not shown settled now reads as the whole record after the en edge (61 us) with a
+note that says why, which fails the 20 us row with a value. A missing or garbled record
+still stops with an error.
+
+Guesses at the dead levels still found the running state
+--------------------------------------------------------
+
+The running threshold of the supply-current guard needed the current of a macro whose
+references sit in their zero-current state. With the start-up kick patched dead and
+``.nodeset`` at the dead levels, the operating point still converged to the running
+state. The dead levels were measured with the reference's clamps held on in a scratch
+copy, and with the start-up transient under the patch.
+
+Trim term fitted as one power law
+---------------------------------
+
+The model took the gain against the trim code as the load width to one fitted power,
+a least-squares fit through code 1000. The curve bends, so both ends missed with the same
+sign, by -0.14 and -0.16 C at codes 0000 and 1111 at typical. The power now has a term in
+the logarithm of the width, fitted to pass through codes 0000, 1000 and 1111, and the
+ends agree within 0.002 C.
+
+Bias currents with one supply slope
+-----------------------------------
+
+After the model followed the limiter's dropout, it still read 0.06 C off at 1.08 V and
+0.05 C at 1.32 V, since each bias current had one supply slope averaged over temperature.
+The supply sensitivity of ``itail`` runs from 0.056 to 0.045 /V between 0 and 70 C, and the
+three supplies show a square term. Each current now has a linear and a square supply term,
+each fitted over temperature.
+
+Gain against load_gate from one step
+------------------------------------
+
+The stage's sensitivity to ``load_gate`` was taken from one core run 10 mV up. It varies
+about 9 % over temperature and 5 % over 100 mV, which left the model off where the limiter
+is in dropout and ``load_gate`` sits up to 70 mV lower. It is now a quadratic from runs
+50 mV up and 100 mV down, with its linear part fitted over temperature.
+
+Model sweep read before it settled
+----------------------------------
+
+The model's Icarus sweep waited 0.5 us at each temperature before reading. The outputs
+settle with about 70 ns into 2 pF, but a 10 C step left up to 0.0075 C of lag in the
+comparison. The sweep now waits 2 us at each temperature, and the typical model error
+fell from 0.0008 to 0.0005 C.
+
+Nested supply sweep of the whole macro too slow
+-----------------------------------------------
+
+A DC sweep of the supply nested inside temperature on the whole macro, for the model's
+supply agreement, had not finished its 33 points after 10 minutes and was stopped. The
+model bench now runs the whole-macro deck once for each supply and code, at 10 C steps.
