@@ -75,7 +75,7 @@ xclamp_ptat ptat_gate disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum
 * Open the resistor's top and hold the npn base at vss when disabled, with their emitters on
 * vss, because with the emitters opened instead the units floated at leakage with the base
 * near vdd, and their thermal node took NaN at the en edge.
-xlimit_resistor_switch limit_resistor_top disable load_gate vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; under 1 kOhm in series with 526 kOhm
+xlimit_resistor_switch limit_resistor_top disable load_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; about 4 kOhm in series with 526 kOhm, narrow because at 4 um the shutdown current read 88 nA at fast_hot 70 C
 xlimit_base_off limit_base disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum size
 xlimit_resistor limit_resistor_top limit_base vss rhigh w=0.5u l=166.7u b=0 ; 526 kOhm at 37 C, 0.53 V at four times the sink current
 * Four diodes of eight units and a sense device of eight units set the level. With one unit
