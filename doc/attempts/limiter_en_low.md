@@ -10,8 +10,8 @@ small at ff, 1.08 V, 70 C (wcs) at the en edge and at ss, 1.32 V, 70 C (bcs) at 
 
 The emitters now sit on vss, a PMOS switch opens the resistor's top and an NMOS holds the
 base at vss while en is low, so every unit sits at zero bias. The switch is 1 um wide,
-because at 4 um the shutdown current read 88.2 nA at fast_hot and 70 C against 66.9 nA
-before. With the units at the kit's default self-heating, the enable bench of the
+because at 4 um the shutdown current read 88.2 nA at fast_hot and 70 C. At 1 um it reads
+82.6 nA there, against 66.9 nA before the change. With the units at the kit's default self-heating, the enable bench of the
 crossings ran to its end at both crossings that had stopped:
 
 | Crossing | Error (C) | Settling (us) | Supply current (uA) | Shutdown current (nA) |
