@@ -30,8 +30,23 @@ first size, run at six times the first current (2.4 uA in the PMOS diode), which
 its mismatch at the same settling. ``itail`` takes 5 PMOS units against the diode's 6.
 The reference has its own static start-up.
 
+The reference's three PMOS mirror outputs, its PTAT and self-cascode branches and
+``itail``, each sit under a PMOS cascode of L = 1 um with one 5 um finger for each mirror
+unit. Without them the mirrors' output conductance moved ``itail`` by 5 %/V and the output
+by 1.25 mV/V in regulation. The cascodes share one gate, set by a PMOS diode of
+2 um x 12 um that one dense unit of the PTAT pair feeds with 0.8 uA, which leaves each
+mirror about 0.13 V and each cascode at least 0.12 V above saturation at slow and 1.08 V.
+``itail``'s mirror is 3 % wider to keep 2 uA at its lower drain voltage. The NMOS shield
+above the sparse device is 60 um x 25 um. What remains of the supply dependence, about
+0.59 mV/V of output in regulation at typical and 37 C, comes mostly from that shield's
+drain, which sits one VSG below vdd (the attempts record "Supply rejection in
+regulation").
+
 With ``en`` low, clamps pull every mirror gate to its rail, the multiplier resistor's
-foot is opened and the start-up branches are off, so the macro draws only leakage.
+foot is opened and the start-up branches are off, so the macro draws only leakage. The
+limiter's resistor is opened at its top by a PMOS switch and the npn bases are held at
+vss, with the npn emitters on vss, so every limiter npn sits at zero bias with ``en`` low
+while the pass device holds ``load_gate`` at vdd.
 
 The load gate limiter holds ``load_gate``, which feeds the gates and drains of the diode
 loads and trim fingers, about 0.5 V above one VBE instead of at vdd. A PMOS pass device
@@ -69,9 +84,13 @@ The core is drawn (see the layout description) and simulated from its extraction
 1.9 pF of wiring on each npn node. The bias block stays schematic and carries estimated
 wire loads of 20 to 40 fF on its gate lines and outputs.
 
-The limiter's npn13G2 run with self-heating off (``selft=0``). They would heat by about
-3 mK, and with en low their thermal node took NaN and stopped the enable transient at
-the en edge. The core's npn keep the kit's self-heating, as the extraction gives them.
+The limiter's npn13G2 run with self-heating off (``selft=0``), which would heat them by
+about 3 mK. Since the en-low state holds them at zero bias, the enable bench runs to its
+end with their self-heating on at the two crossings where it once stopped. The operating
+point of other decks still stalls with it on (the attempts record "En-low state of the
+limiter's npn"), so the schematic keeps ``selft=0``, while a drawn bias block would lose
+it in extraction. The core's npn keep the kit's self-heating, as the extraction gives
+them.
 Every DC deck starts from guesses on every loop node and on both npn nodes, from which
 the operating point converges within seconds.
 

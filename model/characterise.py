@@ -32,7 +32,9 @@ DEGREE = 2
 # the bias runs at both ends of the supply range and in its middle
 SUPPLIES = (1.08, 1.2, 1.32)
 # the whole macro's cases beside the nominal run, each a supply and a trim code
-SUPPLY_CASES = ((1.08, NOMINAL_CODE), (1.32, NOMINAL_CODE), (1.2, 0), (1.2, 15))
+# The case at 1.14 V is fitted by no run. It sits at the limiter's knee, where the model's
+# sharp lower line of two departs most from the transistors' soft one.
+SUPPLY_CASES = ((1.08, NOMINAL_CODE), (1.14, NOMINAL_CODE), (1.32, NOMINAL_CODE), (1.2, 0), (1.2, 15))
 # the steps that core.sp applies
 # Over the supply range load_gate rises up to about 50 mV above its level at the corner's
 # supply (slow_cold at 1.32 V) and falls up to about 70 mV below it (typical at 1.08 V).
