@@ -344,3 +344,39 @@ Nested supply sweep of the whole macro too slow
 A DC sweep of the supply nested inside temperature on the whole macro, for the model's
 supply agreement, had not finished its 33 points after 10 minutes and was stopped. The
 model bench now runs the whole-macro deck once for each supply and code, at 10 C steps.
+
+Cascodes left half of the supply dependence
+-------------------------------------------
+
+PMOS cascodes under the reference's three mirror outputs took the output's slope in
+regulation at typical and 37 C from 1.25 to 0.64 mV/V, while ``itail`` still moved
+1.8 %/V. A run with the reference's PMOS gate held from a fixed source showed that the rest
+does not come from the PMOS outputs. The NMOS shield above the sparse device has its drain
+on the PMOS diode, one VSG below vdd, so that drain follows the supply. A longer shield
+(60 um x 25 um) gives 0.59 mV/V, and a second stacked shield did not fit the supply at slow
+and 1.08 V. The attempts record "Supply rejection in regulation" gives the three attempts.
+
+Shutdown current up with the resistor switch
+--------------------------------------------
+
+With a 4 um PMOS switch at the top of the limiter's resistor the shutdown current read
+88.2 nA at fast_hot and 70 C, against 66.9 nA before. A 1 um switch gives 82.6 nA. The
+rest of the rise was not traced to a device, and the new reference devices are the likely
+source.
+
+Self-heating still stalled the operating point
+----------------------------------------------
+
+With the limiter's npn at zero bias when en is low, the enable bench ran to its end with
+their self-heating on at both crossings where it had stopped. The operating point of the
+limiter bench at slow_cold and 70 C still stalled after NaN in the npn thermal limiter and
+was stopped after 8 minutes, and so did two mismatch samples at seed 1001. With
+``selft=0`` on the limiter's units alone the same decks converge, so the schematic keeps
+it. The attempts record "En-low state of the limiter's npn" gives the runs.
+
+Guesses on the shield nodes stalled the gain bench
+--------------------------------------------------
+
+Operating-point guesses on the new cascode nodes and on the top of the limiter's resistor
+made the gain bench fail or stall at four 70 C crossings after NaN in the npn thermal
+limiter. Without guesses on those nodes all four converge, so they take none.
