@@ -345,3 +345,161 @@ are R2-1 to R2-4.
        reads 11.5 us there (the en pulse sequence) and 12.7 us at slow, 1.08 V and 70 C.
      - None needed, the row's limit is 20 us. The results give the measured worst case.
      - settling row
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landed tree with the drawn core and the model was reviewed by reading it, by a
+clean-clone CI run and by runs outside CI at more crossings, codes and supplies. R-14 to
+R-18 come from that review. R-19 to R-23 come from the review of the fourth to seventh
+steps of the plan, which read the plan and the landed files. The fifth step draws the bias
+block and the sixth runs the trim search on transistors, and the rows that name them are
+covered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-14
+     - serious
+     - The model's supply term was one slope taken at 1.2 +- 0.05 V, but below about
+       1.13 V at typical and 37 C the limiter's pass device is fully on and ``load_gate``
+       follows vdd. The model read 1.26 C off at 1.08 V and 70 C, and 0.14 and 0.155 C off
+       at codes 0000 and 1111.
+     - ``load_gate`` in the model is the lower of its regulated level and vdd less the
+       pass device's drop, fitted from bias runs at 1.08, 1.2 and 1.32 V. The bias currents
+       have linear and square supply terms, the ratio a quadratic in ``load_gate``, and the
+       trim power a term in the logarithm of the width. The model bench prints
+       ``supply_error_c`` over 1.08, 1.14 and 1.32 V at code 1000 and codes 0000 and 1111
+       at 1.2 V.
+     - row model_supply_agreement (0.2 C at typical), tests in ``tests/test_model.py``,
+       planted model bug ``dropout_maximum``
+   * - R-15
+     - moderate
+     - At slow_cold the limiter is in dropout, so limiter_stability reads a step that no
+       loop answers.
+     - The limiter bench prints the pass device's drop before the step (``headroom_mv``)
+       and the lowest level of its gate (``drive_mv``). The datasheet gives the supply at
+       which the limiter starts to regulate at each corner and temperature.
+     - limiter bench, datasheet
+   * - R-16
+     - serious
+     - Every DC deck read the tail current from the bias block's ``itail`` device, which
+       extraction renumbers, so every guarded run of a drawn bias block would be void.
+     - The guard reads the supply current of the deck's own source and fails under
+       22 uA, which separates the references' zero-current state (6.5 to 17.4 uA) from a
+       running macro (28.4 to 45.5 uA). R3-1 adds a guard on the tail itself.
+     - every guarded bench, guard tests in ``tests/test_figures.py``
+   * - R-17
+     - minor
+     - The locked mismatch row said "schematic" while it runs with the drawn core
+       extracted.
+     - The locked row's text now says that it runs with the drawn blocks extracted. The
+       datasheet gives the extracted and the schematic spread.
+     - mismatch row, ``make mismatch-spread``
+   * - R-18
+     - moderate
+     - In regulation the output moved 1.25 mV/V at typical and 37 C, about 1.0 mV/V of it
+       from ``itail``, which moved 5 %/V.
+     - PMOS cascodes under the reference's three mirror outputs and a longer NMOS shield
+       above the sparse device give 0.59 mV/V. The aim of 0.4 mV/V was not reached in
+       three recorded attempts (the attempts record "Supply rejection in regulation").
+     - supply row, the sixth step's trim search at 1.08 and 1.32 V
+   * - R-19
+     - serious
+     - Once the bias block is drawn, ``reference_kick_dead`` no longer reaches the
+       simulation, and a deck with guesses on inner nets can read a dead start as a start.
+     - The start-up deck sets no guesses. The fault runs on the bias block's row
+       bias_startup on its schematic. The fifth step patches schematic and layout script
+       alike.
+     - fault ``reference_kick_dead`` in ``signoff/tsense_bias.toml``, fifth step
+   * - R-20
+     - serious
+     - A settling time read as the last exit from a band around the record's end gives
+       a dead macro about zero.
+     - ``settle_us`` reads the whole record after the en edge, a failing value, unless
+       the supply current over the last 5 us is at least 22 uA and the output holds its
+       0.1 C band for the last 20 us of the record.
+     - startup bench, start-up tests in ``tests/test_figures.py``
+   * - R-21
+     - serious
+     - With en low the limiter's npn floated at leakage with the base near vdd, and with
+       self-heating on the enable bench stopped at two 70 C crossings.
+     - The npn emitters go to vss, the resistor's top opens and the bases are held at vss
+       with en low. With self-heating on, the enable bench ran to its end at both
+       crossings, but the limiter bench at slow_cold and 70 C and two mismatch samples
+       still stalled, so the schematic keeps ``selft=0`` (the attempts record "En-low
+       state of the limiter's npn"). The fifth step must not draw the block until that
+       holds.
+     - ``make crossings``, model bench at every corner, 200 samples at seeds 1001 and
+       2002, pending row operating_point_extracted
+   * - R-22
+     - serious
+     - CI would take 28 to 47 minutes with a third configuration, the drawn block and a
+       trim row.
+     - The start-up fault moved from the enable bench to the start-up deck. The trim
+       search stays a make target (sixth step).
+     - CI wall time
+   * - R-23
+     - serious
+     - A trimmed sigma at one supply hides an error that every sample shares, and the
+       supply.
+     - The sixth step's record gives each sample's largest trimmed error read with the
+       typical fitted line, at 1.08, 1.2 and 1.32 V.
+     - sixth step, trim search record
+
+Review of the fourth step's changed plan
+----------------------------------------
+
+The changed plan of this step (the shielded reference outputs, the limiter's en-low
+state, the supply-current guard, the start-up deck and the model's dropout) went to one
+reviewer, who got only the specification, the changed plan, the kit notes and the locked
+rows, and ran scratch simulations of the circuit as built. Its findings are R3-1 to R3-4.
+It found the shields' margins at least 0.12 V at every corner and crossing that it ran,
+start-up within 15.4 us at six corners and crossings, and no zero-current state of the
+shields' bias branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - moderate
+     - With ``itail`` dead and both references running, the macro draws 29.3 to 29.8 uA
+       at fast_hot, so the supply-current guard passes, and the supply row reads 0.34 C
+       on an output of 56 mV instead of 126 mV.
+     - GUARD_FIX
+     - GUARD_COVER
+   * - R3-2
+     - moderate
+     - With the limiter's mirror output stuck so that the pass device stays on, the
+       limiter bench reads no overshoot and the row is met. Only supply_shift catches it,
+       at 4.58 C.
+     - LIMITER_FIX
+     - LIMITER_COVER
+   * - R3-3
+     - minor
+     - At the limiter's knee (1.11 to 1.15 V) the model's sharp lower line overstates
+       ``load_gate`` by up to 4.4 mV, 0.065 to 0.094 C of output, and the supply figure
+       sampled only the fitted supplies.
+     - ``supply_error_c`` also compares at 1.14 V, a supply fitted by no run. It reads
+       0.083 C there at typical.
+     - row model_supply_agreement
+   * - R3-4
+     - minor
+     - The committed typical parameters predated the shields, and read the regulated
+       slope as 1.13 mV/V against 0.50 mV/V of the transistors.
+     - The typical parameters are written again by ``make model-parameters`` on the
+       circuit as built. The model_agreement row fits its own parameters at the run's
+       corner.
+     - ``make model-test`` on the committed parameters, model bench
