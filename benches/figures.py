@@ -26,6 +26,15 @@ IDD_WINDOW = 5e-6
 # running, over the three corners and all sixteen crossings. Fail under 22 uA, near the
 # geometric mean of the two nearest levels, which leaves each about a quarter of margin.
 RUNNING_LEAST_CURRENT = 22e-6
+# The supply current does not tell a dead itail from a running macro, so the pair's tail is
+# read from the diode loads' gate-source drop, load_gate less the mean of the outputs, on
+# nets that extraction keeps. From 0 to 70 C and 1.08 to 1.32 V the drop reads 374 to 453 mV
+# running, over the three corners at trim codes 0000, 1000 and 1111 and the sixteen
+# crossings at code 1000, and 141 to 216 mV with itail held at zero, over the three corners
+# at the three codes, and 14 to 161 mV with the references in their zero-current state.
+# Fail under 290 mV, near the geometric mean of 374 and 216 mV, which leaves 84 mV under the
+# lowest running level and 74 mV over the highest dead one.
+LOAD_LEAST_DROP = 0.29
 # the start-up record after the en edge, and the hold in its band that must end it
 STARTUP_RECORD = 60e-6
 STARTUP_HOLD = 20e-6
@@ -125,6 +134,16 @@ def check_running(supply_current):
         raise FigureError(
             f"the supply current of {lowest * 1e6:.4g} uA is under {RUNNING_LEAST_CURRENT * 1e6:.4g} uA, "
             f"so the references have not started"
+        )
+
+
+def check_load_drop(load_drop):
+    """Fail where the diode loads' gate-source drop shows no current in the pair's tail."""
+    lowest = float(np.min(load_drop))
+    if lowest < LOAD_LEAST_DROP:
+        raise FigureError(
+            f"the diode loads' gate-source drop of {lowest * 1e3:.4g} mV is under {LOAD_LEAST_DROP * 1e3:.4g} mV, "
+            f"so the pair's tail carries no current"
         )
 
 
@@ -449,7 +468,7 @@ BENCHES = {
     "impedance": ("impedance.dat", impedance),
     "startup": ("startup.dat", startup),
 }
-# benches whose data carry the supply current of their operating point
+# benches whose data carry the supply current and the load drop of their operating point
 GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter", "impedance")
 
 
@@ -461,6 +480,7 @@ def figures_and_notes(bench, folder, constants, temperature=None):
     table = Table(Path(folder) / file_name)
     if bench in GUARDED_BENCHES:
         check_running(table["supply_current"])
+        check_load_drop(table["load_drop"])
     results, notes = compute(table, constants, temperature), []
     if isinstance(results, tuple):
         results, notes = results

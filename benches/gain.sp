@@ -30,11 +30,13 @@ iaceight xdut.ibe8 0 dc 0 ac 1n
 .control
 op
 let supply_current_op = -i(vsupply)
+let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2
 ac dec 5 1 1k
 let gain = mag((v(outp) - v(outn)) / (v(xdut.ibe1) - v(xdut.ibe8)))
 let supply_current = gain * 0 + op1.supply_current_op
+let load_drop = gain * 0 + op1.load_drop_op
 set wr_singlescale
 set wr_vecnames
-wrdata gain.dat gain supply_current
+wrdata gain.dat gain supply_current load_drop
 .endc
 .end

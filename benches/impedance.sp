@@ -21,11 +21,13 @@ itest outn outp dc 0 ac 1
 .control
 op
 let supply_current_op = -i(vsupply)
+let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2
 ac dec 20 1 1g
 let impedance = mag(v(outp) - v(outn))
 let supply_current = impedance * 0 + op1.supply_current_op
+let load_drop = impedance * 0 + op1.load_drop_op
 set wr_singlescale
 set wr_vecnames
-wrdata impedance.dat impedance supply_current
+wrdata impedance.dat impedance supply_current load_drop
 .endc
 .end

@@ -19,14 +19,16 @@ istep xdut.load_gate 0 pulse(0 1u 5u 10n 10n 20u 1)
 .control
 op
 let supply_current_op = -i(vsupply)
+let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2
 tran 5n 45u
 let load_gate = v(xdut.load_gate)
 * the pass device's source and gate, read from nets for its headroom
 let supply = v(vdd)
 let drive = v(xdut.xbias.limit_drive)
 let supply_current = load_gate * 0 + op1.supply_current_op
+let load_drop = load_gate * 0 + op1.load_drop_op
 set wr_singlescale
 set wr_vecnames
-wrdata limiter.dat load_gate supply drive supply_current
+wrdata limiter.dat load_gate supply drive supply_current load_drop
 .endc
 .end

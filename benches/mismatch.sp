@@ -23,10 +23,11 @@ xlone lone lone 0 0 npn13G2 Nx=1
 op
 let vout = v(outp) - v(outn)
 let supply_current = -i(vsupply)
+let load_drop = v(xdut.load_gate) - (v(outp) + v(outn)) / 2
 let lone_vbe_mv = v(lone) * 1000
 print lone_vbe_mv
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.dat vout supply_current
+wrdata mismatch.dat vout supply_current load_drop
 .endc
 .end

@@ -21,12 +21,14 @@ iacone 0 xdut.ibe1 dc 0 ac 1n
 .control
 op
 let supply_current_op = -i(vsupply)
+let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2
 noise v(outp, outn) iacone dec 20 1 1k
 setplot noise2
 let onoise = onoise_total
 let supply_current = onoise * 0 + op1.supply_current_op
+let load_drop = onoise * 0 + op1.load_drop_op
 set wr_singlescale
 set wr_vecnames
-wrdata noise.dat onoise supply_current
+wrdata noise.dat onoise supply_current load_drop
 .endc
 .end

@@ -21,12 +21,14 @@ iacone 0 xdut.ibe1 dc 0 ac 1n
 .control
 op
 let supply_current_op = -i(vsupply)
+let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2
 noise v(outp, outn) iacone dec 20 0.1 100k
 setplot noise1
 let density = onoise_spectrum
 let supply_current = density * 0 + op1.supply_current_op
+let load_drop = density * 0 + op1.load_drop_op
 set wr_singlescale
 set wr_vecnames
-wrdata noise_spectrum.dat density supply_current
+wrdata noise_spectrum.dat density supply_current load_drop
 .endc
 .end

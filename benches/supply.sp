@@ -17,12 +17,13 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-save v(outp) v(outn) i(vsupply)
+save v(outp) v(outn) v(xdut.load_gate) i(vsupply)
 dc vsupply 1.08 1.32 0.01
 let vout = v(outp) - v(outn)
 let supply_current = -i(vsupply)
+let load_drop = v(xdut.load_gate) - (v(outp) + v(outn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat vout supply_current
+wrdata supply.dat vout supply_current load_drop
 .endc
 .end

@@ -218,23 +218,26 @@ def recovery(time, edge, amplitude, tau):
 
 
 DC_FILES = {
-    "sense": (["temp-sweep", "vout", "supply_current"], [SENSE_T, SLOPE * (SENSE_T + 273.15)]),
-    "gain": (["frequency", "gain", "supply_current"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
-    "supply": (["v-sweep", "vout", "supply_current"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
-    "mismatch": (["index", "vout", "supply_current"], [np.array([0.0]), np.array([1e-4])]),
-    "noise": (["index", "onoise", "supply_current"], [np.array([0.0]), np.array([1e-6])]),
-    "limiter": (["time", "load_gate", "supply", "drive", "supply_current"],
+    "sense": (["temp-sweep", "vout"], [SENSE_T, SLOPE * (SENSE_T + 273.15)]),
+    "gain": (["frequency", "gain"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
+    "supply": (["v-sweep", "vout"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
+    "mismatch": (["index", "vout"], [np.array([0.0]), np.array([1e-4])]),
+    "noise": (["index", "onoise"], [np.array([0.0]), np.array([1e-6])]),
+    "limiter": (["time", "load_gate", "supply", "drive"],
                 [GUARD_TIME, 1.12 - recovery(GUARD_TIME, 5e-6, 2e-3, 0.3e-6) + recovery(GUARD_TIME, 25e-6, 2e-3, 0.3e-6),
                  np.full(GUARD_TIME.size, 1.2), np.full(GUARD_TIME.size, 0.75)]),
-    "impedance": (["frequency", "impedance", "supply_current"], [np.array([1.0, 1e6, 1e7]), np.array([4e4, 3e4, 4e3])]),
+    "impedance": (["frequency", "impedance"], [np.array([1.0, 1e6, 1e7]), np.array([4e4, 3e4, 4e3])]),
 }
 
 
-def write_dc(folder, bench, lowest):
+def write_dc(folder, bench, lowest, lowest_drop=0.41, guards=("supply_current", "load_drop")):
     names, columns = DC_FILES[bench]
     supply_current = np.full(len(columns[0]), 40e-6)
     supply_current[-1] = lowest
-    write_table(folder / f"{bench}.dat", names, columns + [supply_current])
+    load_drop = np.full(len(columns[0]), 0.41)
+    load_drop[-1] = lowest_drop
+    guard_columns = {"supply_current": supply_current, "load_drop": load_drop}
+    write_table(folder / f"{bench}.dat", names + list(guards), columns + [guard_columns[name] for name in guards])
 
 
 @pytest.mark.parametrize("bench", DC_FILES)
@@ -257,17 +260,42 @@ def test_running_guard_measured_levels(current, passes):
 
 
 @pytest.mark.parametrize("bench", DC_FILES)
-def test_running_guard_missing_column(tmp_path, bench):
-    names, columns = DC_FILES[bench]
-    write_table(tmp_path / f"{bench}.dat", names[:-1], columns)
-    with pytest.raises(FigureError, match="no column supply_current"):
+@pytest.mark.parametrize("missing", ["supply_current", "load_drop"])
+def test_running_guard_missing_column(tmp_path, bench, missing):
+    write_dc(tmp_path, bench, 40e-6, guards=[name for name in ("supply_current", "load_drop") if name != missing])
+    with pytest.raises(FigureError, match=f"no column {missing}"):
         figures.figures(bench, tmp_path, CONSTANTS)
 
 
-def test_running_guard_garbled_column(tmp_path):
-    (tmp_path / "supply.dat").write_text("v-sweep vout supply_current\n1.08 0.11 35e-6\n1.32 0.11 35u\n")
+@pytest.mark.parametrize("text", ["35e-6 0.41\n1.32 0.11 35u 0.41", "35e-6 0.41\n1.32 0.11 35e-6 0.41m"])
+def test_running_guard_garbled_column(tmp_path, text):
+    (tmp_path / "supply.dat").write_text(f"v-sweep vout supply_current load_drop\n1.08 0.11 {text}\n")
     with pytest.raises(FigureError, match="not a number"):
         figures.figures("supply", tmp_path, CONSTANTS)
+
+
+BELOW_DROP, ABOVE_DROP = 0.289, 0.291
+BELOW_MESSAGE = "drop of 289 mV is under 290 mV, so the pair's tail carries no current"
+MEASURED_DROPS = [(0.374, True), (0.453, True), (0.216, False), (0.014, False), (-0.41, False)]
+
+
+@pytest.mark.parametrize("bench", DC_FILES)
+def test_tail_guard(tmp_path, bench):
+    write_dc(tmp_path, bench, 40e-6, BELOW_DROP)
+    with pytest.raises(FigureError, match=BELOW_MESSAGE):
+        figures.figures(bench, tmp_path, CONSTANTS)
+    write_dc(tmp_path, bench, 40e-6, ABOVE_DROP)
+    assert figures.figures(bench, tmp_path, CONSTANTS)
+
+
+@pytest.mark.parametrize("drop, passes", MEASURED_DROPS)
+def test_tail_guard_measured_levels(drop, passes):
+    # the lowest and highest running and dead levels measured, and a drop of the wrong sign
+    if passes:
+        figures.check_load_drop(np.array([0.41, drop]))
+    else:
+        with pytest.raises(FigureError, match="tail carries no current"):
+            figures.check_load_drop(np.array([0.41, drop]))
 
 
 def test_tail_current_guard():
@@ -421,7 +449,8 @@ def test_command_enable(tmp_path):
 def test_command_gain(tmp_path):
     frequency = np.array([1.0, 10.0, 100.0])
     gain = PRODUCT["gain_typical"] * np.array([1.02, 1.0, 0.9])
-    write_table(tmp_path / "gain.dat", ["frequency", "gain", "supply_current"], [frequency, gain, np.full(3, 35e-6)])
+    write_table(tmp_path / "gain.dat", ["frequency", "gain", "supply_current", "load_drop"],
+                [frequency, gain, np.full(3, 35e-6), np.full(3, 0.41)])
     status, lines = run("gain", tmp_path)
     assert status == 0
     assert printed(lines) == pytest.approx({"gain_error_pct": 2.0}, abs=1e-4)
@@ -429,7 +458,8 @@ def test_command_gain(tmp_path):
 
 def test_command_sense(tmp_path):
     vout = PRODUCT["slope"] * (SENSE_T + 273.15) + 1e-6 * (SENSE_T - 35) ** 2
-    write_table(tmp_path / "sense.dat", ["temp-sweep", "vout", "supply_current"], [SENSE_T, vout, np.full(SENSE_T.size, 35e-6)])
+    write_table(tmp_path / "sense.dat", ["temp-sweep", "vout", "supply_current", "load_drop"],
+                [SENSE_T, vout, np.full(SENSE_T.size, 35e-6), np.full(SENSE_T.size, 0.41)])
     status, lines = run("sense", tmp_path)
     assert status == 0
     assert printed(lines) == pytest.approx({"nonlinearity_c": 1e-6 * (35**2 - 1400 / 3) / PRODUCT["slope"]}, rel=1e-5)
@@ -443,6 +473,11 @@ def expect_error(status, lines, text):
 def test_command_running_guard(tmp_path):
     write_dc(tmp_path, "supply", 12e-6)
     expect_error(*run("supply", tmp_path), "the references have not started")
+
+
+def test_command_tail_guard(tmp_path):
+    write_dc(tmp_path, "supply", 40e-6, 0.2)
+    expect_error(*run("supply", tmp_path), "the pair's tail carries no current")
 
 
 def test_command_unknown_bench(tmp_path):
@@ -551,11 +586,12 @@ def test_headroom_needs_a_point_before_the_step():
         figures.pass_headroom(late, np.full(late.size, 1.2), np.full(late.size, 1.12), np.full(late.size, 0.75), 5e-6)
 
 
-LIMITER_NAMES = ["time", "load_gate", "supply", "drive", "supply_current"]
+LIMITER_NAMES = ["time", "load_gate", "supply", "drive", "supply_current", "load_drop"]
 
 
 def limiter_columns():
-    return [STEP_TIME, step_response(0.25, 0.1), np.full(STEP_TIME.size, 1.2), drive_dip(STEP_TIME), np.full(STEP_TIME.size, 35e-6)]
+    return [STEP_TIME, step_response(0.25, 0.1), np.full(STEP_TIME.size, 1.2), drive_dip(STEP_TIME), np.full(STEP_TIME.size, 35e-6),
+            np.full(STEP_TIME.size, 0.41)]
 
 
 def test_command_limiter(tmp_path):
@@ -574,7 +610,7 @@ def test_command_limiter_missing_column(tmp_path, missing):
 
 
 def test_command_limiter_garbled_drive(tmp_path):
-    text = "time load_gate supply drive supply_current\n0 1.12 1.2 0.75 35e-6\n1e-6 1.12 1.2 0.75m 35e-6\n"
+    text = "time load_gate supply drive supply_current load_drop\n0 1.12 1.2 0.75 35e-6 0.41\n1e-6 1.12 1.2 0.75m 35e-6 0.41\n"
     (tmp_path / "limiter.dat").write_text(text)
     expect_error(*run("limiter", tmp_path), "not a number")
 
@@ -621,8 +657,8 @@ def test_impedance_falling_frequency(tmp_path):
 
 
 def test_command_impedance(tmp_path):
-    names = ["frequency", "impedance", "supply_current"]
-    write_table(tmp_path / "impedance.dat", names, [SWEEP, single_pole(22e3, 2.6e6), np.full(SWEEP.size, 35e-6)])
+    names = ["frequency", "impedance", "supply_current", "load_drop"]
+    write_table(tmp_path / "impedance.dat", names, [SWEEP, single_pole(22e3, 2.6e6), np.full(SWEEP.size, 35e-6), np.full(SWEEP.size, 0.41)])
     status, lines = run("impedance", tmp_path)
     assert status == 0
     assert printed(lines) == pytest.approx({"impedance_kohm": 22.0, "pole_khz": 2600.0}, rel=2e-3)
@@ -634,7 +670,7 @@ def test_command_impedance(tmp_path):
         (None, "missing"),
         ("frequency impedance supply_current\n1 4.5e4 35e-6\n10 4.5e4\n", "cells"),
         ("frequency impedance impedance supply_current\n1 4.5e4 0 35e-6\n", "repeats"),
-        ("frequency supply_current\n1 35e-6\n10 35e-6\n", "no column impedance"),
+        ("frequency supply_current load_drop\n1 35e-6 0.41\n10 35e-6 0.41\n", "no column impedance"),
     ],
 )
 def test_command_impedance_bad_file(tmp_path, text, message):

@@ -470,3 +470,49 @@ def test_bench_fails_a_planted_bug(patch, tmp_path):
     result = run_bench(copy, tmp_path)
     assert result.returncode != 0, result.stdout
     assert "FAIL" in result.stdout
+
+
+# guards of the whole-macro run
+
+def fake_case(monkeypatch, tmp_path, names, columns):
+    def simulate(template, folder, header, netlist, includes, data_name, temperatures=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+        (folder / data_name).write_text("\n".join(lines) + "\n")
+        return characterise.Table(folder / data_name)
+
+    temperature = characterise.CASE_TEMPERATURES
+    monkeypatch.setattr(characterise, "run_model", lambda *arguments: "")
+    monkeypatch.setattr(characterise, "read_sweep", lambda *arguments: SLOPE * (temperature + 273.15))
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    return characterise.supply_case(tmp_path, "header", "cells", 1.2, 0, SLOPE)
+
+
+def case_columns(load_drop, supply_current=35e-6):
+    temperature = characterise.CASE_TEMPERATURES
+    outn = np.full(temperature.size, 0.5)
+    drops = np.full(temperature.size, 0.41)
+    drops[-1] = load_drop
+    return [temperature, outn + SLOPE * (temperature + 273.15) + 0.36e-3, outn, np.full(temperature.size, supply_current), drops]
+
+
+CASE_NAMES = ["temp-sweep", "outp", "outn", "supply_current", "load_drop"]
+
+
+def test_supply_case_guards_pass(monkeypatch, tmp_path):
+    assert fake_case(monkeypatch, tmp_path, CASE_NAMES, case_columns(0.41)) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_supply_case_dead_tail(monkeypatch, tmp_path):
+    with pytest.raises(characterise.FigureError, match="tail carries no current"):
+        fake_case(monkeypatch, tmp_path, CASE_NAMES, case_columns(0.2))
+
+
+def test_supply_case_references_dead(monkeypatch, tmp_path):
+    with pytest.raises(characterise.FigureError, match="have not started"):
+        fake_case(monkeypatch, tmp_path, CASE_NAMES, case_columns(0.41, 12e-6))
+
+
+def test_supply_case_no_load_drop(monkeypatch, tmp_path):
+    with pytest.raises(characterise.FigureError, match="no column load_drop"):
+        fake_case(monkeypatch, tmp_path, CASE_NAMES[:-1], case_columns(0.41)[:-1])

@@ -27,7 +27,7 @@ def density(frequency=SWEEP, flicker=FLICKER, white=WHITE):
     return np.sqrt(flicker / frequency + white)
 
 
-def write_table(path, columns, names=("frequency", "density", "supply_current")):
+def write_table(path, columns, names=("frequency", "density", "supply_current", "load_drop")):
     rows = np.column_stack(columns)
     lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -86,21 +86,29 @@ def test_integrated_off_grid_band():
 def test_spectrum_guards(tmp_path):
     constants = noise_spectrum.read_constants()
     supply_current = np.full(SWEEP.size, 35e-6)
+    load_drop = np.full(SWEEP.size, 0.41)
     values = density()
     values[5] = 0.0
     with pytest.raises(FigureError, match="not positive"):
-        noise_spectrum.spectrum(noise_spectrum.Table(write_table(tmp_path / "a.dat", [SWEEP, values, supply_current])), constants)
+        noise_spectrum.spectrum(noise_spectrum.Table(write_table(tmp_path / "a.dat", [SWEEP, values, supply_current, load_drop])), constants)
     with pytest.raises(FigureError, match="not positive and rising"):
-        noise_spectrum.spectrum(noise_spectrum.Table(write_table(tmp_path / "b.dat", [SWEEP[::-1], density(), supply_current])), constants)
+        noise_spectrum.spectrum(noise_spectrum.Table(write_table(tmp_path / "b.dat", [SWEEP[::-1], density(), supply_current, load_drop])), constants)
     supply_current[-1] = 12e-6
     with pytest.raises(FigureError, match="have not started"):
-        noise_spectrum.spectrum(noise_spectrum.Table(write_table(tmp_path / "c.dat", [SWEEP, density(), supply_current])), constants)
+        noise_spectrum.spectrum(noise_spectrum.Table(write_table(tmp_path / "c.dat", [SWEEP, density(), supply_current, load_drop])), constants)
+    supply_current[-1] = 35e-6
+    load_drop[-1] = 0.2
+    with pytest.raises(FigureError, match="tail carries no current"):
+        noise_spectrum.spectrum(noise_spectrum.Table(write_table(tmp_path / "d.dat", [SWEEP, density(), supply_current, load_drop])), constants)
+    with pytest.raises(FigureError, match="no column load_drop"):
+        noise_spectrum.spectrum(noise_spectrum.Table(
+            write_table(tmp_path / "e.dat", [SWEEP, density(), supply_current], ("frequency", "density", "supply_current"))), constants)
 
 
 # record, as make noise-spectrum writes it
 
 def test_record_known_answer(tmp_path):
-    write_table(tmp_path / "noise_spectrum.dat", [SWEEP, density(), np.full(SWEEP.size, 35e-6)])
+    write_table(tmp_path / "noise_spectrum.dat", [SWEEP, density(), np.full(SWEEP.size, 35e-6), np.full(SWEEP.size, 0.41)])
     status, text = run(tmp_path, log_text="noise_spectrum typical: done\nNot a sign-off. Schematic of tsense_bias\n")
     assert status == 0
     assert "signoff sim noise_spectrum" in text and "0123abc" in text
@@ -138,7 +146,7 @@ def test_record_bad_data(tmp_path, text, message):
 
 def test_record_short_sweep(tmp_path):
     short = SWEEP[SWEEP <= 1e4]
-    write_table(tmp_path / "noise_spectrum.dat", [short, density(short), np.full(short.size, 35e-6)])
+    write_table(tmp_path / "noise_spectrum.dat", [short, density(short), np.full(short.size, 35e-6), np.full(short.size, 0.41)])
     status, record = run(tmp_path)
     assert status == 1
     assert "FAILED" in record and "not 100000 Hz" in record
@@ -146,7 +154,7 @@ def test_record_short_sweep(tmp_path):
 
 def test_record_failed_simulation(tmp_path):
     # a data file left beside a failed run must not make a table
-    write_table(tmp_path / "noise_spectrum.dat", [SWEEP, density(), np.full(SWEEP.size, 35e-6)])
+    write_table(tmp_path / "noise_spectrum.dat", [SWEEP, density(), np.full(SWEEP.size, 35e-6), np.full(SWEEP.size, 0.41)])
     status, record = run(tmp_path, status=2, log_text="first\nngspice: error on line 12\n")
     assert status == 1
     assert "status 2" in record and "error on line 12" in record

@@ -26,6 +26,7 @@ SENSE_T = np.arange(0.0, 70.1, 5.0)
 # the best-fit line of a symmetric parabola is level at its mean, 1400/3 C^2 on this grid
 PARABOLA_MEAN = 1400 / 3
 SUPPLY_CURRENT = 35e-6
+LOAD_DROP = 0.41
 
 
 def write_table(path, names, columns):
@@ -48,7 +49,8 @@ def parabola(curvature, temperature=SENSE_T):
 def write_sense(bench, curvatures=(1e-6, 2e-6, 3e-6)):
     for corner, curvature in zip(plots.SENSE_CORNERS, curvatures):
         vout = parabola(curvature)
-        write_table(bench / corner / "sense.dat", ["temp-sweep", "vout", "supply_current"], [SENSE_T, vout, np.full(SENSE_T.size, SUPPLY_CURRENT)])
+        write_table(bench / corner / "sense.dat", ["temp-sweep", "vout", "supply_current", "load_drop"],
+                    [SENSE_T, vout, np.full(SENSE_T.size, SUPPLY_CURRENT), np.full(SENSE_T.size, LOAD_DROP)])
 
 
 EDGE = 300e-6
@@ -79,7 +81,7 @@ def write_enable(bench, temperature=37):
 def write_sample(bench, number, error, temperature=37):
     folder = bench / f"typical_sample_{number}"
     vout = SLOPE * (temperature + KELVIN + error)
-    write_table(folder / "mismatch.dat", ["vdd", "vout", "supply_current"], [[1.2], [vout], [SUPPLY_CURRENT]])
+    write_table(folder / "mismatch.dat", ["vdd", "vout", "supply_current", "load_drop"], [[1.2], [vout], [SUPPLY_CURRENT], [LOAD_DROP]])
     write_deck(folder, temperature)
 
 
@@ -134,8 +136,8 @@ def test_read_sense_unsorted(tmp_path):
     write_sense(tmp_path)
     order = np.arange(SENSE_T.size)[::-1]
     vout = parabola(2e-6)
-    write_table(tmp_path / "slow_cold" / "sense.dat", ["temp-sweep", "vout", "supply_current"],
-                [SENSE_T[order], vout[order], np.full(SENSE_T.size, SUPPLY_CURRENT)])
+    write_table(tmp_path / "slow_cold" / "sense.dat", ["temp-sweep", "vout", "supply_current", "load_drop"],
+                [SENSE_T[order], vout[order], np.full(SENSE_T.size, SUPPLY_CURRENT), np.full(SENSE_T.size, LOAD_DROP)])
     temperature, sorted_vout, _ = plots.read_sense(tmp_path, CONSTANTS)["slow_cold"]
     assert temperature == pytest.approx(SENSE_T)
     assert sorted_vout == pytest.approx(vout)
@@ -164,17 +166,33 @@ def test_read_sense_garbled(tmp_path):
 
 def test_read_sense_reference_not_started(tmp_path):
     write_sense(tmp_path)
-    write_table(tmp_path / "typical" / "sense.dat", ["temp-sweep", "vout", "supply_current"],
-                [SENSE_T, parabola(1e-6), np.full(SENSE_T.size, 1e-9)])
+    write_table(tmp_path / "typical" / "sense.dat", ["temp-sweep", "vout", "supply_current", "load_drop"],
+                [SENSE_T, parabola(1e-6), np.full(SENSE_T.size, 1e-9), np.full(SENSE_T.size, LOAD_DROP)])
     with pytest.raises(FigureError, match="have not started"):
+        plots.read_sense(tmp_path, CONSTANTS)
+
+
+def test_read_sense_tail_dead(tmp_path):
+    write_sense(tmp_path)
+    write_table(tmp_path / "typical" / "sense.dat", ["temp-sweep", "vout", "supply_current", "load_drop"],
+                [SENSE_T, parabola(1e-6), np.full(SENSE_T.size, SUPPLY_CURRENT), np.full(SENSE_T.size, 0.2)])
+    with pytest.raises(FigureError, match="tail carries no current"):
+        plots.read_sense(tmp_path, CONSTANTS)
+
+
+def test_read_sense_no_load_drop(tmp_path):
+    write_sense(tmp_path)
+    write_table(tmp_path / "typical" / "sense.dat", ["temp-sweep", "vout", "supply_current"],
+                [SENSE_T, parabola(1e-6), np.full(SENSE_T.size, SUPPLY_CURRENT)])
+    with pytest.raises(FigureError, match="no column load_drop"):
         plots.read_sense(tmp_path, CONSTANTS)
 
 
 def test_read_sense_other_bench(tmp_path):
     write_sense(tmp_path)
     supply = np.linspace(1.08, 1.32, 15)
-    write_table(tmp_path / "typical" / "sense.dat", ["v-sweep", "vout", "supply_current"],
-                [supply, np.full(15, 0.11), np.full(15, SUPPLY_CURRENT)])
+    write_table(tmp_path / "typical" / "sense.dat", ["v-sweep", "vout", "supply_current", "load_drop"],
+                [supply, np.full(15, 0.11), np.full(15, SUPPLY_CURRENT), np.full(15, LOAD_DROP)])
     with pytest.raises(FigureError, match="not temp-sweep"):
         plots.read_sense(tmp_path, CONSTANTS)
 
