@@ -35,6 +35,11 @@ RUNNING_LEAST_CURRENT = 22e-6
 # Fail under 290 mV, near the geometric mean of 374 and 216 mV, which leaves 84 mV under the
 # lowest running level and 74 mV over the highest dead one.
 LOAD_LEAST_DROP = 0.29
+# The limiter bench's copy at 1.32 V drops 142 to 231 mV across its pass device at the three
+# corners, where its loop regulates, and 2.0 to 2.1 mV with the loop opened by the mirror
+# output's gate on vdd, at typical 37 C and slow_cold 0 C. Fail under 17 mV, near the
+# geometric mean of 142 and 2.1 mV, a factor of about 8 from each.
+HIGH_LEAST_HEADROOM = 0.017
 # the start-up record after the en edge, and the hold in its band that must end it
 STARTUP_RECORD = 60e-6
 STARTUP_HOLD = 20e-6
@@ -377,11 +382,32 @@ def pass_headroom(time, supply, load_gate, drive, first_edge):
     return drop * 1e3, float(np.min(drive)) * 1e3
 
 
+def limiter_step(time, table, suffix):
+    load_gate = table[f"load_gate{suffix}"]
+    headroom, drive = pass_headroom(time, table[f"supply{suffix}"], load_gate, table[f"drive{suffix}"], STEP_EDGES[0][0])
+    return overshoot_pct(time, load_gate, STEP_EDGES), headroom, drive
+
+
 def limiter(table, constants, temperature):
+    """The larger overshoot of the corner's macro and of its copy at 1.32 V, which must regulate."""
     time = forward_time(table)
-    load_gate = table["load_gate"]
-    headroom, drive = pass_headroom(time, table["supply"], load_gate, table["drive"], STEP_EDGES[0][0])
-    return {"overshoot_pct": overshoot_pct(time, load_gate, STEP_EDGES), "headroom_mv": headroom, "drive_mv": drive}
+    check_running(table["supply_current_high"])
+    check_load_drop(table["load_drop_high"])
+    overshoot, headroom, drive = limiter_step(time, table, "")
+    overshoot_high, headroom_high, drive_high = limiter_step(time, table, "_high")
+    if headroom_high < HIGH_LEAST_HEADROOM * 1e3:
+        raise FigureError(
+            f"the pass device of the 1.32 V copy drops {headroom_high:.4g} mV, under {HIGH_LEAST_HEADROOM * 1e3:.4g} mV, "
+            f"so its limiter does not regulate"
+        )
+    return {
+        "overshoot_pct": max(overshoot, overshoot_high),
+        "headroom_mv": headroom,
+        "drive_mv": drive,
+        "overshoot_high_pct": overshoot_high,
+        "headroom_high_mv": headroom_high,
+        "drive_high_mv": drive_high,
+    }
 
 
 def impedance(table, constants, temperature):
