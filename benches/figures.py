@@ -26,6 +26,20 @@ IDD_WINDOW = 5e-6
 # running, over the three corners and all sixteen crossings. Fail under 22 uA, near the
 # geometric mean of the two nearest levels, which leaves each about a quarter of margin.
 RUNNING_LEAST_CURRENT = 22e-6
+# The supply current does not tell a dead itail from a running macro, so the pair's tail is
+# read from the diode loads' gate-source drop, load_gate less the mean of the outputs, on
+# nets that extraction keeps. From 0 to 70 C and 1.08 to 1.32 V the drop reads 374 to 453 mV
+# running, over the three corners at trim codes 0000, 1000 and 1111 and the sixteen
+# crossings at code 1000, and 141 to 216 mV with itail held at zero, over the three corners
+# at the three codes, and 14 to 161 mV with the references in their zero-current state.
+# Fail under 290 mV, near the geometric mean of 374 and 216 mV, which leaves 84 mV under the
+# lowest running level and 74 mV over the highest dead one.
+LOAD_LEAST_DROP = 0.29
+# The limiter bench's copy at 1.32 V drops 142 to 231 mV across its pass device at the three
+# corners, where its loop regulates, and 2.0 to 2.1 mV with the loop opened by the mirror
+# output's gate on vdd, at the three corners. Fail under 17 mV, near the geometric mean of
+# 142 and 2.1 mV, a factor of about 8 from each.
+HIGH_LEAST_HEADROOM = 0.017
 # the start-up record after the en edge, and the hold in its band that must end it
 STARTUP_RECORD = 60e-6
 STARTUP_HOLD = 20e-6
@@ -125,6 +139,16 @@ def check_running(supply_current):
         raise FigureError(
             f"the supply current of {lowest * 1e6:.4g} uA is under {RUNNING_LEAST_CURRENT * 1e6:.4g} uA, "
             f"so the references have not started"
+        )
+
+
+def check_load_drop(load_drop):
+    """Fail where the diode loads' gate-source drop shows no current in the pair's tail."""
+    lowest = float(np.min(load_drop))
+    if lowest < LOAD_LEAST_DROP:
+        raise FigureError(
+            f"the diode loads' gate-source drop of {lowest * 1e3:.4g} mV is under {LOAD_LEAST_DROP * 1e3:.4g} mV, "
+            f"so the pair's tail carries no current"
         )
 
 
@@ -358,11 +382,32 @@ def pass_headroom(time, supply, load_gate, drive, first_edge):
     return drop * 1e3, float(np.min(drive)) * 1e3
 
 
+def limiter_step(time, table, suffix):
+    load_gate = table[f"load_gate{suffix}"]
+    headroom, drive = pass_headroom(time, table[f"supply{suffix}"], load_gate, table[f"drive{suffix}"], STEP_EDGES[0][0])
+    return overshoot_pct(time, load_gate, STEP_EDGES), headroom, drive
+
+
 def limiter(table, constants, temperature):
+    """The larger overshoot of the corner's macro and of its copy at 1.32 V, which must regulate."""
     time = forward_time(table)
-    load_gate = table["load_gate"]
-    headroom, drive = pass_headroom(time, table["supply"], load_gate, table["drive"], STEP_EDGES[0][0])
-    return {"overshoot_pct": overshoot_pct(time, load_gate, STEP_EDGES), "headroom_mv": headroom, "drive_mv": drive}
+    check_running(table["supply_current_high"])
+    check_load_drop(table["load_drop_high"])
+    overshoot, headroom, drive = limiter_step(time, table, "")
+    overshoot_high, headroom_high, drive_high = limiter_step(time, table, "_high")
+    if headroom_high < HIGH_LEAST_HEADROOM * 1e3:
+        raise FigureError(
+            f"the pass device of the 1.32 V copy drops {headroom_high:.4g} mV, under {HIGH_LEAST_HEADROOM * 1e3:.4g} mV, "
+            f"so its limiter does not regulate"
+        )
+    return {
+        "overshoot_pct": max(overshoot, overshoot_high),
+        "headroom_mv": headroom,
+        "drive_mv": drive,
+        "overshoot_high_pct": overshoot_high,
+        "headroom_high_mv": headroom_high,
+        "drive_high_mv": drive_high,
+    }
 
 
 def impedance(table, constants, temperature):
@@ -449,7 +494,7 @@ BENCHES = {
     "impedance": ("impedance.dat", impedance),
     "startup": ("startup.dat", startup),
 }
-# benches whose data carry the supply current of their operating point
+# benches whose data carry the supply current and the load drop of their operating point
 GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter", "impedance")
 
 
@@ -461,6 +506,7 @@ def figures_and_notes(bench, folder, constants, temperature=None):
     table = Table(Path(folder) / file_name)
     if bench in GUARDED_BENCHES:
         check_running(table["supply_current"])
+        check_load_drop(table["load_drop"])
     results, notes = compute(table, constants, temperature), []
     if isinstance(results, tuple):
         results, notes = results
