@@ -40,6 +40,10 @@ LOAD_LEAST_DROP = 0.29
 # output's gate on vdd, at the three corners. Fail under 17 mV, near the geometric mean of
 # 142 and 2.1 mV, a factor of about 8 from each.
 HIGH_LEAST_HEADROOM = 0.017
+# The limiter regulates where load_gate moves by less than half of a supply step, and its
+# slope there is fitted over at least three points.
+REGULATION_LEAST_SHARE = 0.5
+REGULATION_LEAST_POINTS = 3
 # the start-up record after the en edge, and the hold in its band that must end it
 STARTUP_RECORD = 60e-6
 STARTUP_HOLD = 20e-6
@@ -304,8 +308,30 @@ def gain(table, constants, temperature):
     return {"gain_error_pct": gain_error_pct(table.scale, table["gain"], constants["gain_typical"])}
 
 
+def regulation(supply, vout, load_gate):
+    """The supply from which the limiter regulates, the output's slope above it in mV/V, and a note where it does not.
+
+    The limiter regulates from the lowest point of the sweep above which every step moves
+    load_gate by less than REGULATION_LEAST_SHARE of the supply's step. The slope is a line
+    fitted to the output from there to the top of the sweep.
+    """
+    order = np.argsort(supply)
+    supply, vout, load_gate = supply[order], vout[order], load_gate[order]
+    following = np.diff(load_gate) / np.diff(supply) >= REGULATION_LEAST_SHARE
+    first = int(np.flatnonzero(following)[-1]) + 1 if np.any(following) else 0
+    if len(supply) - first < REGULATION_LEAST_POINTS:
+        return float(supply[-1]), None, f"the limiter does not regulate below {supply[-1]:.4g} V"
+    return float(supply[first]), float(np.polyfit(supply[first:], vout[first:], 1)[0]) * 1e3, None
+
+
 def supply(table, constants, temperature):
-    return {"shift_c": shift_c(table.scale, table["vout"], constants["slope"])}
+    results = {"shift_c": shift_c(table.scale, table["vout"], constants["slope"])}
+    start, slope, note = regulation(table.scale, table["vout"], table["load_gate"])
+    results["regulation_v"] = start
+    if slope is None:
+        return results, [note]
+    results["regulated_slope_mv_v"] = slope
+    return results, []
 
 
 def single_row(table):

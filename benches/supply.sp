@@ -22,8 +22,9 @@ dc vsupply 1.08 1.32 0.01
 let vout = v(outp) - v(outn)
 let supply_current = -i(vsupply)
 let load_drop = v(xdut.load_gate) - (v(outp) + v(outn)) / 2
+let load_gate = v(xdut.load_gate)
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat vout supply_current load_drop
+wrdata supply.dat vout supply_current load_drop load_gate
 .endc
 .end

@@ -184,6 +184,48 @@ def test_supply_short_sweep(supply):
         figures.shift_c(supply, 0 * supply, SLOPE)
 
 
+# limiter regulation over the supply sweep
+
+REGULATION_SUPPLY = np.linspace(1.08, 1.32, 25)
+
+
+def limited_gate(supply, knee=1.109):
+    # follows the supply less 3 mV up to the knee, then rises 10 mV/V
+    return np.minimum(supply - 3e-3, knee - 3e-3 + 0.01 * (supply - knee))
+
+
+def test_regulation_known_answer():
+    vout = 0.1117 + 0.59e-3 * (REGULATION_SUPPLY - 1.2) - 8e-3 * np.clip(1.11 - REGULATION_SUPPLY, 0, None)
+    start, slope, note = figures.regulation(REGULATION_SUPPLY, vout, limited_gate(REGULATION_SUPPLY))
+    assert start == pytest.approx(1.11, abs=1e-9)
+    assert slope == pytest.approx(0.59, rel=1e-6)
+    assert note is None
+
+
+def test_regulation_falling_output_and_reversed_sweep():
+    vout = 0.1117 - 0.59e-3 * (REGULATION_SUPPLY - 1.2)
+    start, slope, _ = figures.regulation(REGULATION_SUPPLY[::-1], vout[::-1], limited_gate(REGULATION_SUPPLY)[::-1])
+    assert start == pytest.approx(1.11, abs=1e-9)
+    assert slope == pytest.approx(-0.59, rel=1e-6)
+
+
+def test_regulation_later_knee():
+    start, _, _ = figures.regulation(REGULATION_SUPPLY, 0 * REGULATION_SUPPLY, limited_gate(REGULATION_SUPPLY, 1.236))
+    assert start == pytest.approx(1.24, abs=1e-9)
+
+
+def test_regulation_never():
+    start, slope, note = figures.regulation(REGULATION_SUPPLY, 0 * REGULATION_SUPPLY, REGULATION_SUPPLY - 3e-3)
+    assert start == pytest.approx(1.32) and slope is None
+    assert "does not regulate" in note
+
+
+def test_supply_figures_missing_load_gate(tmp_path):
+    data = table(tmp_path, ["v-sweep", "vout"], [REGULATION_SUPPLY, 0.11 + 0 * REGULATION_SUPPLY])
+    with pytest.raises(FigureError):
+        figures.supply(data, CONSTANTS, None)
+
+
 # mismatch and noise
 
 def test_mismatch_signed(tmp_path):
@@ -220,7 +262,8 @@ def recovery(time, edge, amplitude, tau):
 DC_FILES = {
     "sense": (["temp-sweep", "vout"], [SENSE_T, SLOPE * (SENSE_T + 273.15)]),
     "gain": (["frequency", "gain"], [np.array([1.0, 10.0, 100.0]), np.array([1.9, 1.9, 1.8])]),
-    "supply": (["v-sweep", "vout"], [np.linspace(1.08, 1.32, 25), np.full(25, 0.11)]),
+    "supply": (["v-sweep", "vout", "load_gate"],
+               [np.linspace(1.08, 1.32, 25), np.full(25, 0.11), np.minimum(np.linspace(1.08, 1.32, 25) - 3e-3, 1.106)]),
     "mismatch": (["index", "vout"], [np.array([0.0]), np.array([1e-4])]),
     "noise": (["index", "onoise"], [np.array([0.0]), np.array([1e-6])]),
     "limiter": (["time", "load_gate", "supply", "drive", "load_gate_high", "supply_high", "drive_high", "supply_current_high",
