@@ -194,13 +194,16 @@ Model
 inputs for vdd and temperature. Its equations follow the circuit.
 
 - The bias block's ``ibe1``, ``ibe8`` and ``itail`` are quadratics in temperature about
-  37 C, each with a relative supply sensitivity, and ``load_gate`` a quadratic in volts
-  with its own.
+  37 C, each with a linear and a square supply term fitted over temperature.
+- ``load_gate`` is the lower of its regulated level, which rises with the supply, and vdd
+  less the pass device's drop, so the model follows the limiter into dropout. Both lines
+  are fitted over temperature from bias runs at 1.08, 1.2 and 1.32 V.
 - delta-VBE is NF(T) (kT/q) ln(8 ibe1 / ibe8), with the emission coefficient NF(T) a
   quadratic about 1.025.
 - The stage's ratio, about 1.962 at 37 C, is a quadratic in temperature, scaled by the
-  load width at the code against code 1000 to the power of the trim exponent (about
-  0.37), and by its sensitivities to ``load_gate``, ``itail`` and the emitter currents.
+  load width at the code against code 1000 to a power that has a term in the logarithm of
+  that width and passes through codes 0000, 1000 and 1111, by a quadratic in
+  ``load_gate``, and by its sensitivities to ``itail`` and the emitter currents.
 - The common mode is ``load_gate`` less the load's drop.
 - After ``en`` rises the outputs hold their en-low values for the start-up delay, then
   settle with the time constant of the outp side's output resistance and the 2 pF load.
@@ -215,7 +218,11 @@ those currents and ``load_gate``, with one step at a time of ``load_gate``, ``it
 the emitter currents, the output current and the trim code. The start-up delay comes
 from a transient of the bias block alone, and the en-low outputs from the whole macro. The
 bench then runs the model in Icarus from 0 to 70 C in 1 C steps, simulates the whole
-circuit over the same temperatures, and prints the largest difference.
+circuit over the same temperatures, and prints the largest difference as ``error_c``.
+It also compares the model with the whole circuit from 0 to 70 C in 10 C steps at 1.08,
+1.14 and 1.32 V with code 1000 and at codes 0000 and 1111 at 1.2 V, and prints the
+largest of those differences as ``supply_error_c``. The case at 1.14 V, near the
+limiter's knee, is fitted by no run.
 
 =========== ================ ================= ==================
 Corner      Model error (C)  Start-up delay    Output resistance
