@@ -37,8 +37,8 @@ RUNNING_LEAST_CURRENT = 22e-6
 LOAD_LEAST_DROP = 0.29
 # The limiter bench's copy at 1.32 V drops 142 to 231 mV across its pass device at the three
 # corners, where its loop regulates, and 2.0 to 2.1 mV with the loop opened by the mirror
-# output's gate on vdd, at the three corners. Fail under 17 mV, near the geometric mean of
-# 142 and 2.1 mV, a factor of about 8 from each.
+# output's gate on vdd, at typical 37 C and slow_cold 0 C. Fail under 17 mV, near the
+# geometric mean of 142 and 2.1 mV, a factor of about 8 from each.
 HIGH_LEAST_HEADROOM = 0.017
 # The limiter regulates where load_gate moves by less than half of a supply step, and its
 # slope there is fitted over at least three points.
