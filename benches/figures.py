@@ -35,11 +35,12 @@ RUNNING_LEAST_CURRENT = 22e-6
 # Fail under 290 mV, near the geometric mean of 374 and 216 mV, which leaves 84 mV under the
 # lowest running level and 74 mV over the highest dead one.
 LOAD_LEAST_DROP = 0.29
-# The limiter bench's copy at 1.32 V drops 142 to 231 mV across its pass device at the three
-# corners, where its loop regulates, and 2.0 to 2.1 mV with the loop opened by the mirror
-# output's gate on vdd, at typical 37 C and slow_cold 0 C. Fail under 17 mV, near the
-# geometric mean of 142 and 2.1 mV, a factor of about 8 from each.
-HIGH_LEAST_HEADROOM = 0.017
+# From 1.2 V up the limiter regulates at every corner and temperature (the supply runs show
+# it from 1.08 to 1.17 V), and its pass device drops 55 to 189 mV before the load step at
+# typical and fast_hot, against 2.0 to 2.4 mV with the loop opened by the mirror output's
+# gate on vdd. Fail under 10 mV there, a factor of 4 to 5 from each.
+LOOP_LEAST_SUPPLY = 1.2
+LOOP_LEAST_HEADROOM = 10e-3
 # The limiter regulates where load_gate moves by less than half of a supply step, and its
 # slope there is fitted over at least three points.
 REGULATION_LEAST_SHARE = 0.5
@@ -408,32 +409,17 @@ def pass_headroom(time, supply, load_gate, drive, first_edge):
     return drop * 1e3, float(np.min(drive)) * 1e3
 
 
-def limiter_step(time, table, suffix):
-    load_gate = table[f"load_gate{suffix}"]
-    headroom, drive = pass_headroom(time, table[f"supply{suffix}"], load_gate, table[f"drive{suffix}"], STEP_EDGES[0][0])
-    return overshoot_pct(time, load_gate, STEP_EDGES), headroom, drive
-
-
 def limiter(table, constants, temperature):
-    """The larger overshoot of the corner's macro and of its copy at 1.32 V, which must regulate."""
     time = forward_time(table)
-    check_running(table["supply_current_high"])
-    check_load_drop(table["load_drop_high"])
-    overshoot, headroom, drive = limiter_step(time, table, "")
-    overshoot_high, headroom_high, drive_high = limiter_step(time, table, "_high")
-    if headroom_high < HIGH_LEAST_HEADROOM * 1e3:
+    load_gate = table["load_gate"]
+    supply = table["supply"]
+    headroom, drive = pass_headroom(time, supply, load_gate, table["drive"], STEP_EDGES[0][0])
+    if supply[0] >= LOOP_LEAST_SUPPLY - SPAN_TOLERANCE and headroom < LOOP_LEAST_HEADROOM * 1e3:
         raise FigureError(
-            f"the pass device of the 1.32 V copy drops {headroom_high:.4g} mV, under {HIGH_LEAST_HEADROOM * 1e3:.4g} mV, "
-            f"so its limiter does not regulate"
+            f"the pass device drops {headroom:.3g} mV at {supply[0]:.4g} V, under {LOOP_LEAST_HEADROOM * 1e3:g} mV, "
+            f"so the limiter's loop is open where it must regulate"
         )
-    return {
-        "overshoot_pct": max(overshoot, overshoot_high),
-        "headroom_mv": headroom,
-        "drive_mv": drive,
-        "overshoot_high_pct": overshoot_high,
-        "headroom_high_mv": headroom_high,
-        "drive_high_mv": drive_high,
-    }
+    return {"overshoot_pct": overshoot_pct(time, load_gate, STEP_EDGES), "headroom_mv": headroom, "drive_mv": drive}
 
 
 def impedance(table, constants, temperature):

@@ -266,13 +266,9 @@ DC_FILES = {
                [np.linspace(1.08, 1.32, 25), np.full(25, 0.11), np.minimum(np.linspace(1.08, 1.32, 25) - 3e-3, 1.106)]),
     "mismatch": (["index", "vout"], [np.array([0.0]), np.array([1e-4])]),
     "noise": (["index", "onoise"], [np.array([0.0]), np.array([1e-6])]),
-    "limiter": (["time", "load_gate", "supply", "drive", "load_gate_high", "supply_high", "drive_high", "supply_current_high",
-                 "load_drop_high"],
+    "limiter": (["time", "load_gate", "supply", "drive"],
                 [GUARD_TIME, 1.12 - recovery(GUARD_TIME, 5e-6, 2e-3, 0.3e-6) + recovery(GUARD_TIME, 25e-6, 2e-3, 0.3e-6),
-                 np.full(GUARD_TIME.size, 1.2), np.full(GUARD_TIME.size, 0.75),
-                 1.12 - recovery(GUARD_TIME, 5e-6, 2e-3, 0.3e-6) + recovery(GUARD_TIME, 25e-6, 2e-3, 0.3e-6),
-                 np.full(GUARD_TIME.size, 1.32), np.full(GUARD_TIME.size, 0.87), np.full(GUARD_TIME.size, 40e-6),
-                 np.full(GUARD_TIME.size, 0.41)]),
+                 np.full(GUARD_TIME.size, 1.2), np.full(GUARD_TIME.size, 0.75)]),
     "impedance": (["frequency", "impedance"], [np.array([1.0, 1e6, 1e7]), np.array([4e4, 3e4, 4e3])]),
 }
 
@@ -633,53 +629,22 @@ def test_headroom_needs_a_point_before_the_step():
         figures.pass_headroom(late, np.full(late.size, 1.2), np.full(late.size, 1.12), np.full(late.size, 0.75), 5e-6)
 
 
-LIMITER_NAMES = ["time", "load_gate", "supply", "drive", "supply_current", "load_drop",
-                 "load_gate_high", "supply_high", "drive_high", "supply_current_high", "load_drop_high"]
+LIMITER_NAMES = ["time", "load_gate", "supply", "drive", "supply_current", "load_drop"]
 
 
-def limiter_columns(first=0.25, first_high=0.1, level_high=1.12, current_high=35e-6, drop_high=0.41):
-    size = STEP_TIME.size
-    return [STEP_TIME, step_response(first, 0.1), np.full(size, 1.2), drive_dip(STEP_TIME), np.full(size, 35e-6), np.full(size, 0.41),
-            step_response(first_high, 0.1) - 1.12 + level_high, np.full(size, 1.32), drive_dip(STEP_TIME) + 0.12,
-            np.full(size, current_high), np.full(size, drop_high)]
+def limiter_columns():
+    return [STEP_TIME, step_response(0.25, 0.1), np.full(STEP_TIME.size, 1.2), drive_dip(STEP_TIME), np.full(STEP_TIME.size, 35e-6),
+            np.full(STEP_TIME.size, 0.41)]
 
 
 def test_command_limiter(tmp_path):
     write_table(tmp_path / "limiter.dat", LIMITER_NAMES, limiter_columns())
     status, lines = run("limiter", tmp_path)
     assert status == 0
-    expected = {"overshoot_pct": 25.0, "headroom_mv": 80.0, "drive_mv": 744.0,
-                "overshoot_high_pct": 10.0, "headroom_high_mv": 200.0, "drive_high_mv": 864.0}
-    assert printed(lines) == pytest.approx(expected, abs=0.2)
+    assert printed(lines) == pytest.approx({"overshoot_pct": 25.0, "headroom_mv": 80.0, "drive_mv": 744.0}, abs=0.2)
 
 
-@pytest.mark.parametrize("first, first_high", [(0.25, 0.1), (0.1, 0.25)])
-def test_limiter_larger_overshoot(tmp_path, first, first_high):
-    data = table(tmp_path, LIMITER_NAMES, limiter_columns(first, first_high))
-    result = figures.limiter(data, CONSTANTS, None)
-    assert result["overshoot_pct"] == pytest.approx(25.0, abs=0.2)
-    assert result["overshoot_high_pct"] == pytest.approx(first_high * 100, abs=0.2)
-
-
-def test_limiter_high_copy_not_regulating(tmp_path):
-    # a copy whose load_gate sits just under and just over the floor below its 1.32 V supply
-    floor = figures.HIGH_LEAST_HEADROOM
-    data = table(tmp_path, LIMITER_NAMES, limiter_columns(level_high=1.32 - floor + 1e-4), name="under.dat")
-    with pytest.raises(FigureError, match="does not regulate"):
-        figures.limiter(data, CONSTANTS, None)
-    data = table(tmp_path, LIMITER_NAMES, limiter_columns(level_high=1.32 - floor - 1e-4), name="over.dat")
-    assert figures.limiter(data, CONSTANTS, None)["headroom_high_mv"] == pytest.approx(floor * 1e3 + 0.1, abs=1e-6)
-
-
-@pytest.mark.parametrize("current_high, drop_high, message", [(12e-6, 0.41, "have not started"), (35e-6, 0.2, "tail carries no current")])
-def test_limiter_high_copy_guards(tmp_path, current_high, drop_high, message):
-    data = table(tmp_path, LIMITER_NAMES, limiter_columns(current_high=current_high, drop_high=drop_high))
-    with pytest.raises(FigureError, match=message):
-        figures.limiter(data, CONSTANTS, None)
-
-
-@pytest.mark.parametrize("missing", ["load_gate", "supply", "drive", "load_gate_high", "supply_high", "drive_high",
-                                     "supply_current_high", "load_drop_high"])
+@pytest.mark.parametrize("missing", ["load_gate", "supply", "drive"])
 def test_command_limiter_missing_column(tmp_path, missing):
     keep = [k for k, name in enumerate(LIMITER_NAMES) if name != missing]
     columns = limiter_columns()
@@ -687,9 +652,28 @@ def test_command_limiter_missing_column(tmp_path, missing):
     expect_error(*run("limiter", tmp_path), f"no column {missing}")
 
 
+def limiter_with_headroom(tmp_path, supply, headroom):
+    columns = limiter_columns()
+    columns[2] = np.full(STEP_TIME.size, supply)
+    columns[1] = columns[1] - columns[1][0] + supply - headroom
+    write_table(tmp_path / "limiter.dat", LIMITER_NAMES, columns)
+    return run("limiter", tmp_path)
+
+
+@pytest.mark.parametrize("supply, headroom", [(1.2, 2e-3), (1.2, 9.9e-3), (1.32, 2.1e-3)])
+def test_command_limiter_open_loop(tmp_path, supply, headroom):
+    expect_error(*limiter_with_headroom(tmp_path, supply, headroom), "loop is open")
+
+
+@pytest.mark.parametrize("supply, headroom", [(1.2, 10.1e-3), (1.08, 2e-3), (1.19, 2e-3)])
+def test_command_limiter_loop_or_dropout(tmp_path, supply, headroom):
+    status, lines = limiter_with_headroom(tmp_path, supply, headroom)
+    assert status == 0
+    assert printed(lines)["headroom_mv"] == pytest.approx(headroom * 1e3, abs=1e-3)
+
+
 def test_command_limiter_garbled_drive(tmp_path):
-    names = "time load_gate supply drive supply_current load_drop load_gate_high supply_high drive_high supply_current_high load_drop_high"
-    text = f"{names}\n0 1.12 1.2 0.75 35e-6 0.41 1.12 1.32 0.87 35e-6 0.41\n1e-6 1.12 1.2 0.75 35e-6 0.41 1.12 1.32 0.87m 35e-6 0.41\n"
+    text = "time load_gate supply drive supply_current load_drop\n0 1.12 1.2 0.75 35e-6 0.41\n1e-6 1.12 1.2 0.75m 35e-6 0.41\n"
     (tmp_path / "limiter.dat").write_text(text)
     expect_error(*run("limiter", tmp_path), "not a number")
 
