@@ -380,3 +380,12 @@ Guesses on the shield nodes stalled the gain bench
 Operating-point guesses on the new cascode nodes and on the top of the limiter's resistor
 made the gain bench fail or stall at four 70 C crossings after NaN in the npn thermal
 limiter. Without guesses on those nodes all four converge, so they take none.
+
+Second limiter macro stalled the operating point
+------------------------------------------------
+
+To read the limiter's loop where it regulates at every corner, a second macro on a
+1.32 V supply was added to the limiter deck. With two macros in one matrix the operating
+point at typical and slow_cold at 70 C went into gmin stepping with singular pivots in
+the core's npn and had not converged after 12 minutes. The deck keeps one macro, and its
+figure fails from 1.2 V up where the pass device shows no loop.

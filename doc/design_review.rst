@@ -478,15 +478,25 @@ shields' bias branch.
      - With ``itail`` dead and both references running, the macro draws 29.3 to 29.8 uA
        at fast_hot, so the supply-current guard passes, and the supply row reads 0.34 C
        on an output of 56 mV instead of 126 mV.
-     - GUARD_FIX
-     - GUARD_COVER
+     - A second guard reads the diode loads' gate-source drop, ``load_gate`` less the
+       mean of the outputs, from nets that survive extraction, and fails under 290 mV.
+       Running it is 374 to 453 mV over the corners, crossings and codes 0000 to 1111, and
+       with ``itail`` dead 141 to 216 mV.
+     - every guarded bench, guard tests in ``tests/test_figures.py`` and
+       ``tests/test_model.py``
    * - R3-2
      - moderate
      - With the limiter's mirror output stuck so that the pass device stays on, the
        limiter bench reads no overshoot and the row is met. Only supply_shift catches it,
        at 4.58 C.
-     - LIMITER_FIX
-     - LIMITER_COVER
+     - From 1.2 V up the limiter regulates at every corner and temperature, so there the
+       limiter figure fails where the pass device drops under 10 mV (55 to 189 mV with the
+       loop, 2.0 to 2.4 mV with it opened). At slow_cold and 1.08 V the loop is in dropout
+       and the row reads no loop. The crossings at ss and 1.32 V show the slow loop
+       regulating and stable. A second macro at 1.32 V in the limiter deck was tried and
+       stalled the operating point at 70 C.
+     - limiter row at typical and fast_hot, limiter tests in ``tests/test_figures.py``,
+       ``make crossings``
    * - R3-3
      - minor
      - At the limiter's knee (1.11 to 1.15 V) the model's sharp lower line overstates
