@@ -240,11 +240,10 @@ agree, and so do the supply bench's runs at 1.08 and 1.32 V. The target prints o
 a run with its figures and the verdicts of the rows that hold at every corner, and fails
 on any run that gives no figures.
 
-The table gives the figures of that command on the circuit of commit 2d4d34e. Runs made
-under earlier operating-point guesses were kept, since a guess does not move the
-operating point that it leads to. One supply run that had stalled under those guesses was
-run again, and under the guesses as built the two runs that had stalled (sense at ff,
-1.08 V, 0 C, wcs and supply at ss, 1.32 V, 70 C, wcs) took 23 and 9 s.
+The table gives the figures of ``make -j 5 crossings`` on the circuit of commit
+062c9a2, with the limiter's npn at ``selft=0``. The limiter runs at ff, 1.08 V and 70 C
+with either passive extreme had no operating point when the sign-off stopped them after
+30 minutes. That case is on the pending list. Every other run gave its figures.
 
 .. list-table::
    :header-rows: 1
@@ -256,202 +255,219 @@ run again, and under the guesses as built the two runs that had stalled (sense a
      - Nonlinearity (C)
      - Supply shift (C)
      - Limiter overshoot (%)
+     - Limiter headroom (mV)
      - Error after enable (C)
      - Settling (us)
      - Supply current (uA)
      - Shutdown current (nA)
    * - ss, 1.08 V, 0 C, wcs
-     - -1.08
+     - -1.07
      - 107
      - 180
-     - 0.127
-     - 0.95
-     - 0.12
-     - 4.46
-     - 11.9
-     - 28.4
-     - 1.1
-   * - ss, 1.08 V, 0 C, bcs
-     - -1.07
-     - 106
-     - 181
-     - 0.128
-     - 1.07
-     - 0.00
-     - 4.51
+     - 0.112
+     - 0.49
+     - 0.074
+     - 4
+     - 4.43
      - 12.2
-     - 33.6
-     - 1.0
-   * - ss, 1.08 V, 70 C, wcs
-     - -1.60
-     - 124
-     - 100
-     - 0.127
-     - 1.76
-     - 0.00
-     - 3.10
-     - 13.9
-     - 33.4
-     - 11.7
-   * - ss, 1.08 V, 70 C, bcs
-     - -1.60
-     - 120
-     - 102
-     - 0.128
-     - 2.06
-     - 0.00
-     - 3.18
-     - 13.5
-     - 41.5
-     - 11.7
-   * - ss, 1.32 V, 0 C, wcs
-     - -0.70
-     - 117
-     - 180
-     - 0.154
-     - 0.95
-     - 0.02
-     - 3.51
-     - 13.2
      - 28.8
      - 1.3
-   * - ss, 1.32 V, 0 C, bcs
-     - -0.65
-     - 122
+   * - ss, 1.08 V, 0 C, bcs
+     - -1.06
+     - 106
      - 181
-     - 0.165
-     - 1.07
-     - 0.31
-     - 3.44
-     - 9.2
+     - 0.113
+     - 0.63
+     - 0
+     - 4
+     - 4.48
+     - 13.3
+     - 34.1
+     - 1.2
+   * - ss, 1.08 V, 70 C, wcs
+     - -1.27
+     - 123
+     - 99
+     - 0.112
+     - 1.33
+     - 7e-08
+     - 4
+     - 2.16
+     - 15.4
      - 34.2
-     - 1.3
-   * - ss, 1.32 V, 70 C, wcs
-     - -1.08
-     - 168
-     - 100
-     - 0.154
-     - 1.76
-     - 0.05
-     - 1.34
-     - 12.1
-     - 33.9
-     - 12.7
-   * - ss, 1.32 V, 70 C, bcs
-     - -1.00
-     - 178
+     - 15.3
+   * - ss, 1.08 V, 70 C, bcs
+     - -1.27
+     - 119
      - 102
-     - 0.165
-     - 2.06
-     - 0.52
-     - 1.13
-     - 11.8
+     - 0.113
+     - 1.66
+     - 6.3e-11
+     - 4
+     - 2.25
+     - 15.2
      - 42.2
-     - 12.7
+     - 15.3
+   * - ss, 1.32 V, 0 C, wcs
+     - -0.90
+     - 118
+     - 180
+     - 0.141
+     - 0.49
+     - 0.022
+     - 231
+     - 3.95
+     - 13.2
+     - 29.1
+     - 1.5
+   * - ss, 1.32 V, 0 C, bcs
+     - -0.84
+     - 124
+     - 181
+     - 0.151
+     - 0.63
+     - 0.31
+     - 223
+     - 3.85
+     - 10.4
+     - 34.5
+     - 1.4
+   * - ss, 1.32 V, 70 C, wcs
+     - -0.91
+     - 169
+     - 99
+     - 0.141
+     - 1.33
+     - 0.051
+     - 191
+     - 0.83
+     - 13.2
+     - 34.5
+     - 16.2
+   * - ss, 1.32 V, 70 C, bcs
+     - -0.82
+     - 180
+     - 102
+     - 0.151
+     - 1.66
+     - 0.51
+     - 175
+     - 0.59
+     - 13.1
+     - 42.8
+     - 16.2
    * - ff, 1.08 V, 0 C, bcs
-     - +1.19
+     - 1.00
      - 104
      - 149
-     - 0.136
-     - 1.68
-     - 0.00
-     - 0.85
-     - 10.9
-     - 37.3
-     - 5.8
+     - 0.125
+     - 1.25
+     - 0
+     - 2
+     - 0.43
+     - 11.0
+     - 37.6
+     - 7.0
    * - ff, 1.08 V, 0 C, wcs
-     - +1.19
+     - 1.00
      - 106
      - 149
-     - 0.134
-     - 1.65
-     - 0.00
-     - 0.77
-     - 15.7
-     - 32.0
-     - 5.8
+     - 0.123
+     - 1.21
+     - 4.8e-05
+     - 2
+     - 0.34
+     - 16.2
+     - 32.3
+     - 7.0
    * - ff, 1.08 V, 70 C, bcs
-     - +0.37
-     - 120
+     - 0.50
+     - 119
      - 88
-     - 0.136
-     - 2.70
-     - 0.00
-     - 3.02
-     - 13.5
-     - 44.7
-     - 60.6
+     - 0.125
+     - 2.30
+     - no operating point
+     - no operating point
+     - 3.39
+     - 15.0
+     - 45.4
+     - 76.1
    * - ff, 1.08 V, 70 C, wcs
-     - +0.37
-     - 123
+     - 0.50
+     - 122
      - 87
-     - 0.134
-     - 2.55
-     - 0.00
-     - 3.00
-     - 14.1
-     - 36.6
-     - 60.6
+     - 0.123
+     - 2.13
+     - no operating point
+     - no operating point
+     - 3.37
+     - 13.9
+     - 37.3
+     - 76.0
    * - ff, 1.32 V, 0 C, bcs
-     - +1.80
-     - 151
+     - 1.41
+     - 153
      - 149
-     - 0.169
+     - 0.160
+     - 1.25
+     - 0.22
+     - 188
      - 1.68
-     - 0.21
-     - 2.53
-     - 10.3
-     - 37.9
-     - 8.1
+     - 10.0
+     - 38.1
+     - 9.2
    * - ff, 1.32 V, 0 C, wcs
-     - +1.79
-     - 152
+     - 1.40
+     - 153
      - 149
-     - 0.160
-     - 1.65
-     - 0.02
-     - 2.42
-     - 15.5
-     - 32.5
-     - 8.1
+     - 0.151
+     - 1.21
+     - 0.017
+     - 190
+     - 1.55
+     - 15.8
+     - 32.7
+     - 9.2
    * - ff, 1.32 V, 70 C, bcs
-     - +1.12
-     - 208
-     - 88
-     - 0.169
-     - 2.70
-     - 0.32
-     - 5.72
-     - 12.6
-     - 45.5
-     - 66.9
-   * - ff, 1.32 V, 70 C, wcs
-     - +1.08
-     - 204
+     - 1.11
+     - 209
      - 88
      - 0.160
-     - 2.55
-     - 0.03
-     - 5.55
+     - 2.30
+     - 0.32
+     - 142
+     - 5.69
+     - 13.7
+     - 46.1
+     - 82.6
+   * - ff, 1.32 V, 70 C, wcs
+     - 1.06
+     - 205
+     - 88
+     - 0.151
+     - 2.13
+     - 0.027
+     - 150
+     - 5.50
      - 13.3
-     - 37.2
-     - 66.8
+     - 37.7
+     - 82.5
 
-Every row that holds at every corner is met at every crossing. The supply current row
-holds at the typical corner only, and the largest current at a crossing is 45.5 uA at ff,
-1.32 V, 70 C, bcs. The shutdown current reaches 66.9 nA at ff and 70 C, under the
-project's 100 nA. The one-unit pair device keeps at least 104 mV, above 3 UT at 0 C
-(70.6 mV). The tail mirror keeps 87.4 to 88.3 mV at ff and 70 C, up to 1.3 mV under 3 UT
-at 70 C (88.7 mV), a rule that the headroom table applies at slow only, and the gain rows
-hold there. Settling is longest at ff, 1.08 V, 0 C, wcs, with 15.7 us.
+Every row that holds at every corner is met at every crossing where its bench ran. The
+supply current row holds at the typical corner only, and the largest current at a
+crossing is 46.1 uA at ff, 1.32 V, 70 C, bcs. The shutdown current reaches 82.6 nA at ff
+and 70 C, under the project's 100 nA. The one-unit pair device keeps at least 104 mV,
+above 3 UT at 0 C (70.6 mV). The tail mirror keeps 87.4 to 88.3 mV at ff and 70 C, up to
+1.3 mV under 3 UT at 70 C (88.7 mV), a rule that the headroom table applies at slow only,
+and the gain rows hold there. Settling is longest at ff, 1.08 V, 0 C, wcs, with 16.2 us.
 
-At 1.08 V the limiter's pass device is in dropout, so the load step hardly moves
-``load_gate`` and the overshoot figure does not exercise the loop there. At 1.32 V the
-worst overshoot is 0.52 %.
+At 1.08 V the limiter's pass device is in dropout (2 to 4 mV of headroom), so the load
+step hardly moves ``load_gate`` and the overshoot figure does not exercise the loop
+there. At 1.32 V the pass device drops 142 to 231 mV and the worst overshoot is 0.51 %.
 
-Before the limiter's npn lost their self-heating (see the design notes under "Enable
-transient stopped at the en edge"), the enable bench stopped at ff, 1.08 V, 70 C, wcs and
-at ss, 1.32 V, 70 C, bcs.
+With the limiter's npn at the kit's self-heating and the en-low state as built, the
+enable bench ran to its end at ff, 1.08 V, 70 C, wcs and at ss, 1.32 V, 70 C, bcs, where
+it had stopped before (the attempts record "En-low state of the limiter's npn").
 
 Budgets and mismatch
 --------------------
