@@ -147,6 +147,31 @@ Each corner runs at its own supply. The supply current row applies at typical on
 the other corners' currents are the enable bench's, which the function row runs at each
 corner.
 
+Limiter regulation
+------------------
+
+The limiter holds ``load_gate`` about 0.5 V above one VBE. Below its set point the pass
+device is fully on, ``load_gate`` follows vdd less a few mV, and the output moves about
+8 mV/V instead of its regulated slope. The table gives the lowest supply from which
+``load_gate`` moves by less than half of each 10 mV supply step, and the output's slope
+fitted from there to 1.32 V, from the supply bench at each corner's process and passives
+(``signoff sim signoff/tsense.toml supply --corner typical,slow_cold,fast_hot --at
+temp=0,37,70`` at commit 4fca66d).
+
+=========== ========================== ===================================
+Corner      Regulates from, 0/37/70 C  Regulated slope (mV/V), 0/37/70 C
+=========== ========================== ===================================
+typical     1.10 / 1.12 / 1.15 V       0.59 / 0.67 / 0.68
+slow_cold   1.08 / 1.10 / 1.12 V       0.61 / 0.67 / 0.75
+fast_hot    1.13 / 1.15 / 1.17 V       0.55 / 0.65 / 0.81
+=========== ========================== ===================================
+
+The set point rises with temperature, since the limiter's sink follows the beta
+multiplier's PTAT current. At slow_cold and 1.08 V the pass device keeps only 4 mV, so
+the limiter bench there reads a loop in dropout. From 1.2 V up the loop regulates at
+every corner and temperature, and the limiter figure fails there if the pass device
+drops under 10 mV.
+
 Supply, noise and mismatch
 --------------------------
 
