@@ -241,9 +241,14 @@ a run with its figures and the verdicts of the rows that hold at every corner, a
 on any run that gives no figures.
 
 The table gives the figures of ``make -j 5 crossings`` on the circuit of commit
-062c9a2, with the limiter's npn at ``selft=0``. The limiter runs at ff, 1.08 V and 70 C
-with either passive extreme had no operating point when the sign-off stopped them after
-30 minutes. That case is on the pending list. Every other run gave its figures.
+062c9a2, with the limiter's npn at ``selft=0`` and no operating-point guesses on the
+reference's shield nodes. The limiter runs at ff, 1.08 V and 70 C with either passive
+extreme had no operating point when the sign-off stopped them after 30 minutes. Every
+other run gave its figures. The guesses on the shield nodes were then put back, because
+without them the limiter bench stalled at the typical corner, and under them the gain
+bench had stalled at four 70 C crossings (design notes, "Guesses on the shield nodes
+stalled the gain bench"). Both cases are on the pending list, and the crossings were not
+run again under the restored guesses.
 
 .. list-table::
    :header-rows: 1

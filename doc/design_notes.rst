@@ -379,7 +379,11 @@ Guesses on the shield nodes stalled the gain bench
 
 Operating-point guesses on the new cascode nodes and on the top of the limiter's resistor
 made the gain bench fail or stall at four 70 C crossings after NaN in the npn thermal
-limiter. Without guesses on those nodes all four converge, so they take none.
+limiter (ff, 1.08 V, 70 C at bcs and wcs, ss, 1.08 V, 70 C, bcs and ff, 1.32 V, 70 C,
+bcs). Without those guesses all four converged, but the limiter bench at the typical
+corner and 37 C then sat in gmin stepping and its transient for over 20 minutes in a
+clean-clone CI run, which failed. The guesses are back, since the sign-off corners
+converge under them, and the four gain crossings stand on the pending list.
 
 Second limiter macro stalled the operating point
 ------------------------------------------------
