@@ -4,6 +4,10 @@ limiter: load_gate after a step of the load current, showing the limiter loop st
 .param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2
+* Shunt every node with 1 TOhm, because after the npn thermal limiter received NaN in the
+* operating point the transient at slow_cold and 37 C crawled for over 12 minutes, and with
+* the shunts it runs in under 3. The shunts draw 1 pA a node.
+.option rshunt=1e12
 
 vsupply vdd 0 {vdd}
 ren vdd en 1k
