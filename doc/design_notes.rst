@@ -393,3 +393,12 @@ To read the limiter's loop where it regulates at every corner, a second macro on
 point at typical and slow_cold at 70 C went into gmin stepping with singular pivots in
 the core's npn and had not converged after 12 minutes. The deck keeps one macro, and its
 figure fails from 1.2 V up where the pass device shows no loop.
+
+Limiter transient crawled after NaN in the operating point
+----------------------------------------------------------
+
+In a clean-clone CI run the limiter bench at slow_cold and 37 C reached its operating
+point through gmin stepping after NaN in the npn thermal limiter, and its transient then
+crawled for over 12 minutes. The deck now shunts every node to ground with 1 TOhm
+(``.option rshunt=1e12``), with which the same run finishes in under 3 minutes and reads
+the same overshoot and headroom. Each shunt draws about 1 pA.
