@@ -401,4 +401,9 @@ In a clean-clone CI run the limiter bench at slow_cold and 37 C reached its oper
 point through gmin stepping after NaN in the npn thermal limiter, and its transient then
 crawled for over 12 minutes. The deck now shunts every node to ground with 1 TOhm
 (``.option rshunt=1e12``), with which the same run finishes in under 3 minutes and reads
-the same overshoot and headroom. Each shunt draws about 1 pA.
+the same overshoot and headroom. Each shunt draws about 1 pA. The cure is not complete.
+In the next clean-clone CI run with the shunts the limiter bench at typical and 70 C
+crawled for over 8 minutes instead, and a scratch run with ``itl4=100`` in place of the
+shunts crawled at slow_cold and 37 C again. Which point crawls moves with every small
+change of the deck, so the cause, the operating point that the npn thermal limiter
+leaves after NaN, is still open.
