@@ -157,6 +157,12 @@ def check_load_drop(load_drop):
         )
 
 
+def check_started(table):
+    """Both guards on a deck's table: its supply current and its diode loads' drop."""
+    check_running(table["supply_current"])
+    check_load_drop(table["load_drop"])
+
+
 def check_tail(tail, tail_nominal):
     lowest = float(np.min(tail))
     if lowest < tail_nominal / 2:
@@ -517,8 +523,7 @@ def figures_and_notes(bench, folder, constants, temperature=None):
     file_name, compute = BENCHES[bench]
     table = Table(Path(folder) / file_name)
     if bench in GUARDED_BENCHES:
-        check_running(table["supply_current"])
-        check_load_drop(table["load_drop"])
+        check_started(table)
     results, notes = compute(table, constants, temperature), []
     if isinstance(results, tuple):
         results, notes = results

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from figures import FigureError, Table, check_load_drop, check_running, read_constants, rising_frequency
+from figures import FigureError, Table, check_started, read_constants, rising_frequency
 
 DECADES = (0.1, 1.0, 10.0, 100.0, 1e3, 1e4, 1e5)
 BAND = (1.0, 1e3)
@@ -40,8 +40,7 @@ def spectrum(table, constants):
     density = table["density"]
     if np.any(density <= 0):
         raise FigureError(f"{table.name} has a noise density that is not positive")
-    check_running(table["supply_current"])
-    check_load_drop(table["load_drop"])
+    check_started(table)
     densities = [(at, density_at(frequency, density, at)) for at in DECADES]
     total = integrated(frequency, density, *BAND)
     return densities, total, total / constants["slope"]

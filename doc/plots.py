@@ -77,8 +77,7 @@ def read_sense(bench, constants):
     for corner in SENSE_CORNERS:
         table = figures.Table(run_folder(bench, corner) / "sense.dat")
         scale_named(table, "temp-sweep")
-        figures.check_running(table["supply_current"])
-        figures.check_load_drop(table["load_drop"])
+        figures.check_started(table)
         order = np.argsort(table.scale, kind="stable")
         temperature, vout = table.scale[order], table["vout"][order]
         curves[corner] = (temperature, vout, residual_c(temperature, vout, constants["slope"]))

@@ -9,7 +9,7 @@ import numpy as np
 MODEL = Path(__file__).resolve().parent
 ROOT = MODEL.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from figures import FigureError, Table, check_load_drop, check_running, check_tail, read_constants  # noqa: E402
+from figures import FigureError, Table, check_started, check_tail, read_constants  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -480,8 +480,7 @@ def supply_case(folder, header, netlist, supply, code, slope):
     circuit = simulate(MODEL / "circuit.sp", case, header, netlist, {"case.inc": case_include(supply, code)},
                        "circuit.dat", temperature)
     check_grid(circuit.scale, temperature, f"{case.name}/circuit.dat")
-    check_running(circuit["supply_current"])
-    check_load_drop(circuit["load_drop"])
+    check_started(circuit)
     transistors = circuit["outp"] - circuit["outn"]
     (case / "agreement.txt").write_text("\n".join(agreement_lines(temperature, model, transistors, slope)) + "\n")
     return error_c(model, transistors, slope)
@@ -529,8 +528,7 @@ def main(environ):
         circuit = simulate(MODEL / "circuit.sp", folder / "circuit", header, netlist,
                            {"case.inc": case_include(vdd, NOMINAL_CODE)}, "circuit.dat")
         check_grid(circuit.scale, CIRCUIT_TEMPERATURES, "circuit.dat")
-        check_running(circuit["supply_current"])
-        check_load_drop(circuit["load_drop"])
+        check_started(circuit)
         transistors = circuit["outp"] - circuit["outn"]
         lines = agreement_lines(CIRCUIT_TEMPERATURES, model, transistors, slope)
         (folder / "agreement.txt").write_text("\n".join(lines) + "\n")
