@@ -3,8 +3,6 @@ gain: small-signal differential gain at the delta-VBE operating point
 * the core's own configuration lists only the core, so the deck brings the bias block
 .include ../spice/tsense_bias.spice
 .include constants.inc
-.param guess_vdd={vdd}
-.include nodeset.inc
 .param vdd=1.2
 
 * trim code 8 (1000) is nominal
@@ -28,6 +26,9 @@ iacone 0 xdut.ibe1 dc 0 ac 1n
 iaceight xdut.ibe8 0 dc 0 ac 1n
 
 .control
+* Find the operating point by a 40 us transient from rest alone, because Newton from
+* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+optran 0 0 0 50n 40u 0
 op
 let supply_current_op = -i(vsupply)
 let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2

@@ -1,7 +1,5 @@
 headroom: saturation margins and inversion level at the operating point, schematic only
 .include ../spice/tsense.spice
-.param guess_vdd={vdd}
-.include nodeset.inc
 .param vdd=1.2
 
 * trim code 8 (1000) is nominal; make headroom sets 0 and 15 too
@@ -21,6 +19,9 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
+* Find the operating point by a 40 us transient from rest alone, because Newton from
+* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+optran 0 0 0 50n 40u 0
 op
 let pair_margin_v = @n.xdut.xcore.xpair1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xpair1.nsg13_lv_nmos[vdss]
 let tail_margin_v = @n.xdut.xcore.xtail.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtail.nsg13_lv_nmos[vdss]

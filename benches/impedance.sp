@@ -1,8 +1,6 @@
 impedance: differential output impedance of outp - outn with the 2 pF loads on
 .include ../spice/tsense.spice
 .include constants.inc
-.param guess_vdd={vdd}
-.include nodeset.inc
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}
@@ -19,6 +17,9 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 itest outn outp dc 0 ac 1
 
 .control
+* Find the operating point by a 40 us transient from rest alone, because Newton from
+* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+optran 0 0 0 50n 40u 0
 op
 let supply_current_op = -i(vsupply)
 let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2

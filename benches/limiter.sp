@@ -1,13 +1,7 @@
 limiter: load_gate after a step of the load current, showing the limiter loop stable
 .include ../spice/tsense.spice
 .include constants.inc
-.param guess_vdd={vdd}
-.include nodeset.inc
 .param vdd=1.2
-* Shunt every node with 1 TOhm, because after the npn thermal limiter received NaN in the
-* operating point the transient at slow_cold and 37 C crawled for over 12 minutes, and with
-* the shunts it runs in under 3. The shunts draw 1 pA a node.
-.option rshunt=1e12
 
 vsupply vdd 0 {vdd}
 ren vdd en 1k
@@ -21,6 +15,9 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 istep xdut.load_gate 0 pulse(0 1u 5u 10n 10n 20u 1)
 
 .control
+* Find the operating point by a 40 us transient from rest alone, because Newton from
+* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+optran 0 0 0 50n 40u 0
 op
 let supply_current_op = -i(vsupply)
 let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2

@@ -1,8 +1,6 @@
 mismatch: one sample of the whole circuit
 .include ../spice/tsense.spice
 .include constants.inc
-.param guess_vdd={vdd}
-.include nodeset.inc
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}
@@ -20,6 +18,9 @@ ilone 0 lone 3u
 xlone lone lone 0 0 npn13G2 Nx=1
 
 .control
+* Find the operating point by a 40 us transient from rest alone, because Newton from
+* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+optran 0 0 0 50n 40u 0
 op
 let vout = v(outp) - v(outn)
 let supply_current = -i(vsupply)

@@ -1,8 +1,6 @@
 sense: output over temperature at the corner's process and supply
 .include ../spice/tsense.spice
 .include constants.inc
-.param guess_vdd={vdd}
-.include nodeset.inc
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}
@@ -16,6 +14,9 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
+* Find the operating point by a 40 us transient from rest alone, because Newton from
+* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+optran 0 0 0 50n 40u 0
 save v(outp) v(outn) v(xdut.load_gate) i(vsupply)
 dc temp 0 70 5
 let vout = v(outp) - v(outn)

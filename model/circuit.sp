@@ -2,8 +2,6 @@ circuit: the whole macro over temperature at one supply and trim code, for compa
 .include ../spice/tsense.spice
 * case.inc sets the supply and the trim code
 .include case.inc
-.param guess_vdd={supply}
-.include ../benches/nodeset.inc
 
 vsupply vdd 0 {supply}
 ren vdd en 1k
@@ -20,6 +18,9 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
+* Find the operating point by a 40 us transient from rest alone, because Newton from
+* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+optran 0 0 0 50n 40u 0
 save v(outp) v(outn) v(xdut.load_gate) i(vsupply)
 dc temp 0 70 1
 let outp = v(outp)
