@@ -78,51 +78,48 @@ xclamp_ptat ptat_gate disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum
 xlimit_resistor_switch limit_resistor_top disable load_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; about 4 kOhm in series with 526 kOhm, narrow because at 4 um the shutdown current read 88 nA at fast_hot 70 C
 xlimit_base_off limit_base disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum size
 xlimit_resistor limit_resistor_top limit_base vss rhigh w=0.5u l=166.7u b=0 ; 526 kOhm at 37 C, 0.53 V at four times the sink current
-* Turn self-heating off in the limiter's npn, which it would heat by about 3 mK. With it
-* on, the operating point of the limiter bench at slow_cold and 70 C stalled in gmin
-* stepping after NaN in the thermal limiter.
 * Four diodes of eight units and a sense device of eight units set the level. With one unit
 * each the area mismatch between sense and diodes spread load_gate by 52 mV.
-xlimit_diode1 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; each group of eight carries the sense current
-xlimit_diode2 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode3 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode4 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode5 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode6 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode7 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode8 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode9 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode10 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode11 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode12 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode13 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode14 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode15 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode16 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode17 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode18 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode19 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode20 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode21 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode22 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode23 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode24 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode25 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode26 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode27 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode28 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode29 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode30 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode31 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_diode32 limit_base limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_diode1
-xlimit_sense1 limit_mirror limit_base vss vss npn13G2 Nx=1 selft=0 ; eight units like each diode group, compared with the sink
-xlimit_sense2 limit_mirror limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
-xlimit_sense3 limit_mirror limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
-xlimit_sense4 limit_mirror limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
-xlimit_sense5 limit_mirror limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
-xlimit_sense6 limit_mirror limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
-xlimit_sense7 limit_mirror limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
-xlimit_sense8 limit_mirror limit_base vss vss npn13G2 Nx=1 selft=0 ; same as xlimit_sense1
+xlimit_diode1 limit_base limit_base vss vss npn13G2 Nx=1 ; each group of eight carries the sense current
+xlimit_diode2 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode3 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode4 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode5 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode6 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode7 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode8 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode9 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode10 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode11 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode12 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode13 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode14 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode15 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode16 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode17 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode18 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode19 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode20 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode21 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode22 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode23 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode24 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode25 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode26 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode27 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode28 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode29 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode30 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode31 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_diode32 limit_base limit_base vss vss npn13G2 Nx=1 ; same as xlimit_diode1
+xlimit_sense1 limit_mirror limit_base vss vss npn13G2 Nx=1 ; eight units like each diode group, compared with the sink
+xlimit_sense2 limit_mirror limit_base vss vss npn13G2 Nx=1 ; same as xlimit_sense1
+xlimit_sense3 limit_mirror limit_base vss vss npn13G2 Nx=1 ; same as xlimit_sense1
+xlimit_sense4 limit_mirror limit_base vss vss npn13G2 Nx=1 ; same as xlimit_sense1
+xlimit_sense5 limit_mirror limit_base vss vss npn13G2 Nx=1 ; same as xlimit_sense1
+xlimit_sense6 limit_mirror limit_base vss vss npn13G2 Nx=1 ; same as xlimit_sense1
+xlimit_sense7 limit_mirror limit_base vss vss npn13G2 Nx=1 ; same as xlimit_sense1
+xlimit_sense8 limit_mirror limit_base vss vss npn13G2 Nx=1 ; same as xlimit_sense1
 xlimit_mirror_in limit_mirror limit_mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; 0.27 uA, long for a steady ratio
 xlimit_mirror_out limit_drive limit_mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; same as xlimit_mirror_in
 xlimit_reference limit_sink_gate multiplier_gate_p vdd vdd sg13_lv_pmos w=3.125u l=10u ng=1 ; a quarter of a multiplier unit, 0.25 uA
