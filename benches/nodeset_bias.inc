@@ -1,8 +1,4 @@
-* operating-point guesses for the bias block's loops, at their typical 37 C values
-* The including deck sets guess_vdd to the supply of its first operating point. The limiter's
-* drive and sink nodes sit near 0.1 V in dropout at 1.08 V and near 0.64 and 0.26 V where the
-* limiter regulates, and a guess at the wrong level stalled the deck, so they take the level
-* that the starting supply gives.
+* guesses for the bias block's loops, shields and limiter
 .nodeset v(xdut.xbias.multiplier_gate_p)={guess_vdd-0.462} v(xdut.xbias.multiplier_gate_n)=0.173
 .nodeset v(xdut.xbias.multiplier_cascode)=0.369 v(xdut.xbias.wide_drain)=0.227 v(xdut.xbias.multiplier_source)=0.064
 .nodeset v(xdut.xbias.reference_gate_p)={guess_vdd-0.411} v(xdut.xbias.cascode_gate)=0.496

@@ -1,6 +1,10 @@
 sense: output over temperature at the corner's process and supply
 .include ../spice/tsense.spice
 .include constants.inc
+* Start the sweep from guesses. After a transient operating point every later point of
+* the sweep failed to converge from the one before.
+.param guess_vdd={vdd}
+.include nodeset.inc
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}
@@ -14,9 +18,6 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-* Find the operating point by a 40 us transient from rest alone, because Newton from
-* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
-optran 0 0 0 50n 40u 0
 save v(outp) v(outn) v(xdut.load_gate) i(vsupply)
 dc temp 0 70 5
 let vout = v(outp) - v(outn)

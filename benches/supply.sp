@@ -1,6 +1,10 @@
 supply: output over a 1.08 to 1.32 V supply
 .include ../spice/tsense.spice
 .include constants.inc
+* Start the sweep from guesses. After a transient operating point every later point of
+* the sweep failed to converge from the one before.
+.param guess_vdd=1.08 ; the sweep's first point
+.include nodeset.inc
 .param vdd=1.2
 
 * en and trim follow the swept supply, so no input rises above vdd
@@ -15,9 +19,6 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-* Find the operating point by a 40 us transient from rest alone, because Newton from
-* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
-optran 0 0 0 50n 40u 0
 save v(outp) v(outn) v(xdut.load_gate) i(vsupply)
 dc vsupply 1.08 1.32 0.01
 let vout = v(outp) - v(outn)

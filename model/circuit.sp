@@ -2,6 +2,10 @@ circuit: the whole macro over temperature at one supply and trim code, for compa
 .include ../spice/tsense.spice
 * case.inc sets the supply and the trim code
 .include case.inc
+* Start the sweep from guesses. After a transient operating point every later point of
+* the sweep failed to converge from the one before.
+.param guess_vdd={supply}
+.include ../benches/nodeset.inc
 
 vsupply vdd 0 {supply}
 ren vdd en 1k
@@ -18,9 +22,6 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-* Find the operating point by a 40 us transient from rest alone, because Newton from
-* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
-optran 0 0 0 50n 40u 0
 save v(outp) v(outn) v(xdut.load_gate) i(vsupply)
 dc temp 0 70 1
 let outp = v(outp)
