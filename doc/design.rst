@@ -84,15 +84,15 @@ The core is drawn (see the layout description) and simulated from its extraction
 1.9 pF of wiring on each npn node. The bias block stays schematic and carries estimated
 wire loads of 20 to 40 fF on its gate lines and outputs.
 
-The limiter's npn13G2 run with self-heating off (``selft=0``), which would heat them by
-about 3 mK. Since the en-low state holds them at zero bias, the enable bench runs to its
-end with their self-heating on at the two crossings where it once stopped. The operating
-point of other decks still stalls with it on (the attempts record "En-low state of the
-limiter's npn"), so the schematic keeps ``selft=0``, while a drawn bias block would lose
-it in extraction. The core's npn keep the kit's self-heating, as the extraction gives
-them.
-Every DC deck starts from guesses on every loop node and on both npn nodes, from which
-the operating point converges within seconds.
+Every npn13G2 runs with the kit's self-heating, as the extraction gives it to drawn
+units. It heats the limiter's units by about 3 mK. The en-low state holds them at zero
+bias, so the enable bench runs to its end at the two crossings where it once stopped (the
+attempts record "En-low state of the limiter's npn").
+Every deck that runs the enabled macro at fixed conditions finds its operating point by
+a transient of 40 us from rest, with no guesses, because Newton from guesses met NaN in
+the npn thermal limiter and gmin stepping then stalled. The sweep decks start from
+guesses on every loop node and on both npn nodes (design notes, "Operating points by a
+transient from rest").
 
 Headroom
 --------
@@ -488,9 +488,11 @@ circuit at typical and 37 C, given in the README's results. Beside it,
 schematic. They give 2.230 and 2.348 C, and 2.287 C pooled over the 400 samples, against
 the target of 2.4 C. The longest operating point of those runs took 6 s. The row's 30
 seeds give 2.39 C on the schematic and 1.64 C on the extracted core, where every MOS
-finger draws its own mismatch. 196 samples at seed 2002 on the extracted core give
-2.31 C, so the extracted figure of the fixed seeds is a low draw. Four more samples of
-that run had no operating point after 75 to 244 s, as the pending list records.
+finger draws its own mismatch. On commit 4a384d5, with the limiter's npn at the kit's
+self-heating and every operating point from a transient from rest, 200 samples at each of
+seeds 1001 and 2002 on the extracted core give 2.120 and 2.298 C, 2.21 C pooled, so the
+extracted figure of the fixed seeds is a low draw. Every one of those 400 samples found
+its operating point, each run in 13 to 37 s with the machine's 8 cores loaded.
 
 ``make mismatch-budget`` draws 200 samples at seed 3003 with only one device group's
 mismatch on (``mm_ok=0`` on every other device, in copies under build/). The first column

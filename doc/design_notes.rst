@@ -371,8 +371,10 @@ With the limiter's npn at zero bias when en is low, the enable bench ran to its 
 their self-heating on at both crossings where it had stopped. The operating point of the
 limiter bench at slow_cold and 70 C still stalled after NaN in the npn thermal limiter and
 was stopped after 8 minutes, and so did two mismatch samples at seed 1001. With
-``selft=0`` on the limiter's units alone the same decks converge, so the schematic keeps
-it. The attempts record "En-low state of the limiter's npn" gives the runs.
+``selft=0`` on the limiter's units alone the same decks converge, so the schematic kept
+it until the operating points came from a transient from rest (see "Operating points by
+a transient from rest"). The limiter's units now have the kit's self-heating, and the
+attempts record "En-low state of the limiter's npn" gives the runs.
 
 Guesses on the shield nodes stalled the gain bench
 --------------------------------------------------
@@ -405,5 +407,40 @@ the same overshoot and headroom. Each shunt draws about 1 pA. The cure is not co
 In the next clean-clone CI run with the shunts the limiter bench at typical and 70 C
 crawled for over 8 minutes instead, and a scratch run with ``itl4=100`` in place of the
 shunts crawled at slow_cold and 37 C again. Which point crawls moves with every small
-change of the deck, so the cause, the operating point that the npn thermal limiter
-leaves after NaN, is still open.
+change of the deck. The shunts were later removed, when the operating point came from a
+transient from rest (see below).
+
+Operating points by a transient from rest
+-----------------------------------------
+
+The next clean-clone CI run failed on three more such points. The gain bench at fast_hot
+and 70 C had no operating point after Newton, gmin stepping, source stepping and
+ngspice's default 10 us transient operating point, the limiter bench at typical and 70 C
+ran for 20 minutes, and the model bench under the reversed trim bus ran past 900 s. In
+scratch runs of the gain deck at 21 points (the three sign-off corners at 0, 37 and 70 C
+and the twelve other crossings) Newton from the guesses failed at 19, and the npn thermal
+limiter received NaN in each of those. Gmin stepping then found 15 of them in 14 to 37 s,
+ran for 241 s at ss, 1.08 V, 70 C, bcs and was stopped after 300 s at ff, 1.08 V, 70 C
+(both passive extremes) and ff, 1.32 V, 70 C, bcs. With ``noopiter`` the stepping still
+met NaN and took 292 s at ss, 1.08 V, 70 C, bcs. Newton first, with the transient in place
+of the stepping when it failed, took 149 s at ss, 1.08 V, 0 C, wcs, because the transient
+starts from the failed iterate.
+
+Every deck that runs the enabled macro at fixed conditions (the gain, limiter, mismatch,
+noise, noise spectrum, impedance and headroom benches) now finds its operating point by
+ngspice's transient operating point alone (``optran 0 0 0 50n 40u 0``), 40 us from rest
+with the sources at full value and no Newton, gmin or source stepping. The macro starts
+up as in the enable bench. The 21 gain points then ran without NaN in 25 to 41 s each,
+for two operating points, and the limiter deck in 156 to 230 s with seven runs in
+parallel, the point that had run for 20 minutes included. At typical and 37 C the outputs
+lie within 0.15 uV of Newton's solution, and over the 21 points the gain lies within 0.02
+% of it, a difference that stays the same after 20, 100 and 300 us. The guesses and the
+limiter deck's shunts were removed from those decks.
+
+The sweep decks (the sense and supply benches and the model's whole-circuit deck) keep
+their guesses and ngspice's default sequence. With a transient operating point at the
+sweep's first point, the step to every later point failed to converge, and each point
+went back into Newton, NaN and a transient from that iterate, which failed at every one
+of the 16 crossings. With the guesses, the sense deck ran at the same 21 points in 20 to
+35 s, and without them in 27 to 52 s, but 250 s at typical. The enable and start-up decks
+begin from zero supplies and were not changed.

@@ -218,16 +218,16 @@ R-8 come from the first of these, R-9 to R-13 from the second.
      - serious
      - The enable bench stopped with a time step too small at the en edge, in the
        limiter's npn13G2, at ff, 1.08 V, 70 C with res, cap and hbt at wcs.
-     - Self-heating off in the limiter's npn13G2 (``selft=0``), whose heating at these
-       currents is about 3 mK.
+     - Self-heating off in the limiter's npn13G2 (``selft=0``) at first. Since R-21 the
+       units sit at zero bias with en low and keep the kit's self-heating.
      - ``make crossings``
    * - R-3
      - moderate
      - Mismatch samples took minutes for their operating point after NaN in the npn
        thermal limiter.
-     - Guesses on the bias loops and both npn nodes at each deck's starting supply, from
-       which Newton converges directly or after seconds of gmin stepping, and
-       self-heating off in the limiter's npn.
+     - The mismatch deck finds its operating point by a 40 us transient from rest, with
+       no Newton or gmin stepping (design notes, "Operating points by a transient from
+       rest").
      - ``make mismatch-spread`` (400 samples, longest operating point given in the design
        description)
    * - R-4
@@ -318,13 +318,12 @@ are R2-1 to R2-4.
        extracted core printed NaN from the thermal limiter, and with guesses on the npn
        nodes only, one mismatch sample of 400 took 343 s for its operating point and two
        took 125 to 143 s. The row's own 30 seeds took at most 16 s.
-     - Guesses on the bias loops and both npn nodes at each deck's starting supply. The
-       extraction cannot carry ``selft=0``, so the drawn core keeps the kit's
-       self-heating. Not fully mended. 200 samples at seed 2002 on the extracted core
-       still left 4 without an operating point after 75 to 244 s, and the case stands in
-       the pending list.
-     - mismatch row on the extracted core (30 seeds), 200 samples at seed 2002 on the
-       extracted core, pending row operating_point_extracted
+     - The decks at fixed conditions find their operating point by a 40 us transient from
+       rest, and every npn keeps the kit's self-heating. 200 samples at each of seeds 1001
+       and 2002 on the extracted core on commit 4a384d5 all found their operating point,
+       each run in 13 to 37 s.
+     - mismatch row on the extracted core (30 seeds), 200 samples at seeds 1001 and 2002
+       on the extracted core (the design description)
    * - R2-2
      - moderate
      - With the core's layout key, ``make mismatch-budget`` simulated the extracted core,
@@ -432,10 +431,10 @@ covered there.
        self-heating on the enable bench stopped at two 70 C crossings.
      - The npn emitters go to vss, the resistor's top opens and the bases are held at vss
        with en low. With self-heating on, the enable bench ran to its end at both
-       crossings, but the limiter bench at slow_cold and 70 C and two mismatch samples
-       still stalled, so the schematic keeps ``selft=0`` (the attempts record "En-low
-       state of the limiter's npn"). The fifth step must not draw the block until that
-       holds.
+       crossings. The limiter bench at slow_cold and 70 C and two mismatch samples
+       stalled until the decks at fixed conditions found their operating point by a
+       transient from rest. The schematic's npn now keep the kit's self-heating, as the
+       extraction will (the attempts record "En-low state of the limiter's npn").
      - ``make crossings``, model bench at every corner, 200 samples at seeds 1001 and
        2002, pending row operating_point_extracted
    * - R-22

@@ -19,7 +19,7 @@ crossings ran to its end at both crossings that had stopped:
 | ff, 1.08 V, 70 C, wcs | 3.37 | 13.9 | 37.3 | 76.0 |
 | ss, 1.32 V, 70 C, bcs | 0.59 | 13.1 | 42.8 | 16.2 |
 
-## Self-heating kept off
+## Self-heating kept off at first
 
 With the kit's default self-heating on the limiter's units, the operating point of the
 limiter bench at slow_cold and 70 C stalled in gmin stepping after NaN in the thermal
@@ -29,3 +29,15 @@ seed 1001 on the extracted core, sample 8 stalled the same way and was stopped a
 7 minutes, and sample 41 after about 3 minutes. The units therefore keep `selft=0`,
 and until the operating point converges with self-heating on, a drawn bias block whose
 extraction drops it cannot be simulated at those points.
+
+## Self-heating back on
+
+Once every deck of the enabled macro found its operating point by a transient from rest
+(design notes, "Operating points by a transient from rest"), the limiter's units took the
+kit's default self-heating again. On commit 4a384d5 the limiter bench at slow_cold and
+70 C finished in 3 minutes 5 s with 3.73 mV of headroom, and the enable bench at the two
+crossings that had stopped gave the figures of the table above to the last digit shown.
+In 200 mismatch samples at each of seeds 1001 and 2002 on the extracted core
+(`signoff sim signoff/tsense.toml mismatch --corner typical --samples 200 --seed N` on the
+same commit, two runs of two cores each beside four crossing runs), every sample found its
+operating point, and each sample's run took 13 to 37 s. They gave 2.120 and 2.298 C.
