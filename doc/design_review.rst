@@ -436,7 +436,7 @@ covered there.
        transient from rest. The schematic's npn now keep the kit's self-heating, as the
        extraction will (the attempts record "En-low state of the limiter's npn").
      - ``make crossings``, model bench at every corner, 200 samples at seeds 1001 and
-       2002, pending row operating_point_extracted
+       2002 on the extracted core
    * - R-22
      - serious
      - CI would take 28 to 47 minutes with a third configuration, the drawn block and a
