@@ -1,6 +1,10 @@
 noise_spectrum: output noise density of outp - outn from 0.1 Hz to 100 kHz
 .include ../spice/tsense.spice
 .include constants.inc
+* Start from guesses. After a transient operating point the noise analysis read 15 % to
+* twice the noise that it reads after Newton, while AC and DC figures agreed.
+.param guess_vdd={vdd}
+.include nodeset.inc
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}
@@ -17,9 +21,6 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 iacone 0 xdut.ibe1 dc 0 ac 1n
 
 .control
-* Find the operating point by a 40 us transient from rest alone, because Newton from
-* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
-optran 0 0 0 50n 40u 0
 op
 let supply_current_op = -i(vsupply)
 let load_drop_op = v(xdut.load_gate) - (v(outp) + v(outn)) / 2

@@ -91,8 +91,9 @@ attempts record "En-low state of the limiter's npn").
 Every deck that runs the enabled macro at fixed conditions finds its operating point by
 a transient of 40 us from rest, with no guesses, because Newton from guesses met NaN in
 the npn thermal limiter and gmin stepping then stalled. The sweep decks start from
-guesses on every loop node and on both npn nodes (design notes, "Operating points by a
-transient from rest").
+guesses on every loop node and on both npn nodes, and so do the noise decks, whose
+analysis read too much noise after a transient operating point (design notes,
+"Operating points by a transient from rest").
 
 Headroom
 --------

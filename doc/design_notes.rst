@@ -444,3 +444,9 @@ went back into Newton, NaN and a transient from that iterate, which failed at ev
 of the 16 crossings. With the guesses, the sense deck ran at the same 21 points in 20 to
 35 s, and without them in 27 to 52 s, but 250 s at typical. The enable and start-up decks
 begin from zero supplies and were not changed.
+
+The noise decks keep their guesses too. After a transient operating point the noise bench
+read 0.0231 C rms at typical in a clean-clone CI run, and 0.0416 C rms in a scratch run
+with self-heating off in the limiter's npn, against 0.0201 C rms after Newton with
+self-heating on or off. The impedance bench at typical read 45.51 kOhm after either, and
+the headroom bench's margins at ff, 1.32 V, 70 C, bcs agreed to 0.1 uV.
