@@ -241,15 +241,12 @@ agree, and so do the supply bench's runs at 1.08 and 1.32 V. The target prints o
 a run with its figures and the verdicts of the rows that hold at every corner, and fails
 on any run that gives no figures.
 
-The table gives the figures of ``make -j 5 crossings`` on the circuit of commit
-062c9a2, with the limiter's npn at ``selft=0`` and no operating-point guesses on the
-reference's shield nodes. The limiter runs at ff, 1.08 V and 70 C with either passive
-extreme had no operating point when the sign-off stopped them after 30 minutes. Every
-other run gave its figures. The guesses on the shield nodes were then put back, because
-without them the limiter bench stalled at the typical corner, and under them the gain
-bench had stalled at four 70 C crossings (design notes, "Guesses on the shield nodes
-stalled the gain bench"). Both cases are on the pending list, and the crossings were not
-run again under the restored guesses.
+The table gives the figures of ``make -j 4 crossings`` on commit 4a384d5, with every
+npn at the kit's self-heating and the decks at fixed conditions on a transient operating
+point, and of its sense and supply runs again on commit c8d6e55, whose sweep decks start
+from guesses (design notes, "Operating points by a transient from rest"). The circuit is
+the same in both. Every one of the 96 runs gave its figures, with each limiter run in
+under 4 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +264,7 @@ run again under the restored guesses.
      - Supply current (uA)
      - Shutdown current (nA)
    * - ss, 1.08 V, 0 C, wcs
-     - -1.07
+     - -1.09
      - 107
      - 180
      - 0.112
@@ -277,26 +274,26 @@ run again under the restored guesses.
      - 4.43
      - 12.2
      - 28.8
-     - 1.3
+     - 1.27
    * - ss, 1.08 V, 0 C, bcs
-     - -1.06
+     - -1.07
      - 106
      - 181
      - 0.113
      - 0.63
-     - 0
+     - 6.8e-08
      - 4
      - 4.48
      - 13.3
      - 34.1
-     - 1.2
+     - 1.21
    * - ss, 1.08 V, 70 C, wcs
-     - -1.27
+     - -1.28
      - 123
      - 99
      - 0.112
      - 1.33
-     - 7e-08
+     - 6.2e-11
      - 4
      - 2.16
      - 15.4
@@ -305,7 +302,7 @@ run again under the restored guesses.
    * - ss, 1.08 V, 70 C, bcs
      - -1.27
      - 119
-     - 102
+     - 101
      - 0.113
      - 1.66
      - 6.3e-11
@@ -315,7 +312,7 @@ run again under the restored guesses.
      - 42.2
      - 15.3
    * - ss, 1.32 V, 0 C, wcs
-     - -0.90
+     - -0.91
      - 118
      - 180
      - 0.141
@@ -327,7 +324,7 @@ run again under the restored guesses.
      - 29.1
      - 1.5
    * - ss, 1.32 V, 0 C, bcs
-     - -0.84
+     - -0.85
      - 124
      - 181
      - 0.151
@@ -337,9 +334,9 @@ run again under the restored guesses.
      - 3.85
      - 10.4
      - 34.5
-     - 1.4
+     - 1.44
    * - ss, 1.32 V, 70 C, wcs
-     - -0.91
+     - -0.92
      - 169
      - 99
      - 0.141
@@ -356,62 +353,62 @@ run again under the restored guesses.
      - 102
      - 0.151
      - 1.66
-     - 0.51
+     - 0.52
      - 175
      - 0.59
      - 13.1
      - 42.8
      - 16.2
    * - ff, 1.08 V, 0 C, bcs
-     - 1.00
+     - +0.99
      - 104
      - 149
      - 0.125
      - 1.25
-     - 0
+     - 3.3e-05
      - 2
      - 0.43
      - 11.0
      - 37.6
-     - 7.0
+     - 6.95
    * - ff, 1.08 V, 0 C, wcs
-     - 1.00
+     - +0.99
      - 106
      - 149
      - 0.123
      - 1.21
-     - 4.8e-05
+     - 3.7e-05
      - 2
      - 0.34
      - 16.2
      - 32.3
-     - 7.0
+     - 6.96
    * - ff, 1.08 V, 70 C, bcs
-     - 0.50
+     - +0.50
      - 119
      - 88
      - 0.125
      - 2.30
-     - no operating point
-     - no operating point
+     - 1e-10
+     - 3
      - 3.39
      - 15.0
      - 45.4
      - 76.1
    * - ff, 1.08 V, 70 C, wcs
-     - 0.50
+     - +0.50
      - 122
      - 87
      - 0.123
      - 2.13
-     - no operating point
-     - no operating point
+     - 1e-10
+     - 3
      - 3.37
      - 13.9
      - 37.3
-     - 76.0
+     - 76
    * - ff, 1.32 V, 0 C, bcs
-     - 1.41
+     - +1.41
      - 153
      - 149
      - 0.160
@@ -423,7 +420,7 @@ run again under the restored guesses.
      - 38.1
      - 9.2
    * - ff, 1.32 V, 0 C, wcs
-     - 1.40
+     - +1.40
      - 153
      - 149
      - 0.151
@@ -433,9 +430,9 @@ run again under the restored guesses.
      - 1.55
      - 15.8
      - 32.7
-     - 9.2
+     - 9.21
    * - ff, 1.32 V, 70 C, bcs
-     - 1.11
+     - +1.12
      - 209
      - 88
      - 0.160
@@ -447,12 +444,12 @@ run again under the restored guesses.
      - 46.1
      - 82.6
    * - ff, 1.32 V, 70 C, wcs
-     - 1.06
+     - +1.07
      - 205
      - 88
      - 0.151
      - 2.13
-     - 0.027
+     - 0.026
      - 150
      - 5.50
      - 13.3
@@ -463,13 +460,13 @@ Every row that holds at every corner is met at every crossing where its bench ra
 supply current row holds at the typical corner only, and the largest current at a
 crossing is 46.1 uA at ff, 1.32 V, 70 C, bcs. The shutdown current reaches 82.6 nA at ff
 and 70 C, under the project's 100 nA. The one-unit pair device keeps at least 104 mV,
-above 3 UT at 0 C (70.6 mV). The tail mirror keeps 87.4 to 88.3 mV at ff and 70 C, up to
+above 3 UT at 0 C (70.6 mV). The tail mirror keeps 87.4 to 88.2 mV at ff and 70 C, up to
 1.3 mV under 3 UT at 70 C (88.7 mV), a rule that the headroom table applies at slow only,
 and the gain rows hold there. Settling is longest at ff, 1.08 V, 0 C, wcs, with 16.2 us.
 
 At 1.08 V the limiter's pass device is in dropout (2 to 4 mV of headroom), so the load
 step hardly moves ``load_gate`` and the overshoot figure does not exercise the loop
-there. At 1.32 V the pass device drops 142 to 231 mV and the worst overshoot is 0.51 %.
+there. At 1.32 V the pass device drops 142 to 231 mV and the worst overshoot is 0.52 %.
 
 With the limiter's npn at the kit's self-heating and the en-low state as built, the
 enable bench ran to its end at ff, 1.08 V, 70 C, wcs and at ss, 1.32 V, 70 C, bcs, where
