@@ -12,13 +12,12 @@ the loads drive the ADC's two 2 pF sampling capacitors directly. A 4-bit code tr
 loads' width. With ``en`` low the macro draws only leakage. The design is described in
 the design description, the drawn core in the layout description.
 
-Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``
-and ``signoff/tsense_core.toml`` on the circuit of commit 9d6627f (spec/table.md and
-spec/values.csv of build/signoff/tsense), before trim at code 1000. ``.ci/run`` on
-clean clones at commits f7b8c3b, 9aab03d and 14b9d33 gave the same values in every
-row. In those runs the core
-is simulated from its extracted layout with wiring capacitance, and the bias block from
-its schematic with estimated wire loads. The sign-off's table marks these figures "on the
+Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``,
+``signoff/tsense_bias.toml`` and ``signoff/tsense_core.toml`` in a ``.ci/run`` on a clean
+clone at commit 52aedb4 (spec/table.md and spec/values.csv of each configuration's folder
+under build/signoff), before trim at code 1000. In those runs the core is simulated from
+its extracted layout with wiring capacitance, and the bias block from its schematic with
+estimated wire loads. The sign-off's table marks these figures "on the
 schematic", since the bias block has no layout. The netlist of every run holds the
 extracted core.
 
@@ -61,9 +60,9 @@ process and supply (``make plots`` prints it from the same run).
 =========== ============== ===================== ==================
 Corner      Slope (uV/C)   Intercept at 0 C (mV) Nonlinearity (C)
 =========== ============== ===================== ==================
-typical     373.38         97.948                0.158
-slow_cold   366.97         96.684                0.127
-fast_hot    376.34         99.189                0.169
+typical     377.92         97.793                0.145
+slow_cold   371.65         96.701                0.112
+fast_hot    380.56         98.886                0.160
 =========== ============== ===================== ==================
 
 The reading T = (outp - outn - intercept) / slope takes the typical line. The
@@ -86,34 +85,41 @@ transistors of the run above, except model_agreement, which compares the model w
 ======================================= ============== ============ ============ ===================== =========================
 Row                                     Limit          Typical      Worst        Where                 Source
 ======================================= ============== ============ ============ ===================== =========================
-function_typical, temperature error     at most 5 C    0.208 C      1.69 C       typical, 70 C         extracted core
-function, temperature error             at most 15 C   0.208 C      5.72 C       fast_hot, 70 C        extracted core
-nonlinearity, 0 to 70 C                 at most 0.5 C  0.158 C      0.169 C      fast_hot              extracted core
-gain against typical 37 C               within 3 %     +0.015 %     +1.80 %      fast_hot, 0 C         extracted core
-gain_reference                          within 0.3 %   +0.015 %     +0.015 %     typical, 37 C         extracted core
-supply_shift, 1.08 to 1.32 V            at most 4 C    1.69 C       2.17 C       fast_hot, 37 C        extracted core
-mismatch sigma, 30 fixed seeds          at most 3 C    1.64 C       1.64 C       typical               extracted core
-settling after enable                   at most 20 us  10.8 us      13.9 us      slow_cold, 70 C       extracted core
-supply_current                          at most 40 uA  35.5 uA      35.5 uA      typical, 37 C         extracted core
-model_agreement                         at most 0.2 C  0.00081 C    0.00081 C    typical, 0 to 70 C    model against extracted
-noise, 1 Hz to 1 kHz (stretch)          at most 0.05 C 0.0199 C rms 0.0199 C rms typical               extracted core
-limiter_stability                       at most 25 %   0.016 %      0.32 %       fast_hot, 70 C        extracted core
-lone_npn_spread (stretch)               at least 1 mV  3.39 mV      3.39 mV      typical, 30 seeds     one npn13G2
-shutdown_current (the project's row)    at most 100 nA 8.19 nA      66.9 nA      fast_hot, 70 C        extracted core
-core_gain, the core alone               within 3 %     +0.015 %     +1.80 %      fast_hot, 0 C         extracted core
+function_typical, temperature error     at most 5 C    0.252 C      2.13 C       typical, 70 C         extracted core
+function, temperature error             at most 15 C   0.252 C      5.69 C       fast_hot, 70 C        extracted core
+nonlinearity, 0 to 70 C                 at most 0.5 C  0.145 C      0.160 C      fast_hot              extracted core
+gain against typical 37 C               within 3 %     +0.021 %     +1.41 %      fast_hot, 0 C         extracted core
+gain_reference                          within 0.3 %   +0.021 %     +0.021 %     typical, 37 C         extracted core
+supply_shift, 1.08 to 1.32 V            at most 4 C    1.26 C       1.75 C       fast_hot, 37 C        extracted core
+mismatch sigma, 30 fixed seeds          at most 3 C    2.25 C       2.25 C       typical               extracted core
+settling after enable                   at most 20 us  12.0 us      15.4 us      slow_cold, 70 C       extracted core
+supply_current                          at most 40 uA  36.0 uA      36.0 uA      typical, 37 C         extracted core
+model_agreement                         at most 0.2 C  0.0032 C     0.0032 C     typical, 0 to 70 C    model against extracted
+model_supply_agreement                  at most 0.2 C  0.083 C      0.083 C      typical, 0 to 70 C    model against extracted
+noise, 1 Hz to 1 kHz (stretch)          at most 0.05 C 0.0201 C rms 0.0201 C rms typical               extracted core
+limiter_stability                       at most 25 %   0.015 %      0.32 %       fast_hot, 70 C        extracted core
+lone_npn_spread (stretch)               at least 1 mV  2.64 mV      2.64 mV      typical, 30 seeds     one npn13G2
+shutdown_current (the project's row)    at most 100 nA 10.4 nA      82.6 nA      fast_hot, 70 C        extracted core
+core_gain, the core alone               within 3 %     +0.021 %     +1.41 %      fast_hot, 0 C         extracted core
+bias_startup, the bias block            at most 20 us  11.7 us      15.4 us      slow_cold, 70 C       bias block schematic
 ======================================= ============== ============ ============ ===================== =========================
 
-The gain row ranges from -1.60 % at slow_cold and 70 C to +1.80 %. Both configurations
-end in SIGNOFF PASS, and the planted faults ``reference_kick_dead``,
-``trim_finger_swapped``, ``trim_bus_reversed`` and ``npn_position_swapped`` are each
-caught, the model fault with a model error of 20.8 C.
+The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %. The noise row is from
+``signoff sim signoff/tsense.toml noise --corner typical`` at commit 241e18c, because the
+noise deck of the CI run read too much noise after a transient operating point (design
+notes, "Operating points by a transient from rest"). ``signoff/tsense.toml`` and
+``signoff/tsense_core.toml`` end in SIGNOFF PASS. ``signoff/tsense_bias.toml`` ends in
+SIGNOFF OPEN, since bias_startup waits for the bias block's layout and is met on its
+schematic. The planted faults ``reference_kick_dead``, ``trim_finger_swapped``,
+``trim_bus_reversed`` and ``npn_position_swapped`` are each caught, the model fault with
+a model error of 20.8 C.
 
 Output impedance
 ----------------
 
 The impedance bench feeds a differential test current into the outputs with the 2 pF
 loads on (``signoff sim signoff/tsense.toml impedance --corner typical,slow_cold,fast_hot``
-at commit 9d6627f).
+at commit 241e18c).
 
 =========== =================================== =====================
 Corner      Differential impedance at 1 Hz      Pole with 2 pF loads
@@ -131,16 +137,16 @@ Start-up, settling and current
 ------------------------------
 
 After ``en`` rises the reference and the beta multiplier start, and the output settles
-to within 0.1 C of its final value in 10.3 to 13.9 us over the corners. During start-up
+to within 0.1 C of its final value in 10.0 to 15.4 us over the corners. During start-up
 outp - outn swings to about -200 mV for 1 us before it rises, as the start-up plot shows,
 so the ADC should sample after the settling time.
 
 =========== ====================== ====================== ============================
 Corner      Settling (us), 0/37/70 Supply current, 37 C   Shutdown current, 0/37/70 C
 =========== ====================== ====================== ============================
-typical     12.5 / 10.8 / 13.2     35.5 uA                2.46 / 8.19 / 26.4 nA
-slow_cold   11.9 / 13.3 / 13.9     31.0 uA                1.09 / 3.37 / 11.7 nA
-fast_hot    10.3 / 10.8 / 12.6     41.7 uA                8.07 / 23.6 / 66.9 nA
+typical     12.9 / 12.0 / 14.2     36.0 uA                2.91 / 10.4 / 33.9 nA
+slow_cold   12.2 / 14.5 / 15.4     31.7 uA                1.27 / 4.37 / 15.3 nA
+fast_hot    10.0 / 11.8 / 13.7     42.1 uA                9.20 / 28.7 / 82.6 nA
 =========== ====================== ====================== ============================
 
 Each corner runs at its own supply. The supply current row applies at typical only, and
@@ -156,7 +162,7 @@ device is fully on, ``load_gate`` follows vdd less a few mV, and the output move
 ``load_gate`` moves by less than half of each 10 mV supply step, and the output's slope
 fitted from there to 1.32 V, from the supply bench at each corner's process and passives
 (``signoff sim signoff/tsense.toml supply --corner typical,slow_cold,fast_hot --at
-temp=0,37,70`` at commit 4fca66d).
+temp=0,37,70`` at commit 241e18c).
 
 =========== ========================== ===================================
 Corner      Regulates from, 0/37/70 C  Regulated slope (mV/V), 0/37/70 C
@@ -175,16 +181,16 @@ drops under 10 mV.
 Supply, noise and mismatch
 --------------------------
 
-A supply moved from 1.08 to 1.32 V at 37 C moves the reading by 1.69 C at typical, and by
-at most 2.17 C, at fast_hot. The output noise from 1 Hz to 1 kHz is 7.17 uV rms, 0.0199 C
-rms. Its density falls from 8.3 uV per root Hz at 0.1 Hz to a floor of 66 nV per root Hz
+A supply moved from 1.08 to 1.32 V at 37 C moves the reading by 1.26 C at typical, and by
+at most 1.75 C, at fast_hot. The output noise from 1 Hz to 1 kHz is 0.0201 C rms. Its density falls from 8.3 uV per root Hz at 0.1 Hz to a floor of 66 nV per root Hz
 above 10 kHz (noise spectrum record, ``make noise-spectrum``).
 
-The mismatch row's 30 fixed seeds give 1.64 C on the extracted core. Beside them, 400
-samples at seeds 1001 and 2002 on the schematic give 2.287 C (``make mismatch-spread``,
-recorded in the design description), and the mismatch budget record gives 2.445 C at seed
-3003, of which the npn stacks make 1.934 C. One lone npn13G2 instance at 3 uA spreads by
-3.39 mV over the row's seeds, the kit's own spread for each instance.
+The mismatch row's 30 fixed seeds give 2.25 C on the extracted core. Beside them, 200
+samples at each of seeds 1001 and 2002 on the extracted core give 2.120 and 2.298 C (at
+commit 4a384d5, recorded in the design description). The mismatch budget record gives
+2.445 C at seed 3003, of which the npn stacks make 1.934 C, on a circuit before the
+reference's cascodes, and was not made again. One lone npn13G2 instance at 3 uA spreads by
+2.64 mV over the row's seeds, the kit's own spread for each instance.
 
 Trimmed accuracy
 ----------------
@@ -252,13 +258,13 @@ limiter's knee, is fitted by no run.
 =========== ================ ================= ==================
 Corner      Model error (C)  Start-up delay    Output resistance
 =========== ================ ================= ==================
-typical     0.00081          9.83 us           31.6 kOhm
-slow_cold   0.0023           13.6 us           33.8 kOhm
-fast_hot    0.017            11.5 us           29.5 kOhm
+typical     0.0032           11.6 us           31.6 kOhm
+slow_cold   0.0038           13.6 us           33.5 kOhm
+fast_hot    0.015            11.5 us           29.7 kOhm
 =========== ================ ================= ==================
 
-The typical model error is the model_agreement row's. The other corners are from
-``make model-parameters`` at commit da928d5, outside CI.
+The typical model error is the model_agreement row's. The other figures are from
+``make model-parameters`` at commit c8d6e55, outside CI.
 
 The model leaves out three things. Its settling follows one output's resistance and the
 2 pF alone, a time constant of 63 ns against the 125 ns of the impedance bench's pole. It

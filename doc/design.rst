@@ -485,11 +485,11 @@ circuit at typical and 37 C, given in the README's results. Beside it,
 ``make mismatch-spread`` draws 200 samples at each of seeds 1001 and 2002 on the
 schematic. They give 2.230 and 2.348 C, and 2.287 C pooled over the 400 samples, against
 the target of 2.4 C. The longest operating point of those runs took 6 s. The row's 30
-seeds give 2.39 C on the schematic and 1.64 C on the extracted core, where every MOS
-finger draws its own mismatch. On commit 4a384d5, with the limiter's npn at the kit's
-self-heating and every operating point from a transient from rest, 200 samples at each of
-seeds 1001 and 2002 on the extracted core give 2.120 and 2.298 C, 2.21 C pooled, so the
-extracted figure of the fixed seeds is a low draw. Every one of those 400 samples found
+seeds give 2.39 C on the schematic and 2.25 C on the extracted core, where every MOS
+finger draws its own mismatch (README's results). On commit 4a384d5, with the limiter's
+npn at the kit's self-heating and every operating point from a transient from rest, 200
+samples at each of seeds 1001 and 2002 on the extracted core give 2.120 and 2.298 C,
+2.21 C pooled, beside the row's 2.25 C. Every one of those 400 samples found
 its operating point, each run in 13 to 37 s with the machine's 8 cores loaded.
 
 ``make mismatch-budget`` draws 200 samples at seed 3003 with only one device group's

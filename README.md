@@ -2,7 +2,7 @@
 
 `tsense` is a skin-temperature sensor front end in IHP SG13G2 for a wearable patch chip.
 It gives the chip's ADC a differential voltage that rises with temperature along a
-fitted line of 97.95 mV at 0 C and 373.4 uV/C at typical, from 0 to 70 C on a 1.08 to
+fitted line of 97.79 mV at 0 C and 377.9 uV/C at typical, from 0 to 70 C on a 1.08 to
 1.32 V supply. Two npn13G2 stacks
 of 64 and 512 instances carry equal currents and set delta-VBE. An NMOS differential
 pair with diode-connected NMOS loads of the same length amplifies it about 1.97 times,
@@ -38,47 +38,53 @@ real-number SystemVerilog model, whose parameters the model bench fits from bloc
 | vss | ground | 0 V | ground and substrate |
 | en | input | static CMOS on vdd | high enables, low takes every current to zero |
 | trim[3:0] | input | static CMOS on vdd | a high bit switches its load fingers off on both sides, code 1000 is nominal, one step is 0.75 to 1.1 % of gain |
-| outp, outn | output | about 0.64 to 0.79 V at typical | outp - outn is 97.95 mV + 373.4 uV/C x T at typical, with each corner's line in the datasheet, outp on the eight-unit side |
+| outp, outn | output | about 0.64 to 0.79 V at typical | outp - outn is 97.79 mV + 377.9 uV/C x T at typical, with each corner's line in the datasheet, outp on the eight-unit side |
 
 ## Results
 
-Figures from `signoff run` on `signoff/tsense.toml` and `signoff/tsense_core.toml` on the
-circuit of commit 9d6627f, with the core simulated from its extracted layout (wiring
-capacitance only) and the bias block from its schematic with estimated wire loads,
-before trim at code 1000. The worst case is taken over the corners that each row names,
-at 0, 37 and 70 C where the row sweeps temperature. Both configurations end in SIGNOFF
-PASS.
+Figures from `signoff run` on `signoff/tsense.toml`, `signoff/tsense_bias.toml` and
+`signoff/tsense_core.toml` in a `.ci/run` on a clean clone at commit 52aedb4, with the
+core simulated from its extracted layout (wiring capacitance only) and the bias block
+from its schematic with estimated wire loads, before trim at code 1000. The worst case is
+taken over the corners that each row names, at 0, 37 and 70 C where the row sweeps
+temperature. The noise figure is from `signoff sim signoff/tsense.toml noise --corner
+typical` at commit e9c9bfb, because the noise deck of that run read too much noise after a
+transient operating point (design notes, "Operating points by a transient from rest").
+`signoff/tsense.toml` and `signoff/tsense_core.toml` end in SIGNOFF PASS, and
+`signoff/tsense_bias.toml` in SIGNOFF OPEN, with its one row pending until the bias block
+is drawn.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, temperature error at typical | at most 5 C | 1.69 C | typical, 70 C | met |
-| function, temperature error at every corner | at most 15 C | 5.72 C | fast_hot, 70 C | met |
-| nonlinearity, 0 to 70 C | at most 0.5 C | 0.169 C | fast_hot | met |
-| gain against the typical 37 C value | within 3 % | +1.80 % | fast_hot, 0 C | met |
-| gain_reference | within 0.3 % | +0.015 % | typical, 37 C | met |
-| supply_shift, 1.08 to 1.32 V at 37 C | at most 4 C | 2.17 C | fast_hot | met |
-| mismatch sigma, 30 fixed seeds | at most 3 C | 1.64 C | typical | met |
-| settling after enable | at most 20 us | 13.9 us | slow_cold, 70 C | met |
-| supply_current at 1.2 V and 37 C | at most 40 uA | 35.5 uA | typical | met |
-| model_agreement, model against the extracted core, 0 to 70 C | at most 0.2 C | 0.00081 C | typical | met |
+| function_typical, temperature error at typical | at most 5 C | 2.13 C | typical, 70 C | met |
+| function, temperature error at every corner | at most 15 C | 5.69 C | fast_hot, 70 C | met |
+| nonlinearity, 0 to 70 C | at most 0.5 C | 0.160 C | fast_hot | met |
+| gain against the typical 37 C value | within 3 % | +1.41 % | fast_hot, 0 C | met |
+| gain_reference | within 0.3 % | +0.021 % | typical, 37 C | met |
+| supply_shift, 1.08 to 1.32 V at 37 C | at most 4 C | 1.75 C | fast_hot | met |
+| mismatch sigma, 30 fixed seeds | at most 3 C | 2.25 C | typical | met |
+| settling after enable | at most 20 us | 15.4 us | slow_cold, 70 C | met |
+| supply_current at 1.2 V and 37 C | at most 40 uA | 36.0 uA | typical | met |
+| model_agreement, model against the extracted core, 0 to 70 C | at most 0.2 C | 0.0032 C | typical | met |
+| model_supply_agreement, over the supply and the trim codes | at most 0.2 C | 0.083 C | typical | met |
 | noise, 1 Hz to 1 kHz (stretch) | at most 0.05 C rms | 0.020 C rms | typical | met |
-| lone_npn_spread, one npn13G2 at 3 uA (stretch) | at least 1 mV | 3.39 mV | typical, 30 seeds | shown |
+| lone_npn_spread, one npn13G2 at 3 uA (stretch) | at least 1 mV | 2.64 mV | typical, 30 seeds | shown |
 | limiter_stability, ringing after a load step | at most 25 % | 0.32 % | fast_hot, 70 C | met |
-| shutdown_current with en low (the project's row) | at most 100 nA | 66.9 nA | fast_hot, 70 C | met |
-| core_gain, the drawn core alone | within 3 % | +1.80 % | fast_hot, 0 C | met |
+| shutdown_current with en low (the project's row) | at most 100 nA | 82.6 nA | fast_hot, 70 C | met |
+| core_gain, the drawn core alone | within 3 % | +1.41 % | fast_hot, 0 C | met |
+| bias_startup, settling after en with the supply up | at most 20 us | 15.4 us | slow_cold, 70 C | met on the schematic, pending until the bias block is drawn |
 
-The gain row ranges from -1.60 % at slow_cold and 70 C to +1.80 %. The mismatch row's
-seeds draw afresh on the extracted netlist, whose MOS fingers are separate devices, and
-give 1.64 C there, a low draw beside the 2.31 C of 196 samples at seed 2002 on the
-extracted core. On the schematic the same 30 seeds give 2.39 C, and 400 samples at seeds
-1001 and 2002 give 2.29 C, which `doc/design.rst` breaks down by device group. The lone
-npn13G2 instance shows the kit's own spread per instance beside the mismatch row. The
-planted fault `reference_kick_dead` is caught by the settling row, `trim_bus_reversed`
-by the model's agreement (20.8 C), and in the drawn core's own configuration
-`trim_finger_swapped` by the core_gain row (-7.14 %) and `npn_position_swapped` by LVS. The drawn core passes DRC and LVS and
-measures 214.0 x 436.8 um. `.ci/run` on clean clones at commits f7b8c3b, 9aab03d and
-14b9d33 gave the same figures in every row and ended both configurations in SIGNOFF
-PASS. On this machine's 8 cores they took 1626, 1377 and 1360 s (27, 23 and 23 minutes).
+The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %. The mismatch row's
+seeds draw afresh on the extracted netlist, whose MOS fingers are separate devices. 200
+samples at each of seeds 1001 and 2002 on the extracted core give 2.120 and 2.298 C (at
+commit 4a384d5, recorded in `doc/design.rst`), so the row holds with margin beside its
+2.25 C. The lone npn13G2 instance shows the kit's own spread per instance beside the
+mismatch row. The planted fault `reference_kick_dead` is caught by the bias block's
+start-up row (60.995 us), `trim_bus_reversed` by the model's agreement (20.8 C), and in the
+drawn core's own configuration `trim_finger_swapped` by the core_gain row (-6.85 %) and
+`npn_position_swapped` by LVS. The drawn core passes DRC and LVS and measures 214.0 x
+436.8 um. That `.ci/run` took 1654 s (28 minutes) on this machine's 8 cores, while runs
+of `make crossings` took three to four of the cores throughout.
 
 ## Use
 
