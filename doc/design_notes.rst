@@ -385,7 +385,9 @@ limiter (ff, 1.08 V, 70 C at bcs and wcs, ss, 1.08 V, 70 C, bcs and ff, 1.32 V, 
 bcs). Without those guesses all four converged, but the limiter bench at the typical
 corner and 37 C then sat in gmin stepping and its transient for over 20 minutes in a
 clean-clone CI run, which failed. The guesses are back, since the sign-off corners
-converge under them, and the four gain crossings stand on the pending list.
+converge under them, and the four gain crossings went on the pending list. They came off
+it when the gain deck found its operating point by a transient from rest (see "Operating
+points by a transient from rest").
 
 Second limiter macro stalled the operating point
 ------------------------------------------------
