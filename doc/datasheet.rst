@@ -14,7 +14,7 @@ the design description, the drawn core in the layout description.
 
 Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``,
 ``signoff/tsense_bias.toml`` and ``signoff/tsense_core.toml`` in a ``.ci/run`` on a clean
-clone at commit 52aedb4 (spec/table.md and spec/values.csv of each configuration's folder
+clone at commit 8dc0210 (spec/table.md and spec/values.csv of each configuration's folder
 under build/signoff), before trim at code 1000. In those runs the core is simulated from
 its extracted layout with wiring capacitance, and the bias block from its schematic with
 estimated wire loads. The sign-off's table marks these figures "on the
@@ -104,15 +104,12 @@ core_gain, the core alone               within 3 %     +0.021 %     +1.41 %     
 bias_startup, the bias block            at most 20 us  11.7 us      15.4 us      slow_cold, 70 C       bias block schematic
 ======================================= ============== ============ ============ ===================== =========================
 
-The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %. The noise row is from
-``signoff sim signoff/tsense.toml noise --corner typical`` at commit 241e18c, because the
-noise deck of the CI run read too much noise after a transient operating point (design
-notes, "Operating points by a transient from rest"). ``signoff/tsense.toml`` and
-``signoff/tsense_core.toml`` end in SIGNOFF PASS. ``signoff/tsense_bias.toml`` ends in
-SIGNOFF OPEN, since bias_startup waits for the bias block's layout and is met on its
-schematic. The planted faults ``reference_kick_dead``, ``trim_finger_swapped``,
-``trim_bus_reversed`` and ``npn_position_swapped`` are each caught, the model fault with
-a model error of 20.8 C.
+The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %.
+``signoff/tsense.toml`` and ``signoff/tsense_core.toml`` end in SIGNOFF PASS.
+``signoff/tsense_bias.toml`` ends in SIGNOFF OPEN, since bias_startup waits for the bias
+block's layout and is met on its schematic. The planted faults ``reference_kick_dead``,
+``trim_finger_swapped``, ``trim_bus_reversed`` and ``npn_position_swapped`` are each
+caught, the model fault with a model error of 20.8 C.
 
 Output impedance
 ----------------

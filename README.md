@@ -43,14 +43,11 @@ real-number SystemVerilog model, whose parameters the model bench fits from bloc
 ## Results
 
 Figures from `signoff run` on `signoff/tsense.toml`, `signoff/tsense_bias.toml` and
-`signoff/tsense_core.toml` in a `.ci/run` on a clean clone at commit 52aedb4, with the
+`signoff/tsense_core.toml` in a `.ci/run` on a clean clone at commit 8dc0210, with the
 core simulated from its extracted layout (wiring capacitance only) and the bias block
 from its schematic with estimated wire loads, before trim at code 1000. The worst case is
 taken over the corners that each row names, at 0, 37 and 70 C where the row sweeps
-temperature. The noise figure is from `signoff sim signoff/tsense.toml noise --corner
-typical` at commit e9c9bfb, because the noise deck of that run read too much noise after a
-transient operating point (design notes, "Operating points by a transient from rest").
-`signoff/tsense.toml` and `signoff/tsense_core.toml` end in SIGNOFF PASS, and
+temperature. `signoff/tsense.toml` and `signoff/tsense_core.toml` end in SIGNOFF PASS, and
 `signoff/tsense_bias.toml` in SIGNOFF OPEN, with its one row pending until the bias block
 is drawn.
 
@@ -83,8 +80,8 @@ mismatch row. The planted fault `reference_kick_dead` is caught by the bias bloc
 start-up row (60.995 us), `trim_bus_reversed` by the model's agreement (20.8 C), and in the
 drawn core's own configuration `trim_finger_swapped` by the core_gain row (-6.85 %) and
 `npn_position_swapped` by LVS. The drawn core passes DRC and LVS and measures 214.0 x
-436.8 um. That `.ci/run` took 1654 s (28 minutes) on this machine's 8 cores, while runs
-of `make crossings` took three to four of the cores throughout.
+436.8 um. That `.ci/run` took 1226 s (20 minutes) on this machine's 8 cores, of which
+the macro's rows took 712 s and its model fault 252 s.
 
 ## Use
 
