@@ -71,9 +71,9 @@ specification's temperature error divides an output error by its typical slope o
 from because the stage's ratio and the npn emission coefficient move with temperature.
 
 Every trim code at every corner is in the linearity record (``make linearity``, on the
-model). At typical, codes 0000 and 1111 give 343.1 and 408.4 uV/C, and one code step at
-37 C is 2.889 C of reading (trimmed record). The largest nonlinearity over all codes and
-corners is 0.207 C, at fast_hot and code 1111, in 0.5 C steps.
+model). At typical, codes 0000 and 1111 give 347.6 and 414.1 uV/C, and one code step at
+37 C is 2.855 C of reading (trimmed record). The largest nonlinearity over all codes and
+corners is 0.187 C, at fast_hot and code 1111, in 0.5 C steps.
 
 Specification
 -------------
@@ -200,10 +200,10 @@ one-point gain correction at 37 C such as the ADC path can apply.
 ============================== ================== =================== ==================
 Stage                          Window             Sigma (C)           Largest error (C)
 ============================== ================== =================== ==================
-before trim                    30 to 45 C         2.310               6.849
-code trim at 37 C              30 to 45 C         0.815               1.557
-code trim and gain at 37 C     30 to 45 C         0.017               0.109
-code trim and gain at 37 C     0 to 70 C          0.100               0.623
+before trim                    30 to 45 C         2.309               6.842
+code trim at 37 C              30 to 45 C         0.807               1.567
+code trim and gain at 37 C     30 to 45 C         0.019               0.133
+code trim and gain at 37 C     0 to 70 C          0.105               0.764
 ============================== ================== =================== ==================
 
 The codes taken run from 0110 to 1010. The pair's offset, which the gain correction
