@@ -26,8 +26,7 @@ iacone 0 xdut.ibe1 dc 0 ac 1n
 iaceight xdut.ibe8 0 dc 0 ac 1n
 
 .control
-* Find the operating point by a 40 us transient from rest alone, because Newton from
-* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+* operating point from rest, see nodeset.inc
 optran 0 0 0 50n 40u 0
 op
 let supply_current_op = -i(vsupply)

@@ -19,8 +19,7 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-* Find the operating point by a 40 us transient from rest alone, because Newton from
-* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+* operating point from rest, see nodeset.inc
 optran 0 0 0 50n 40u 0
 op
 let pair_margin_v = @n.xdut.xcore.xpair1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xpair1.nsg13_lv_nmos[vdss]

@@ -15,8 +15,7 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 istep xdut.load_gate 0 pulse(0 1u 5u 10n 10n 20u 1)
 
 .control
-* Find the operating point by a 40 us transient from rest alone, because Newton from
-* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+* operating point from rest, see nodeset.inc
 optran 0 0 0 50n 40u 0
 op
 let supply_current_op = -i(vsupply)

@@ -18,8 +18,7 @@ ilone 0 lone 3u
 xlone lone lone 0 0 npn13G2 Nx=1
 
 .control
-* Find the operating point by a 40 us transient from rest alone, because Newton from
-* guesses and gmin stepping stalled after NaN in the npn thermal limiter.
+* operating point from rest, see nodeset.inc
 optran 0 0 0 50n 40u 0
 op
 let vout = v(outp) - v(outn)

@@ -1,8 +1,6 @@
 noise_spectrum: output noise density of outp - outn from 0.1 Hz to 100 kHz
 .include ../spice/tsense.spice
 .include constants.inc
-* Start from guesses. After a transient operating point the noise analysis read 15 % to
-* twice the noise that it reads after Newton, while AC and DC figures agreed.
 .param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2

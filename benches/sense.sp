@@ -1,8 +1,6 @@
 sense: output over temperature at the corner's process and supply
 .include ../spice/tsense.spice
 .include constants.inc
-* Start the sweep from guesses. After a transient operating point every later point of
-* the sweep failed to converge from the one before.
 .param guess_vdd={vdd}
 .include nodeset.inc
 .param vdd=1.2

@@ -1,8 +1,6 @@
 supply: output over a 1.08 to 1.32 V supply
 .include ../spice/tsense.spice
 .include constants.inc
-* Start the sweep from guesses. After a transient operating point every later point of
-* the sweep failed to converge from the one before.
 .param guess_vdd=1.08 ; the sweep's first point
 .include nodeset.inc
 .param vdd=1.2

@@ -2,8 +2,6 @@ circuit: the whole macro over temperature at one supply and trim code, for compa
 .include ../spice/tsense.spice
 * case.inc sets the supply and the trim code
 .include case.inc
-* Start the sweep from guesses. After a transient operating point every later point of
-* the sweep failed to converge from the one before.
 .param guess_vdd={supply}
 .include ../benches/nodeset.inc
 
