@@ -27,6 +27,7 @@ model-test:
 
 layout:
 	$(PYTHON_EXE) layout/tsense_core.py
+	$(PYTHON_EXE) layout/tsense_bias.py
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
@@ -105,7 +106,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml)
 CROSSING_BENCHES := gain headroom sense supply limiter enable
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 CROSSING_SOURCES := benches/crossings.toml signoff/tsense.toml signoff/tsense.limits.toml $(wildcard spice/*.spice) \
-	benches/figures.py benches/constants.inc $(wildcard benches/nodeset*.inc)
+	benches/figures.py benches/constants.inc $(wildcard benches/nodeset*.inc) $(wildcard layout/*.py)
 
 crossings: $(CROSSING_RUNS)
 	@python3 benches/crossings.py signoff/tsense.limits.toml $^

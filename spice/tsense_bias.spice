@@ -133,13 +133,4 @@ xlimit_drive_off limit_drive disable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 
 * Hold the pass device on until the multiplier runs, because the sink is off until
 * then and load_gate would otherwise start at vss with every load off.
 xlimit_drive_hold limit_drive multiplier_sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum size
-
-* wire estimates
-cwire_multiplier_gate_p multiplier_gate_p vss 30f ; wire estimate, mirror, both emitter outputs and limiter reference
-cwire_reference_gate_p reference_gate_p vss 30f ; wire estimate, mirror and tail output
-cwire_cascode_gate cascode_gate vss 20f ; wire estimate
-cwire_ibe1 ibe1 vss 20f ; wire estimate, route to the core
-cwire_ibe8 ibe8 vss 20f ; same as cwire_ibe1
-cwire_itail itail vss 20f ; wire estimate, route to the core
-cwire_load_gate load_gate vss 40f ; wire estimate, limiter and route to the core
 .ends
