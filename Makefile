@@ -30,7 +30,7 @@ layout:
 	$(PYTHON_EXE) layout/tsense_bias.py
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py tsense_core tsense_bias
 
 # RUN is the spec folder of one signoff run, or those of the sense, enable and mismatch
 # runs of signoff sim. The plots need matplotlib, which PYTHON_EXE may lack.
@@ -63,7 +63,7 @@ BUDGET_GROUPS := \
 
 mismatch-spread:
 	@for seed in $(SPREAD_SEEDS); do \
-		signoff sim signoff/tsense.toml mismatch --schematic --corner typical --samples 200 --seed $$seed \
+		signoff sim signoff/tsense.toml mismatch --corner typical --samples 200 --seed $$seed \
 			-j $(JOBS) --out build/mismatch/spread$$seed | grep '^row mismatch' || exit 1; \
 	done
 

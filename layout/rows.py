@@ -46,6 +46,12 @@ def finger(kind, w, l, bottom, top, gate):
             "width": max(w, CONTACT_HEAD), "height": l + 0.68}
 
 
+def lying_finger(kind, w, l, bottom, top, gate):
+    """A long, narrow finger with its channel along the row, bottom on the left and top on the right."""
+    return {"kind": kind, "lying": True, "w": w, "l": l, "bottom": bottom, "top": top, "gate": gate,
+            "width": l + 2 * CONTACT_HEAD + 0.08, "height": 1.3}
+
+
 def resistor(bottom, top, l=2, segments=1):
     """rhigh of w = 0.5 um in straight segments joined end to end, bottom to top."""
     return {"kind": "rhigh", "l": l, "segments": segments, "bottom": bottom, "top": top, "gate": None,
@@ -56,11 +62,6 @@ def capacitor(bottom, top, size=8):
     """cap_cmim with its Metal5 plate on bottom and its TopMetal1 plate on top."""
     return {"kind": "cmim", "size": size, "bottom": bottom, "top": top, "gate": None,
             "width": size + 4.6, "height": size + 1.2}
-
-
-def tie():
-    """A tie strip across the row's zone, for devices too long for the edge ties to reach."""
-    return {"kind": "tie", "bottom": None, "top": None, "gate": None, "width": 1.0, "height": 0}
 
 
 def unique(nets):
@@ -196,6 +197,9 @@ class Block:
         for e in elements:
             for net in (e["bottom"], e["top"], e["gate"]):
                 reach[net] = x + e["width"] + FINGER_SPACE
+            if e.get("lying"):
+                reach[e["gate"]] = x + e["width"] / 2 + FINGER_SPACE
+                reach[e["bottom"]] = x + CONTACT_HEAD + FINGER_SPACE
             x += e["width"] + FINGER_SPACE
         for net, y in list(lower_y.items())[:-1] + list(upper_y.items())[:-1]:
             self.track(net, y, x_end if self.full_tracks else reach[net])
@@ -213,10 +217,8 @@ class Block:
                 self.serpentine(e, x, zone_y, jog, lower_y[e["bottom"]], upper_y[e["top"]])
             elif e["kind"] == "cmim":
                 self.mim(e, x, zone_y, jog, lower_y[e["bottom"]], upper_y[e["top"]])
-            elif e["kind"] == "tie":
-                kind = "ntap1" if tie_net == "vdd" else "ptap1"
-                self.place(self.pcell(kind, w="1u", l=f"{zone:.2f}u"), x, zone_y)
-                self.box("Metal1", x + 0.16, ties[0], x + 0.84, ties[1])
+            elif e.get("lying"):
+                self.lying_mos(e, x, zone_y, jog, lower_y[e["gate"]], lower_y[e["bottom"]], upper_y[e["top"]], ties)
             else:
                 self.mos(e, x, zone_y, jog, lower_y[e["gate"]], lower_y[e["bottom"]], upper_y[e["top"]], ties)
             x += w + FINGER_SPACE
@@ -273,6 +275,21 @@ class Block:
         self.box("Metal5", x + size + 3.0, middle - 0.6, x + size + 4.2, middle + 0.6)
         self.stack(x + size + 3.6, middle)
         jog(x + size + 3.6, middle - 0.15, top_y)
+
+    def lying_mos(self, e, x, zone_y, jog, gate_y, bottom_y, top_y, ties):
+        cell = self.pcell(e["kind"], w=f"{e['w']}u", l=f"{e['l']}u", ng=1)
+        self.place(cell, x, zone_y)
+        head = max(e["w"], CONTACT_HEAD)
+        # gate contact on a pad above the middle of the channel, its Metal1 down across it
+        middle = x + e["width"] / 2
+        gate_top = head / 2 + e["w"] / 2 + 0.18
+        self.box("GatPoly", middle - 0.3, zone_y + gate_top - 0.05, middle + 0.3, zone_y + gate_top + 0.45)
+        self.via("Cont", middle, zone_y + gate_top + 0.25, 0.16)
+        self.box("Metal1", middle - 0.15, gate_y - 0.2, middle + 0.15, zone_y + gate_top + 0.38)
+        if gate_y not in ties:
+            self.via("Via1", middle, gate_y)
+        jog(x + head / 2, zone_y + head / 2, bottom_y)
+        jog(x + e["width"] - head / 2, zone_y + head / 2, top_y)
 
     def serpentine(self, e, x, zone_y, jog, bottom_y, top_y):
         segment = self.pcell("rhigh", w="0.5u", l=f"{e['l']}u")

@@ -1,4 +1,4 @@
-from rows import PITCH_X, PITCH_Y, ROW_SPACE, Block, capacitor, finger, resistor, tie
+from rows import PITCH_X, PITCH_Y, ROW_SPACE, Block, capacitor, finger, lying_finger, resistor
 
 # limiter npn array of 8 x 5 units with a ring of dummies
 COLUMNS, ROWS = 10, 7
@@ -128,8 +128,8 @@ clamps = [nmos(0.3, 0.13, "vss", "disable", "en"),
           nmos(0.3, 0.13, "vss", "limit_drive", "multiplier_sense")]
 y = block.row(y, clamps) - ROW_SPACE
 
-# start-up pull-ups, whose 100 um channels need a tie strip beside each
-pullups = [pmos(0.15, 100, "vdd", "multiplier_sense", "disable"), pmos(0.15, 100, "vdd", "reference_sense", "disable")]
-block.row(y, [tie(), pullups[0], tie(), pullups[1], tie()], tie_net="vdd")
+# start-up pull-ups, lying along their rows, with the sense node on the left near its bus
+y = block.row(y, [lying_finger("pmos", 0.15, 100, "multiplier_sense", "vdd", "disable")], tie_net="vdd") - ROW_SPACE
+block.row(y, [lying_finger("pmos", 0.15, 100, "reference_sense", "vdd", "disable")], tie_net="vdd")
 
 block.finish(LABELS)
