@@ -452,3 +452,31 @@ read 0.0231 C rms at typical in a clean-clone CI run, and 0.0416 C rms in a scra
 with self-heating off in the limiter's npn, against 0.0201 C rms after Newton with
 self-heating on or off. The impedance bench at typical read 45.51 kOhm after either, and
 the headroom bench's margins at ff, 1.32 V, 70 C, bcs agreed to 0.1 uV.
+
+Start-up slowed by the sense nodes' wiring
+------------------------------------------
+
+On the first drawing of the bias block the start-up bench settled in 18.2 us at slow_cold
+and 70 C on the extracted block, against 15.4 us on the schematic. The multiplier began to
+start about 2 us later after the ``en`` edge. Its sense node carried 118 fF of wiring and
+the reference's 131 fF, and each pull-up charges its node with only 30 to 90 nA, so the
+kicks fired late. The sense nets now take the buses nearest the rows, every strap ends
+just past the last finger on its net, and the senses, kicks, clamps and pull-ups sit in the
+four lowest rows. The sense nodes then carry 32 and 54 fF, and the start-up bench settles
+in 16.9 us there.
+
+Open well under a short PMOS row
+--------------------------------
+
+LVS found the first pull-up row's NWell and the two sources in it on a net of their own.
+The row was under 4 um wide, so the tie strap got no Via1 to the vdd strap above it. Each
+tie strap now gets at least one Via1.
+
+Latch-up distance of the long pull-ups
+--------------------------------------
+
+The 0.15/100 um pull-ups stood upright in a row of their own, and the kit's deck found
+the middle of each channel more than 20 um from an NWell tie (LU.a). A tie strip beside
+each finger passed, but left a row 110 um tall for two devices. The pull-ups now lie along
+two short rows of their own, within a few um of the rows' ties, and the block is 90 um
+shorter.

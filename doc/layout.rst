@@ -1,15 +1,28 @@
-Layout of the core
-==================
+Layout
+======
 
-``layout/tsense_core.py`` draws ``tsense_core`` from the kit's PCells (library
-SG13_dev) and writes ``build/gds/tsense_core.gds``. ``make layout`` runs it, and
-``make layout-plot`` draws ``doc/img/tsense_core_layout.png`` from the result. The core
-measures 214.0 x 436.8 um.
+``layout/tsense_core.py`` and ``layout/tsense_bias.py`` draw ``tsense_core`` and
+``tsense_bias`` from the kit's PCells (library SG13_dev) and write
+``build/gds/tsense_core.gds`` and ``build/gds/tsense_bias.gds``. Both use the helpers in
+``layout/rows.py``, which place rows of fingers on fixed tracks, the npn arrays, the
+buses and the port labels. There is no router. ``make layout`` runs both scripts, and
+``make layout-plot`` draws ``doc/img/tsense_core_layout.png`` and
+``doc/img/tsense_bias_layout.png`` from the results.
+
+======== =============== ========
+Block    Size (um)       Area
+======== =============== ========
+core     214.0 x 436.8   93478 um2
+bias     294.4 x 343.8   101215 um2
+======== =============== ========
+
+Core
+----
 
 .. image:: img/tsense_core_layout.png
 
 Floor plan
-----------
+~~~~~~~~~~
 
 From the top down the core holds the npn array, four rows of the input pair, the row of
 the tail, mirror and replica, the row of loads and trim fingers, and two rows of trim
@@ -19,7 +32,7 @@ Each net has one Metal3 bus in a channel left of the rows. The buses of ``ibe1``
 ``ibe8`` have one length.
 
 npn array
----------
+~~~~~~~~~
 
 The 576 npn13G2 units stand in a 24 x 24 array at a pitch of 6.0 x 6.5 um, made of
 8 x 8 groups of 3 x 3 units with the one-unit instance at the centre of each group.
@@ -36,7 +49,7 @@ ptap1 ties in the merged rings between rows, at every third column, join them to
 strap in each gap.
 
 MOS rows
---------
+~~~~~~~~
 
 Each MOS finger is one PCell device with ng = 1, turned so that its channel length runs
 vertically. Beside each gate the script adds a poly strip with contacts. The source and
@@ -64,7 +77,7 @@ every npn collector within 9 um.
        pull-ups in one NWell
 
 Ports
------
+~~~~~
 
 Every port and the internal nets ``tail`` and ``emitter`` carry a Metal2 label (10/25)
 in the top cell, on the first strap of the net next to its bus.
@@ -92,6 +105,102 @@ in the top cell, on the first strap of the net next to its bus.
      - pair drains, load and trim sources, NMOS driver sources
    * - tail
      - pair sources, tail drains
+
+Bias block
+----------
+
+.. image:: img/tsense_bias_layout.png
+
+Floor plan
+~~~~~~~~~~
+
+From the top down the bias block holds the limiter's npn array, five PMOS rows, seven
+NMOS rows and two rows of start-up pull-ups. Each of its 31 nets has one Metal3 bus in the
+channel on the left, and the rows use the core's tracks, ties and jogs. A strap ends just
+past the last finger on its net, where the core's straps run across the whole row. The two
+start-up sense nets take the buses nearest the rows, and their senses, kicks, clamps and
+pull-ups sit in the four lowest rows, because the pull-ups charge the sense nodes with 30 to
+90 nA after ``en`` rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Fingers, left to right
+   * - limiter mirrors, multiplier mirror
+     - ``xlimit_reference``, the limiter's mirror pair and the shield diode, then the
+       multiplier's mirror and diode (12.5/10 um) in ABBA with a dummy at each end
+   * - emitter outputs
+     - ``xibe1`` and ``xibe8`` (12.5/20 um), ABBA three times, dummies at the ends
+   * - reference mirror
+     - the 35 units of 5/5 um of the diode (6), the PTAT and cascode mirrors (12 each)
+       and ``xitail`` (5), each device symmetric about the row's centre, with ``xitail``'s
+       units at the centre and every sixth place from it
+   * - switches and shields
+     - the enable inverter's PMOS, two gate clamps, the limiter's resistor switch and the
+       two pass fingers (L = 0.13 um), then the 29 shield units of 5/1 um in the mirror's
+       order
+   * - multiplier pair
+     - eight wide fingers, the unit's two, eight wide fingers (10/2 um), dummies
+   * - multiplier cascode
+     - the limiter's sink cascode, then four cascode fingers, the stack's two and four more
+   * - PTAT pair, two rows
+     - the multiplier resistor (one 10.1 um segment) or the shield sink, then twelve
+       sparse fingers, three dense and twelve sparse (7/12.5 um) in each row
+   * - self-cascode
+     - the limiter resistor, the six shield fingers (10/25 um), then the top and bottom
+       devices (2.86/25 um) alternating
+   * - start-up and sink
+     - the multiplier's sense, the reference's six sense fingers, the multiplier's kick,
+       the reference's six kicks, the limiter's sink pair and the compensation capacitor
+   * - clamps
+     - the enable inverter's NMOS, the resistor foot switch and nine clamps
+   * - pull-ups, two rows
+     - one 0.15/100 um finger a row
+
+The 100 um pull-ups lie along their rows, so their channels stay within 20 um of the
+rows' NWell ties. Their gate takes a poly pad above the middle of the channel. The
+limiter's 526 kOhm resistor is seven straight rhigh segments of 23.71 um side by side,
+joined end to end in Metal1, which is the schematic's 166.7 um less the length of the six
+extra pairs of ends. The MIM capacitor's Metal5 plate drops to Metal1 through a stack of
+vias at one corner, and its TopMetal1 plate reaches a TopVia1 and a second stack beside it.
+
+Limiter npn array
+~~~~~~~~~~~~~~~~~
+
+The 40 npn13G2 units stand in an 8 x 5 array at the core's pitch of 6.0 x 6.5 um, inside a
+ring of 30 dummies whose terminals are on vss. The middle row holds the 8 sense units. The
+rows above and below it hold the 32 diode units, in 2 x 2 blocks with one sense unit
+beside each block, so both groups share the array's centroid. Every diode unit joins its
+collector to its base in Metal1 and has its Via1 under the ``limit_base`` strap over the
+bases. A sense unit has its collector under the ``limit_mirror`` strap and its base under
+the ``limit_base`` strap. The emitters rise to Metal3 columns that end on a vss strap
+below the array, and ptap1 ties in the merged substrate rings join the rings to vss.
+
+Bias block ports
+~~~~~~~~~~~~~~~~
+
+Every port carries a Metal2 label (10/25) in the top cell, on the first strap of its net
+next to its bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Drawn on
+   * - vdd
+     - ntap1 straps of the PMOS rows
+   * - vss
+     - ptap1 straps of the NMOS rows, the npn array's ring straps and emitters
+   * - en
+     - gates of the enable inverter, the PMOS clamps and the resistor foot switch
+   * - ibe1, ibe8
+     - drains of the emitter output row
+   * - itail
+     - drains of ``xitail``'s shields
+   * - load_gate
+     - drains of the pass fingers, the resistor switch's source, the capacitor's
+       Metal5 plate
 
 Checks
 ------

@@ -49,7 +49,7 @@ def finger(kind, w, l, bottom, top, gate):
 def lying_finger(kind, w, l, bottom, top, gate):
     """A long, narrow finger with its channel along the row, bottom on the left and top on the right."""
     return {"kind": kind, "lying": True, "w": w, "l": l, "bottom": bottom, "top": top, "gate": gate,
-            "width": l + 2 * CONTACT_HEAD + 0.08, "height": 1.3}
+            "width": l + (0.68 if w >= CONTACT_HEAD else 0.74), "height": 1.3}
 
 
 def resistor(bottom, top, l=2, segments=1):
