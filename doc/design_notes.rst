@@ -480,3 +480,17 @@ the middle of each channel more than 20 um from an NWell tie (LU.a). A tie strip
 each finger passed, but left a row 110 um tall for two devices. The pull-ups now lie along
 two short rows of their own, within a few um of the rows' ties, and the block is 90 um
 shorter.
+
+Supply sweep without an operating point at ff and 70 C
+------------------------------------------------------
+
+With both blocks drawn, the supply bench found no first operating point in 8 minutes at
+ff, 70 C with res, cap and hbt at bcs, both at the two crossings there and at fast_hot and
+70 C. Newton from the guesses met NaN in the npn thermal limiter, and dynamic gmin
+stepping then met a singular matrix at an npn base and stalled. The supply row runs at
+37 C, where the sweep converged at every corner. In scratch runs the same deck swept down
+from 1.32 V, with the guesses taken at 1.32 V, converged there in 40 s and read 2.31 C,
+and at slow_cold and 70 C it gave the upward sweep's figures to 0.0001 C. Swept down, it
+went into gmin stepping at typical and at fast_hot, both at 37 C, and had not finished
+after 4 minutes, where the upward sweep converges. Neither direction serves every corner,
+so the case stands in the pending list with that figure.
