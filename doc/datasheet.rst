@@ -10,16 +10,13 @@ each, and their VBE differ by a delta-VBE proportional to absolute temperature. 
 pair with diode-connected NMOS loads of the same length amplifies it about 1.96 times, and
 the loads drive the ADC's two 2 pF sampling capacitors directly. A 4-bit code trims the
 loads' width. With ``en`` low the macro draws only leakage. The design is described in
-the design description, the drawn core in the layout description.
+the design description, the drawn blocks in the layout description.
 
 Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``,
 ``signoff/tsense_bias.toml`` and ``signoff/tsense_core.toml`` in a ``.ci/run`` on a clean
-clone at commit 8dc0210 (spec/table.md and spec/values.csv of each configuration's folder
-under build/signoff), before trim at code 1000. In those runs the core is simulated from
-its extracted layout with wiring capacitance, and the bias block from its schematic with
-estimated wire loads. The sign-off's table marks these figures "on the
-schematic", since the bias block has no layout. The netlist of every run holds the
-extracted core.
+clone at commit 4e8aa46 (spec/table.md and spec/values.csv of each configuration's folder
+under build/signoff), before trim at code 1000. In those runs both blocks are simulated
+from their extracted layouts with wiring capacitance.
 
 Ports
 -----
@@ -60,9 +57,9 @@ process and supply (``make plots`` prints it from the same run).
 =========== ============== ===================== ==================
 Corner      Slope (uV/C)   Intercept at 0 C (mV) Nonlinearity (C)
 =========== ============== ===================== ==================
-typical     377.92         97.793                0.145
-slow_cold   371.65         96.701                0.112
-fast_hot    380.56         98.886                0.160
+typical     377.91         97.790                0.145
+slow_cold   371.65         96.700                0.112
+fast_hot    380.56         98.888                0.160
 =========== ============== ===================== ==================
 
 The reading T = (outp - outn - intercept) / slope takes the typical line. The
@@ -85,43 +82,41 @@ transistors of the run above, except model_agreement, which compares the model w
 ======================================= ============== ============ ============ ===================== =========================
 Row                                     Limit          Typical      Worst        Where                 Source
 ======================================= ============== ============ ============ ===================== =========================
-function_typical, temperature error     at most 5 C    0.252 C      2.13 C       typical, 70 C         extracted core
-function, temperature error             at most 15 C   0.252 C      5.69 C       fast_hot, 70 C        extracted core
-nonlinearity, 0 to 70 C                 at most 0.5 C  0.145 C      0.160 C      fast_hot              extracted core
-gain against typical 37 C               within 3 %     +0.021 %     +1.41 %      fast_hot, 0 C         extracted core
-gain_reference                          within 0.3 %   +0.021 %     +0.021 %     typical, 37 C         extracted core
-supply_shift, 1.08 to 1.32 V            at most 4 C    1.26 C       1.75 C       fast_hot, 37 C        extracted core
-mismatch sigma, 30 fixed seeds          at most 3 C    2.25 C       2.25 C       typical               extracted core
-settling after enable                   at most 20 us  12.0 us      15.4 us      slow_cold, 70 C       extracted core
-supply_current                          at most 40 uA  36.0 uA      36.0 uA      typical, 37 C         extracted core
+function_typical, temperature error     at most 5 C    0.244 C      2.12 C       typical, 70 C         extracted blocks
+function, temperature error             at most 15 C   0.244 C      5.70 C       fast_hot, 70 C        extracted blocks
+nonlinearity, 0 to 70 C                 at most 0.5 C  0.145 C      0.160 C      fast_hot              extracted blocks
+gain against typical 37 C               within 3 %     +0.024 %     +1.41 %      fast_hot, 0 C         extracted blocks
+gain_reference                          within 0.3 %   +0.024 %     +0.024 %     typical, 37 C         extracted blocks
+supply_shift, 1.08 to 1.32 V            at most 4 C    1.25 C       1.76 C       fast_hot, 37 C        extracted blocks
+mismatch sigma, 30 fixed seeds          at most 3 C    2.47 C       2.47 C       typical               extracted blocks
+settling after enable                   at most 20 us  12.6 us      16.8 us      slow_cold, 70 C       extracted blocks
+supply_current                          at most 40 uA  36.0 uA      36.0 uA      typical, 37 C         extracted blocks
 model_agreement                         at most 0.2 C  0.0032 C     0.0032 C     typical, 0 to 70 C    model against extracted
-model_supply_agreement                  at most 0.2 C  0.083 C      0.083 C      typical, 0 to 70 C    model against extracted
-noise, 1 Hz to 1 kHz (stretch)          at most 0.05 C 0.0201 C rms 0.0201 C rms typical               extracted core
-limiter_stability                       at most 25 %   0.015 %      0.32 %       fast_hot, 70 C        extracted core
-lone_npn_spread (stretch)               at least 1 mV  2.64 mV      2.64 mV      typical, 30 seeds     one npn13G2
-shutdown_current (the project's row)    at most 100 nA 10.4 nA      82.6 nA      fast_hot, 70 C        extracted core
-core_gain, the core alone               within 3 %     +0.021 %     +1.41 %      fast_hot, 0 C         extracted core
-bias_startup, the bias block            at most 20 us  11.7 us      15.4 us      slow_cold, 70 C       bias block schematic
+model_supply_agreement                  at most 0.2 C  0.089 C      0.089 C      typical, 0 to 70 C    model against extracted
+noise, 1 Hz to 1 kHz (stretch)          at most 0.05 C 0.0201 C rms 0.0201 C rms typical               extracted blocks
+limiter_stability                       at most 25 %   0.051 %      1.62 %       fast_hot, 37 C        extracted blocks
+lone_npn_spread (stretch)               at least 1 mV  2.53 mV      2.53 mV      typical, 30 seeds     one npn13G2
+shutdown_current (the project's row)    at most 100 nA 10.3 nA      81.1 nA      fast_hot, 70 C        extracted blocks
+core_gain, the core alone               within 3 %     +0.026 %     +1.41 %      fast_hot, 0 C         extracted core
+bias_startup, the bias block            at most 20 us  12.4 us      16.9 us      slow_cold, 70 C       extracted blocks
 ======================================= ============== ============ ============ ===================== =========================
 
-The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %.
-``signoff/tsense.toml`` and ``signoff/tsense_core.toml`` end in SIGNOFF PASS.
-``signoff/tsense_bias.toml`` ends in SIGNOFF OPEN, since bias_startup waits for the bias
-block's layout and is met on its schematic. The planted faults ``reference_kick_dead``,
-``trim_finger_swapped``, ``trim_bus_reversed`` and ``npn_position_swapped`` are each
-caught, the model fault with a model error of 20.8 C.
+The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %. All three
+configurations end in SIGNOFF PASS. The planted faults ``reference_kick_dead``,
+``emitter_finger_swapped``, ``trim_finger_swapped``, ``trim_bus_reversed`` and
+``npn_position_swapped`` are each caught, the model fault with a model error of 20.8 C.
 
 Output impedance
 ----------------
 
 The impedance bench feeds a differential test current into the outputs with the 2 pF
 loads on (``signoff sim signoff/tsense.toml impedance --corner typical,slow_cold,fast_hot``
-at commit 241e18c).
+at commit e277ef7, both blocks extracted).
 
 =========== =================================== =====================
 Corner      Differential impedance at 1 Hz      Pole with 2 pF loads
 =========== =================================== =====================
-typical     45.5 kOhm                           1.27 MHz
+typical     45.5 kOhm                           1.28 MHz
 slow_cold   44.3 kOhm                           1.29 MHz
 fast_hot    46.9 kOhm                           1.27 MHz
 =========== =================================== =====================
@@ -134,16 +129,16 @@ Start-up, settling and current
 ------------------------------
 
 After ``en`` rises the reference and the beta multiplier start, and the output settles
-to within 0.1 C of its final value in 10.0 to 15.4 us over the corners. During start-up
+to within 0.1 C of its final value in 11.1 to 16.8 us over the corners. During start-up
 outp - outn swings to about -200 mV for 1 us before it rises, as the start-up plot shows,
 so the ADC should sample after the settling time.
 
 =========== ====================== ====================== ============================
 Corner      Settling (us), 0/37/70 Supply current, 37 C   Shutdown current, 0/37/70 C
 =========== ====================== ====================== ============================
-typical     12.9 / 12.0 / 14.2     36.0 uA                2.91 / 10.4 / 33.9 nA
-slow_cold   12.2 / 14.5 / 15.4     31.7 uA                1.27 / 4.37 / 15.3 nA
-fast_hot    10.0 / 11.8 / 13.7     42.1 uA                9.20 / 28.7 / 82.6 nA
+typical     13.9 / 12.6 / 15.0     36.0 uA                3.00 / 10.3 / 33.6 nA
+slow_cold   13.3 / 16.0 / 16.8     31.7 uA                1.38 / 4.58 / 15.4 nA
+fast_hot    11.1 / 12.3 / 14.3     42.1 uA                8.65 / 27.7 / 81.1 nA
 =========== ====================== ====================== ============================
 
 Each corner runs at its own supply. The supply current row applies at typical only, and
@@ -159,13 +154,16 @@ device is fully on, ``load_gate`` follows vdd less a few mV, and the output move
 ``load_gate`` moves by less than half of each 10 mV supply step, and the output's slope
 fitted from there to 1.32 V, from the supply bench at each corner's process and passives
 (``signoff sim signoff/tsense.toml supply --corner typical,slow_cold,fast_hot --at
-temp=0,37,70`` at commit 241e18c).
+temp=0,37,70`` at commit e277ef7, both blocks extracted). At fast_hot and 70 C that run
+found no operating point within the bench's 8 minutes, and its figures there come from a
+scratch run of the same deck swept down from 1.32 V (design notes, "Supply sweep without
+an operating point at ff and 70 C").
 
 =========== ========================== ===================================
 Corner      Regulates from, 0/37/70 C  Regulated slope (mV/V), 0/37/70 C
 =========== ========================== ===================================
-typical     1.10 / 1.12 / 1.15 V       0.59 / 0.67 / 0.68
-slow_cold   1.08 / 1.10 / 1.12 V       0.61 / 0.67 / 0.75
+typical     1.10 / 1.12 / 1.14 V       0.59 / 0.66 / 0.76
+slow_cold   1.08 / 1.10 / 1.12 V       0.60 / 0.67 / 0.74
 fast_hot    1.13 / 1.15 / 1.17 V       0.55 / 0.65 / 0.81
 =========== ========================== ===================================
 
@@ -178,16 +176,17 @@ drops under 10 mV.
 Supply, noise and mismatch
 --------------------------
 
-A supply moved from 1.08 to 1.32 V at 37 C moves the reading by 1.26 C at typical, and by
-at most 1.75 C, at fast_hot. The output noise from 1 Hz to 1 kHz is 0.0201 C rms. Its density falls from 8.3 uV per root Hz at 0.1 Hz to a floor of 66 nV per root Hz
+A supply moved from 1.08 to 1.32 V at 37 C moves the reading by 1.25 C at typical, and by
+at most 1.76 C, at fast_hot. The output noise from 1 Hz to 1 kHz is 0.0201 C rms. Its density falls from 8.3 uV per root Hz at 0.1 Hz to a floor of 66 nV per root Hz
 above 10 kHz (noise spectrum record, ``make noise-spectrum``).
 
-The mismatch row's 30 fixed seeds give 2.25 C on the extracted core. Beside them, 200
-samples at each of seeds 1001 and 2002 on the extracted core give 2.120 and 2.298 C (at
-commit 4a384d5, recorded in the design description). The mismatch budget record gives
+The mismatch row's 30 fixed seeds give 2.47 C on both extracted blocks. Beside them, 200
+samples at each of seeds 1001 and 2002 on both extracted blocks give 2.106 and 2.196 C,
+2.152 C pooled (``make mismatch-spread`` at commits de96418 and 2919068, recorded in the
+design description). The mismatch budget record gives
 2.445 C at seed 3003, of which the npn stacks make 1.934 C, on a circuit before the
 reference's cascodes, and was not made again. One lone npn13G2 instance at 3 uA spreads by
-2.64 mV over the row's seeds, the kit's own spread for each instance.
+2.53 mV over the row's seeds, the kit's own spread for each instance.
 
 Trimmed accuracy
 ----------------
@@ -200,7 +199,7 @@ one-point gain correction at 37 C such as the ADC path can apply.
 ============================== ================== =================== ==================
 Stage                          Window             Sigma (C)           Largest error (C)
 ============================== ================== =================== ==================
-before trim                    30 to 45 C         2.309               6.842
+before trim                    30 to 45 C         2.309               6.843
 code trim at 37 C              30 to 45 C         0.807               1.567
 code trim and gain at 37 C     30 to 45 C         0.019               0.133
 code trim and gain at 37 C     0 to 70 C          0.105               0.764
@@ -212,8 +211,9 @@ cannot take out, leaves most of what remains away from 37 C.
 Area
 ----
 
-The drawn core measures 214.0 x 436.8 um, 93478 um2 in the LVS run of
-``signoff/tsense_core.toml``. The bias block is not drawn.
+The drawn core measures 214.0 x 436.8 um (93478 um2) and the drawn bias block 294.4 x
+343.8 um (101219 um2), 194697 um2 for the two blocks side by side before the macro's own
+wiring.
 
 Model
 -----
@@ -255,13 +255,13 @@ limiter's knee, is fitted by no run.
 =========== ================ ================= ==================
 Corner      Model error (C)  Start-up delay    Output resistance
 =========== ================ ================= ==================
-typical     0.0032           11.6 us           31.6 kOhm
-slow_cold   0.0038           13.6 us           33.5 kOhm
-fast_hot    0.015            11.5 us           29.7 kOhm
+typical     0.0032          12.4 us           31.6 kOhm
+slow_cold   0.0043           16.3 us           33.5 kOhm
+fast_hot    0.014            11.8 us           29.7 kOhm
 =========== ================ ================= ==================
 
 The typical model error is the model_agreement row's. The other figures are from
-``make model-parameters`` at commit c8d6e55, outside CI.
+``make model-parameters`` at commit de96418, outside CI, with both blocks drawn.
 
 The model leaves out three things. Its settling follows one output's resistance and the
 2 pF alone, a time constant of 63 ns against the 125 ns of the impedance bench's pole. It
@@ -295,6 +295,10 @@ Plots
 .. figure:: img/tsense_core_layout.png
 
    The drawn core, from ``make layout-plot``.
+
+.. figure:: img/tsense_bias_layout.png
+
+   The drawn bias block, from ``make layout-plot``.
 
 Records
 -------

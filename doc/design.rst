@@ -80,9 +80,11 @@ sees nearly the tail node's voltage. The replica runs in triode because its gate
 above the tail node. The mirror's drain sits within 19 mV of the tail node at slow and
 55 to 90 mV below it at fast, and the tail carries 8.7 to 10.7 uA over the corners.
 
-The core is drawn (see the layout description) and simulated from its extraction, with
-1.9 pF of wiring on each npn node. The bias block stays schematic and carries estimated
-wire loads of 20 to 40 fF on its gate lines and outputs.
+Both blocks are drawn (see the layout description) and simulated from their extraction.
+The core carries 1.9 pF of wiring on each npn node, and the bias block 3.4 pF in all, most
+of it on the gate lines of its interdigitated rows (883 fF on ``ptat_gate``). The bias
+block's schematic no longer carries the wire estimates of 20 to 40 fF that it had while it
+was simulated.
 
 Every npn13G2 runs with the kit's self-heating, as the extraction gives it to drawn
 units. It heats the limiter's units by about 3 mK. The en-low state holds them at zero
@@ -235,18 +237,17 @@ and ff, each at 1.08 and 1.32 V and at 0 and 70 C, with res, cap and hbt at the 
 own extreme (wcs with ss, bcs with ff) and at the opposite one. They are the corners of
 the scratch configuration ``benches/crossings.toml``, which adds them to
 ``signoff/tsense.toml``, and each run takes its corner's temperature. The headroom bench
-runs on the schematic, every other bench on the extracted core. The sense bench sweeps
+runs on the schematic, every other bench on both extracted blocks. The sense bench sweeps
 its own temperature and the supply bench its own supply, so their runs at 0 and 70 C
 agree, and so do the supply bench's runs at 1.08 and 1.32 V. The target prints one line
 a run with its figures and the verdicts of the rows that hold at every corner, and fails
 on any run that gives no figures.
 
-The table gives the figures of ``make -j 4 crossings`` on commit 4a384d5, with every
-npn at the kit's self-heating and the decks at fixed conditions on a transient operating
-point, and of its sense and supply runs again on commit c8d6e55, whose sweep decks start
-from guesses (design notes, "Operating points by a transient from rest"). The circuit is
-the same in both. Every one of the 96 runs gave its figures, with each limiter run in
-under 4 minutes.
+The table gives the figures of ``make -j 8 crossings`` on commit e277ef7, with both
+blocks drawn and extracted. Of the 96 runs, 94 gave their figures. The supply bench at
+ff, 70 C, bcs found no operating point within its 8 minutes, at both supplies of that
+crossing (design notes, "Supply sweep without an operating point at ff and 70 C"). In a
+scratch run with no bound it read 2.31 C there, and the case is in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -268,83 +269,83 @@ under 4 minutes.
      - 107
      - 180
      - 0.112
-     - 0.49
-     - 0.074
+     - 0.48
+     - 0.51
      - 4
-     - 4.43
-     - 12.2
+     - 4.44
+     - 13.3
      - 28.8
-     - 1.27
+     - 1.38
    * - ss, 1.08 V, 0 C, bcs
-     - -1.07
+     - -1.08
      - 106
      - 181
      - 0.113
      - 0.63
-     - 6.8e-08
+     - 0.00019
      - 4
      - 4.48
-     - 13.3
+     - 14.8
      - 34.1
-     - 1.21
+     - 1.32
    * - ss, 1.08 V, 70 C, wcs
      - -1.28
      - 123
      - 99
      - 0.112
-     - 1.33
-     - 6.2e-11
+     - 1.31
+     - 1.5e-05
      - 4
      - 2.16
-     - 15.4
+     - 16.8
      - 34.2
-     - 15.3
+     - 15.4
    * - ss, 1.08 V, 70 C, bcs
-     - -1.27
+     - -1.28
      - 119
-     - 101
+     - 102
      - 0.113
      - 1.66
-     - 6.3e-11
+     - 1.1e-05
      - 4
      - 2.25
-     - 15.2
+     - 16.6
      - 42.2
-     - 15.3
+     - 15.4
    * - ss, 1.32 V, 0 C, wcs
      - -0.91
      - 118
      - 180
      - 0.141
-     - 0.49
-     - 0.022
-     - 231
-     - 3.95
-     - 13.2
+     - 0.48
+     - 0.15
+     - 232
+     - 3.96
+     - 14.2
      - 29.1
-     - 1.5
+     - 1.59
    * - ss, 1.32 V, 0 C, bcs
-     - -0.85
+     - -0.86
      - 124
      - 181
      - 0.151
      - 0.63
-     - 0.31
+     - 1.9
      - 223
      - 3.85
-     - 10.4
+     - 11.1
      - 34.5
-     - 1.44
+     - 1.54
    * - ss, 1.32 V, 70 C, wcs
      - -0.92
      - 169
      - 99
      - 0.141
-     - 1.33
-     - 0.051
-     - 191
-     - 0.83
-     - 13.2
+     - 1.31
+     - 0.35
+     - 192
+     - 0.85
+     - 13.9
      - 34.5
      - 16.2
    * - ss, 1.32 V, 70 C, bcs
@@ -353,120 +354,124 @@ under 4 minutes.
      - 102
      - 0.151
      - 1.66
-     - 0.52
+     - 2.3
      - 175
-     - 0.59
-     - 13.1
+     - 0.58
+     - 13.9
      - 42.8
      - 16.2
+   * - ff, 1.08 V, 0 C, wcs
+     - +0.99
+     - 106
+     - 149
+     - 0.123
+     - 1.20
+     - 5.3e-06
+     - 2
+     - 0.35
+     - 17.2
+     - 32.3
+     - 6.74
    * - ff, 1.08 V, 0 C, bcs
      - +0.99
      - 104
      - 149
      - 0.125
      - 1.25
-     - 3.3e-05
+     - 4.8e-05
      - 2
      - 0.43
-     - 11.0
+     - 11.8
      - 37.6
-     - 6.95
-   * - ff, 1.08 V, 0 C, wcs
-     - +0.99
-     - 106
-     - 149
-     - 0.123
-     - 1.21
-     - 3.7e-05
-     - 2
-     - 0.34
-     - 16.2
-     - 32.3
-     - 6.96
-   * - ff, 1.08 V, 70 C, bcs
-     - +0.50
-     - 119
-     - 88
-     - 0.125
-     - 2.30
-     - 1e-10
-     - 3
-     - 3.39
-     - 15.0
-     - 45.4
-     - 76.1
+     - 6.72
    * - ff, 1.08 V, 70 C, wcs
      - +0.50
      - 122
      - 87
      - 0.123
-     - 2.13
-     - 1e-10
+     - 2.11
+     - 4e-05
      - 3
      - 3.37
-     - 13.9
+     - 14.3
      - 37.3
-     - 76
+     - 75.3
+   * - ff, 1.08 V, 70 C, bcs
+     - +0.50
+     - 119
+     - 88
+     - 0.125
+     - none in 8 min
+     - 2e-10
+     - 3
+     - 3.39
+     - 15.9
+     - 45.4
+     - 75.3
+   * - ff, 1.32 V, 0 C, wcs
+     - +1.40
+     - 153
+     - 149
+     - 0.150
+     - 1.20
+     - 0.089
+     - 191
+     - 1.54
+     - 16.5
+     - 32.7
+     - 8.66
    * - ff, 1.32 V, 0 C, bcs
      - +1.41
      - 153
      - 149
      - 0.160
      - 1.25
-     - 0.22
+     - 1.5
      - 188
      - 1.68
-     - 10.0
+     - 11.1
      - 38.1
-     - 9.2
-   * - ff, 1.32 V, 0 C, wcs
-     - +1.40
-     - 153
-     - 149
-     - 0.151
-     - 1.21
-     - 0.017
-     - 190
-     - 1.55
-     - 15.8
-     - 32.7
-     - 9.21
+     - 8.65
+   * - ff, 1.32 V, 70 C, wcs
+     - +1.06
+     - 205
+     - 88
+     - 0.150
+     - 2.11
+     - 0.16
+     - 151
+     - 5.48
+     - 13.4
+     - 37.7
+     - 81
    * - ff, 1.32 V, 70 C, bcs
      - +1.12
      - 209
      - 88
      - 0.160
-     - 2.30
-     - 0.32
+     - none in 8 min
+     - 1.5
      - 142
-     - 5.69
-     - 13.7
+     - 5.70
+     - 14.3
      - 46.1
-     - 82.6
-   * - ff, 1.32 V, 70 C, wcs
-     - +1.07
-     - 205
-     - 88
-     - 0.151
-     - 2.13
-     - 0.026
-     - 150
-     - 5.50
-     - 13.3
-     - 37.7
-     - 82.5
+     - 81.1
 
 Every row that holds at every corner is met at every crossing where its bench ran. The
 supply current row holds at the typical corner only, and the largest current at a
-crossing is 46.1 uA at ff, 1.32 V, 70 C, bcs. The shutdown current reaches 82.6 nA at ff
+crossing is 46.1 uA at ff, 1.32 V, 70 C, bcs. The shutdown current reaches 81.1 nA at ff
 and 70 C, under the project's 100 nA. The one-unit pair device keeps at least 104 mV,
-above 3 UT at 0 C (70.6 mV). The tail mirror keeps 87.4 to 88.2 mV at ff and 70 C, up to
+above 3 UT at 0 C (70.6 mV). The tail mirror keeps 87.4 to 88.3 mV at ff and 70 C, up to
 1.3 mV under 3 UT at 70 C (88.7 mV), a rule that the headroom table applies at slow only,
-and the gain rows hold there. Settling is longest at ff, 1.08 V, 0 C, wcs, with 16.2 us.
+and the gain rows hold there. Settling is longest at ff, 1.08 V, 0 C, wcs, with 17.2 us,
+against 16.2 us with the bias block on its schematic.
 
-At 1.08 V the limiter's pass device is in dropout (2 to 4 mV of headroom), so the load
+At 1.08 V the limiter's pass device is in dropout (2.3 to 4.5 mV of headroom), so the load
 step hardly moves ``load_gate`` and the overshoot figure does not exercise the loop
-there. At 1.32 V the pass device drops 142 to 231 mV and the worst overshoot is 0.52 %.
+there. At 1.32 V the pass device drops 142 to 232 mV and the worst overshoot is 2.3 %, at
+ss, 70 C, bcs, against 0.52 % with the bias block on its schematic. The drawn block puts
+74 fF of wiring on the limiter's mirror node and 68 fF on its drive node, where the
+schematic carried no estimate.
 
 With the limiter's npn at the kit's self-heating and the en-low state as built, the
 enable bench ran to its end at ff, 1.08 V, 70 C, wcs and at ss, 1.32 V, 70 C, bcs, where
@@ -491,6 +496,13 @@ npn at the kit's self-heating and every operating point from a transient from re
 samples at each of seeds 1001 and 2002 on the extracted core give 2.120 and 2.298 C,
 2.21 C pooled, beside the row's 2.25 C. Every one of those 400 samples found
 its operating point, each run in 13 to 37 s with the machine's 8 cores loaded.
+
+With both blocks drawn, ``make mismatch-spread`` draws its samples on both extracted
+blocks. Seed 1001 (commit de96418) gives 2.106 C and seed 2002 (commit 2919068, whose
+layout differs only in the pull-ups' slot width) gives 2.196 C, 2.152 C pooled over the
+400 samples, beside the row's 2.47 C on its 30 seeds. Every sample found its
+operating point by the transient from rest, each run in 12 to 44 s with the machine's
+8 cores loaded.
 
 ``make mismatch-budget`` draws 200 samples at seed 3003 with only one device group's
 mismatch on (``mm_ok=0`` on every other device, in copies under build/). The first column

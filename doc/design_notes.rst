@@ -487,10 +487,11 @@ Supply sweep without an operating point at ff and 70 C
 With both blocks drawn, the supply bench found no first operating point in 8 minutes at
 ff, 70 C with res, cap and hbt at bcs, both at the two crossings there and at fast_hot and
 70 C. Newton from the guesses met NaN in the npn thermal limiter, and dynamic gmin
-stepping then met a singular matrix at an npn base and stalled. The supply row runs at
-37 C, where the sweep converged at every corner. In scratch runs the same deck swept down
-from 1.32 V, with the guesses taken at 1.32 V, converged there in 40 s and read 2.31 C,
+stepping then met a singular matrix at an npn base and crawled. The supply row runs at
+37 C, where the sweep converged at every corner. In a scratch run with no time bound the
+deck found the point after 29 minutes and read 2.31 C. Swept down from 1.32 V, with the
+guesses taken at 1.32 V, the same deck converged there in 40 s and read the same 2.31 C,
 and at slow_cold and 70 C it gave the upward sweep's figures to 0.0001 C. Swept down, it
 went into gmin stepping at typical and at fast_hot, both at 37 C, and had not finished
-after 4 minutes, where the upward sweep converges. Neither direction serves every corner,
-so the case stands in the pending list with that figure.
+after 4 minutes, where the upward sweep converges. Neither direction serves every corner
+within the bench's bound, so the case stands in the pending list with its figure.

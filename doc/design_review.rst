@@ -233,7 +233,8 @@ R-8 come from the first of these, R-9 to R-13 from the second.
    * - R-4
      - moderate
      - ``tsense_bias`` carried no estimated wire loads.
-     - 20 to 40 fF on its gate lines and outputs.
+     - 20 to 40 fF on its gate lines and outputs, until the block was drawn. Its
+       extraction now gives 3.4 pF of wiring in all.
      - every row
    * - R-5
      - minor
@@ -393,7 +394,8 @@ covered there.
      - The guard reads the supply current of the deck's own source and fails under
        22 uA, which separates the references' zero-current state (6.5 to 17.4 uA) from a
        running macro (28.4 to 45.5 uA). R3-1 adds a guard on the tail itself.
-     - every guarded bench, guard tests in ``tests/test_figures.py``
+     - every guarded bench, guard tests in ``tests/test_figures.py``, and every guarded
+       bench of the clean-clone CI run at 4e8aa46 on both drawn blocks extracted
    * - R-17
      - minor
      - The locked mismatch row said "schematic" while it runs with the drawn core
@@ -413,10 +415,13 @@ covered there.
      - serious
      - Once the bias block is drawn, ``reference_kick_dead`` no longer reaches the
        simulation, and a deck with guesses on inner nets can read a dead start as a start.
-     - The start-up deck sets no guesses. The fault runs on the bias block's row
-       bias_startup on its schematic. The fifth step patches schematic and layout script
-       alike.
-     - fault ``reference_kick_dead`` in ``signoff/tsense_bias.toml``, fifth step
+     - The start-up deck sets no guesses. ``reference_kick_dead`` patches the schematic
+       and the layout script alike, so LVS still matches and the row bias_startup catches
+       it on the extracted block. ``emitter_finger_swapped`` is the bias block's layout
+       fault, and the core's two layout patches were made again on the shared helpers.
+     - faults ``reference_kick_dead`` (caught at 60.995 us) and
+       ``emitter_finger_swapped`` (caught by lvs) in ``signoff/tsense_bias.toml``, in the
+       clean-clone CI run at 4e8aa46
    * - R-20
      - serious
      - A settling time read as the last exit from a band around the record's end gives
@@ -424,7 +429,7 @@ covered there.
      - ``settle_us`` reads the whole record after the en edge, a failing value, unless
        the supply current over the last 5 us is at least 22 uA and the output holds its
        0.1 C band for the last 20 us of the record.
-     - startup bench, start-up tests in ``tests/test_figures.py``
+     - startup bench on the extracted block, start-up tests in ``tests/test_figures.py``
    * - R-21
      - serious
      - With en low the limiter's npn floated at leakage with the base near vdd, and with
@@ -436,14 +441,17 @@ covered there.
        transient from rest. The schematic's npn now keep the kit's self-heating, as the
        extraction will (the attempts record "En-low state of the limiter's npn").
      - ``make crossings``, model bench at every corner, 200 samples at seeds 1001 and
-       2002 on the extracted core
+       2002 on the extracted core, and again with both blocks drawn: ``make -j8
+       crossings`` at e277ef7, ``make model-parameters`` at de96418 and ``make
+       mismatch-spread`` at de96418 and 2919068, every sample's run within 44 s
    * - R-22
      - serious
      - CI would take 28 to 47 minutes with a third configuration, the drawn block and a
        trim row.
      - The start-up fault moved from the enable bench to the start-up deck. The trim
        search stays a make target (sixth step).
-     - CI wall time
+     - CI wall time, 1844 s (30.7 minutes) for the clean-clone CI run at 4e8aa46 with both
+       blocks drawn, and each bench's runs bounded in minutes
    * - R-23
      - serious
      - A trimmed sigma at one supply hides an error that every sample shares, and the
@@ -512,3 +520,39 @@ shields' bias branch.
        circuit as built. The model_agreement row fits its own parameters at the run's
        corner.
      - ``make model-test`` on the committed parameters, model bench
+
+Review of the bias block's repairs
+----------------------------------
+
+The tree with the repaired bias block (commit b55d1e7) was reviewed by reading it, by
+waveforms of the enable, limiter and start-up benches at every corner, by a clean-clone CI
+run and by runs outside CI at more crossings, supplies and codes and at a new mismatch
+seed. R-24 and R-25 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-24
+     - moderate
+     - Three quarters of the supply shift is the limiter's dropout, and its set point
+       spreads from 1.08 to 1.17 V over the corners, so a part trimmed at 1.2 V reads about
+       1 C off at 1.08 V and limiter_stability reads no loop at slow_cold.
+     - None while the bias block is drawn and the trim search is built. The datasheet
+       gives the set point at each corner and temperature. A set point that follows the
+       core's own need is a later change.
+     - supply bench, datasheet, and the sixth step's trim search record, not yet made
+   * - R-25
+     - moderate
+     - The margins of supply current, shutdown current, settling and mismatch had shrunk
+       to 10 to 25 %, and the drawn bias block adds capacitance to every bias net.
+     - The layout description gives these rows before and after the bias block's layout
+       key, and where each change comes from. The start-up sense nodes' wiring was cut
+       after it had slowed settling by 2.8 us (design notes, "Start-up slowed by the sense
+       nodes' wiring").
+     - the clean-clone CI run at 4e8aa46, ``make -j8 crossings`` at e277ef7

@@ -13,7 +13,7 @@ buses and the port labels. There is no router. ``make layout`` runs both scripts
 Block    Size (um)       Area
 ======== =============== ========
 core     214.0 x 436.8   93478 um2
-bias     294.4 x 343.8   101215 um2
+bias     294.4 x 343.8   101219 um2
 ======== =============== ========
 
 Core
@@ -114,7 +114,7 @@ Bias block
 Floor plan
 ~~~~~~~~~~
 
-From the top down the bias block holds the limiter's npn array, five PMOS rows, seven
+From the top down the bias block holds the limiter's npn array, four PMOS rows, seven
 NMOS rows and two rows of start-up pull-ups. Each of its 31 nets has one Metal3 bus in the
 channel on the left, and the rows use the core's tracks, ties and jogs. A strap ends just
 past the last finger on its net, where the core's straps run across the whole row. The two
@@ -154,7 +154,7 @@ pull-ups sit in the four lowest rows, because the pull-ups charge the sense node
      - the multiplier's sense, the reference's six sense fingers, the multiplier's kick,
        the reference's six kicks, the limiter's sink pair and the compensation capacitor
    * - clamps
-     - the enable inverter's NMOS, the resistor foot switch and nine clamps
+     - the enable inverter's NMOS, the resistor foot switch and nine pull-downs
    * - pull-ups, two rows
      - one 0.15/100 um finger a row
 
@@ -169,9 +169,9 @@ Limiter npn array
 ~~~~~~~~~~~~~~~~~
 
 The 40 npn13G2 units stand in an 8 x 5 array at the core's pitch of 6.0 x 6.5 um, inside a
-ring of 30 dummies whose terminals are on vss. The middle row holds the 8 sense units. The
-rows above and below it hold the 32 diode units, in 2 x 2 blocks with one sense unit
-beside each block, so both groups share the array's centroid. Every diode unit joins its
+ring of 30 dummies whose terminals are on vss. The middle row holds the 8 sense units.
+The two rows above it and the two below hold the 32 diode units in eight 2 x 2 blocks,
+each beside two sense units, so both groups share the array's centroid. Every diode unit joins its
 collector to its base in Metal1 and has its Via1 under the ``limit_base`` strap over the
 bases. A sense unit has its collector under the ``limit_mirror`` strap and its base under
 the ``limit_base`` strap. The emitters rise to Metal3 columns that end on a vss strap
@@ -205,45 +205,106 @@ next to its bus.
 Checks
 ------
 
-``signoff run signoff/tsense_core.toml`` runs the kit's KLayout deck with its extra
-rules, which hold LU.b (every N+ area within 20 um of a substrate tie) and the wide-line
+``signoff run`` runs the kit's KLayout deck with its extra rules on both blocks, in
+``signoff/tsense_core.toml`` for the core and in ``signoff/tsense_bias.toml`` for both.
+The deck holds LU.b (every N+ area within 20 um of a substrate tie) and the wide-line
 spacing rules.
 
 The specification also asks for a script of the project's own that measures LU.b and the
-wide-line spacing. That requirement is not met. The sign-off's DRC already runs both rules
-from the kit's deck, and the project writes no second check of what the sign-off checks.
-The tie distances given under MOS rows were measured once on the GDS while drawing, and no
-committed script repeats that measurement. LVS merges parallel
-devices and drops shorted dummies. The extracted netlist in
-``build/extracted/tsense_core.spice`` keeps each of the 676 npn13G2 units, 100 of them
-dummies, and each of the 166 MOS fingers as its own instance. The planted fault
-``npn_position_swapped`` straps the one-unit instance at column 2, row 2 to ``ibe8``, and
-LVS reports 63 one-unit emitters against 64.
+wide-line spacing. That requirement is not met, and it stands in the pending list. The
+sign-off's DRC already runs both rules from the kit's deck, and the project writes no
+second check of what the sign-off checks. The core's tie distances given under MOS rows
+were measured once on the GDS while drawing, and no committed script repeats that
+measurement.
 
-Results of ``signoff run signoff/tsense_core.toml`` on this layout as ``.ci/run`` ran it
-on a clean clone, which ended in SIGNOFF PASS.
+LVS merges parallel devices and drops shorted dummies. The extracted netlists in
+``build/extracted/`` keep every finger and unit as its own instance, with no ``m``. The
+core's holds each of its 676 npn13G2 units, 100 of them dummies, and each of its 166 MOS
+fingers. The bias block's holds its 70 npn13G2 units, 30 of them dummies, and its 239 MOS
+fingers, 221 as the schematic's ``ng`` counts them and 18 dummies, with the limiter
+resistor's seven segments and the capacitor. The planted fault ``npn_position_swapped``
+straps the one-unit instance at column 2, row 2 of the core to ``ibe8``, and LVS reports
+63 one-unit emitters against 64. ``emitter_finger_swapped`` gives the bias block's
+emitter output row ABBB in its last group, and LVS reports ``xibe1`` at 62.5 um and
+``xibe8`` at 87.5 um against 75 um each.
+
+Results of ``signoff run`` on these layouts in the clean-clone CI run at 4e8aa46,
+where all three configurations ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Result
+     - Core
+     - Bias block
    * - drc
+     - no violation
      - no violation
    * - lvs
      - 608 devices and 12 ports match
+     - 93 devices and 7 ports match
    * - area
      - 93478 um2
+     - 101219 um2
    * - wiring capacitance
-     - 4991 fF in all, and counting coupling 1.89 pF on ``ibe1``, 1.93 pF on ``ibe8``,
-       1.07 pF on ``emitter`` and 0.20 to 0.21 pF on ``tail``, ``outp`` and ``outn``, summed
-       from ``signoff extract signoff/tsense_core.toml``
-   * - core_gain, limit 3 %
-     - -1.60 % at slow_cold and 70 C to +1.80 % at fast_hot and 0 C
-   * - npn_position_swapped
-     - caught by lvs
+     - 4991 fF
+     - 3417 fF
+   * - row on the block
+     - core_gain -1.29 % at slow_cold and 70 C to +1.41 % at fast_hot and 0 C
+     - bias_startup 16.9 us at slow_cold and 70 C
+   * - planted faults
+     - ``npn_position_swapped`` caught by lvs, ``trim_finger_swapped`` caught by
+       core_gain at -6.85 %
+     - ``emitter_finger_swapped`` caught by lvs, ``reference_kick_dead`` caught by
+       bias_startup at 60.995 us
 
-The wiring capacitance of the npn nodes is about twenty times the wire estimates that
-the schematic carried (60 fF and 100 fF). ``ibe1``, with 64 units, carries about as much
-as ``ibe8`` with 512, so most of it lies on the straps that the two share in length and
-not on the units.
+The wiring capacitance of the core's npn nodes is about twenty times the wire estimates
+that its schematic once carried (60 fF and 100 fF), counting coupling 1.89 pF on
+``ibe1`` and 1.93 pF on ``ibe8`` (``signoff extract``). ``ibe1``, with 64 units, carries
+about as much as ``ibe8`` with 512, so most of it lies on the straps that the two share in
+length and not on the units. In the bias block the gate lines of the interdigitated rows
+carry the most, 883 fF on ``ptat_gate`` and 493 fF on each of ``cascode_gate`` and
+``multiplier_gate_p``, and the start-up sense nodes 32 and 54 fF.
+
+Rows before and after the bias block was drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first column is the clean-clone CI run at 8dc0210, with the bias block on its
+schematic and wire estimates, the second the CI run at 4e8aa46 with both blocks
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, worst case
+     - Bias schematic
+     - Bias drawn
+     - Change from
+   * - settling
+     - 15.4 us, slow_cold, 70 C
+     - 16.8 us, slow_cold, 70 C
+     - wiring on the bias nodes, the start-up sense nodes most (design notes, "Start-up
+       slowed by the sense nodes' wiring")
+   * - bias_startup
+     - 15.4 us, slow_cold, 70 C
+     - 16.9 us, slow_cold, 70 C
+     - the same wiring
+   * - supply_current
+     - 36.0 uA
+     - 36.0 uA
+     - no change
+   * - shutdown_current
+     - 82.6 nA, fast_hot, 70 C
+     - 81.1 nA, fast_hot, 70 C
+     - the drawn fingers' junction areas in place of those that the kit's model
+       estimates for the schematic
+   * - mismatch, 30 seeds
+     - 2.25 C
+     - 2.47 C
+     - the seeds draw afresh on the new netlist, and 400 samples at two other seeds give
+       2.15 C against 2.21 C before
+   * - limiter_stability
+     - 0.32 %, fast_hot, 70 C
+     - 1.62 %, fast_hot, 37 C
+     - 74 fF of wiring on the limiter's mirror node and 68 fF on its drive node, which the
+       schematic did not estimate

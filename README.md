@@ -26,7 +26,7 @@ pair's inversion level, and with it the gain, holds over temperature and process
 ```
 
 The datasheet is `doc/datasheet.rst`. Design details are in `doc/design.rst`, the review
-of the plan in `doc/design_review.rst`, the drawn core in `doc/layout.rst`, and the
+of the plan in `doc/design_review.rst`, the drawn blocks in `doc/layout.rst`, and the
 failures met while designing in `doc/design_notes.rst`. `model/tsense.sv` is the
 real-number SystemVerilog model, whose parameters the model bench fits from block runs.
 
@@ -43,45 +43,51 @@ real-number SystemVerilog model, whose parameters the model bench fits from bloc
 ## Results
 
 Figures from `signoff run` on `signoff/tsense.toml`, `signoff/tsense_bias.toml` and
-`signoff/tsense_core.toml` in a `.ci/run` on a clean clone at commit 8dc0210, with the
-core simulated from its extracted layout (wiring capacitance only) and the bias block
-from its schematic with estimated wire loads, before trim at code 1000. The worst case is
-taken over the corners that each row names, at 0, 37 and 70 C where the row sweeps
-temperature. `signoff/tsense.toml` and `signoff/tsense_core.toml` end in SIGNOFF PASS, and
-`signoff/tsense_bias.toml` in SIGNOFF OPEN, with its one row pending until the bias block
-is drawn.
+`signoff/tsense_core.toml` in a `.ci/run` on a clean clone at commit 4e8aa46, with both
+blocks simulated from their extracted layouts (wiring capacitance only), before trim at
+code 1000. The worst case is taken over the corners that each row names, at 0, 37 and
+70 C where the row sweeps temperature. All three configurations end in SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, temperature error at typical | at most 5 C | 2.13 C | typical, 70 C | met |
-| function, temperature error at every corner | at most 15 C | 5.69 C | fast_hot, 70 C | met |
+| function_typical, temperature error at typical | at most 5 C | 2.12 C | typical, 70 C | met |
+| function, temperature error at every corner | at most 15 C | 5.70 C | fast_hot, 70 C | met |
 | nonlinearity, 0 to 70 C | at most 0.5 C | 0.160 C | fast_hot | met |
 | gain against the typical 37 C value | within 3 % | +1.41 % | fast_hot, 0 C | met |
-| gain_reference | within 0.3 % | +0.021 % | typical, 37 C | met |
-| supply_shift, 1.08 to 1.32 V at 37 C | at most 4 C | 1.75 C | fast_hot | met |
-| mismatch sigma, 30 fixed seeds | at most 3 C | 2.25 C | typical | met |
-| settling after enable | at most 20 us | 15.4 us | slow_cold, 70 C | met |
+| gain_reference | within 0.3 % | +0.024 % | typical, 37 C | met |
+| supply_shift, 1.08 to 1.32 V at 37 C | at most 4 C | 1.76 C | fast_hot | met |
+| mismatch sigma, 30 fixed seeds | at most 3 C | 2.47 C | typical | met |
+| settling after enable | at most 20 us | 16.8 us | slow_cold, 70 C | met |
 | supply_current at 1.2 V and 37 C | at most 40 uA | 36.0 uA | typical | met |
-| model_agreement, model against the extracted core, 0 to 70 C | at most 0.2 C | 0.0032 C | typical | met |
-| model_supply_agreement, over the supply and the trim codes | at most 0.2 C | 0.083 C | typical | met |
+| model_agreement, model against the extracted blocks, 0 to 70 C | at most 0.2 C | 0.0032 C | typical | met |
+| model_supply_agreement, over the supply and the trim codes | at most 0.2 C | 0.089 C | typical | met |
 | noise, 1 Hz to 1 kHz (stretch) | at most 0.05 C rms | 0.020 C rms | typical | met |
-| lone_npn_spread, one npn13G2 at 3 uA (stretch) | at least 1 mV | 2.64 mV | typical, 30 seeds | shown |
-| limiter_stability, ringing after a load step | at most 25 % | 0.32 % | fast_hot, 70 C | met |
-| shutdown_current with en low (the project's row) | at most 100 nA | 82.6 nA | fast_hot, 70 C | met |
+| lone_npn_spread, one npn13G2 at 3 uA (stretch) | at least 1 mV | 2.53 mV | typical, 30 seeds | shown |
+| limiter_stability, ringing after a load step | at most 25 % | 1.62 % | fast_hot, 37 C | met |
+| shutdown_current with en low (the project's row) | at most 100 nA | 81.1 nA | fast_hot, 70 C | met |
 | core_gain, the drawn core alone | within 3 % | +1.41 % | fast_hot, 0 C | met |
-| bias_startup, settling after en with the supply up | at most 20 us | 15.4 us | slow_cold, 70 C | met on the schematic, pending until the bias block is drawn |
+| bias_startup, settling after en with the supply up | at most 20 us | 16.9 us | slow_cold, 70 C | met |
 
 The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %. The mismatch row's
-seeds draw afresh on the extracted netlist, whose MOS fingers are separate devices. 200
-samples at each of seeds 1001 and 2002 on the extracted core give 2.120 and 2.298 C (at
-commit 4a384d5, recorded in `doc/design.rst`), so the row holds with margin beside its
-2.25 C. The lone npn13G2 instance shows the kit's own spread per instance beside the
-mismatch row. The planted fault `reference_kick_dead` is caught by the bias block's
-start-up row (60.995 us), `trim_bus_reversed` by the model's agreement (20.8 C), and in the
-drawn core's own configuration `trim_finger_swapped` by the core_gain row (-6.85 %) and
-`npn_position_swapped` by LVS. The drawn core passes DRC and LVS and measures 214.0 x
-436.8 um. That `.ci/run` took 1226 s (20 minutes) on this machine's 8 cores, of which
-the macro's rows took 712 s and its model fault 252 s.
+seeds draw afresh on the extracted netlists, whose MOS fingers are separate devices. 200
+samples at each of seeds 1001 and 2002 on both extracted blocks give 2.106 and 2.196 C
+(`make mismatch-spread` at commits de96418 and 2919068, recorded in `doc/design.rst`), so
+the row holds with margin beside its 2.47 C. The lone npn13G2 instance shows the kit's own
+spread per instance beside the mismatch row.
+
+The planted fault `reference_kick_dead`, which patches the bias block's schematic and
+layout script alike, is caught by the start-up row on the extracted block (60.995 us),
+`trim_bus_reversed` by the model's agreement (20.8 C), `emitter_finger_swapped` in the
+bias block's layout by LVS, and in the core's own configuration `trim_finger_swapped` by
+the core_gain row (-6.85 %) and `npn_position_swapped` by LVS. Both drawn blocks pass DRC
+and LVS. The core measures 214.0 x 436.8 um (93478 um2) and the bias block 294.4 x
+343.8 um (101219 um2).
+
+That `.ci/run` took 1844 s (30.7 minutes) on this machine's 8 cores. The macro's rows took
+1009 s, its model fault 470 s, and the configurations of the bias block and the core about
+3 and 4 minutes. The pending list holds two items of the project's own: the rule script
+below, and the supply sweep at ff, 70 C with the passives at bcs, which finds no operating
+point within its bound at a crossing that the supply row does not run.
 
 ## Use
 
@@ -92,7 +98,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 
 ```sh
 make        # enable, sense and gain benches at the typical corner
-make test   # figure and model tests, the model's Icarus bench, the core's layout, then signoff run on every configuration in signoff/
+make test   # figure and model tests, the model's Icarus bench, both blocks' layouts, then signoff run on every configuration in signoff/
 ```
 
 Other targets run outside CI. The records in `doc/records/` give each one's command,
@@ -101,10 +107,10 @@ commit and result, and `doc/design.rst` gives the others':
 | Target | Runs |
 |---|---|
 | `make headroom` | saturation margins at slow and fast, 0 and 70 C, trim 0000, 1000 and 1111, schematic |
-| `make mismatch-spread` | 200 mismatch samples at each of seeds 1001 and 2002, schematic |
+| `make mismatch-spread` | 200 mismatch samples at each of seeds 1001 and 2002, both blocks extracted |
 | `make mismatch-budget` | 200 mismatch samples at seed 3003 with one device group drawing mismatch at a time, in copies under build/, written to `doc/records/mismatch_budget.txt` |
 | `make -j 3 crossings` | the short benches and the enable bench at the 16 crossings of process, supply, temperature and passives |
-| `make layout-plot` | the layout picture in `doc/img/` |
+| `make layout-plot` | the pictures of both layouts in `doc/img/` |
 | `make noise-spectrum` | output noise density from 0.1 Hz to 100 kHz and its integral from 1 Hz to 1 kHz at the typical corner, drawn core, written to `doc/records/noise_spectrum.txt` |
 | `make -j 3 model-parameters` | the model bench at each corner, whose parameters go to build/model/parameters/ and, for typical, to `model/typical/` |
 | `make linearity` | the model's output and nonlinearity from 0 to 70 C in 0.5 C steps at every trim code and corner, written to `doc/records/linearity.txt` |
@@ -115,6 +121,6 @@ commit and result, and `doc/design.rst` gives the others':
 Verilog (`iverilog -g2012`), which `.ci/run` installs where it is missing.
 
 The specification asks for a script of the project's own that measures the latch-up tie
-distance (LU.b) and the wide-line spacing of the drawn core. That requirement is not met.
-The sign-off's DRC runs both rules from the kit's deck, and the project writes no second
-check of what the sign-off checks.
+distance (LU.b) and the wide-line spacing of the drawn blocks. That requirement is not
+met, and it stands in the pending list. The sign-off's DRC runs both rules from the kit's
+deck, and the project writes no second check of what the sign-off checks.
