@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +53,10 @@ STARTUP_VOLTAGE_BAND = 1e-3
 EN_LEVEL = 0.5
 STARTUP_SETTLED_SHARE = 0.8
 SIMULATION_TIMEOUT = 900
+# Independent runs go at once, each ngspice on one thread. The whole-macro runs take a pool
+# of their own, so that the block runs behind the fit never queue behind them.
+BLOCK_WORKERS = 3
+CIRCUIT_WORKERS = 2
 # The model's outputs settle into 2 pF with about 70 ns, and a 10 C step of 3.7 mV read after
 # 500 ns still lagged by 0.0075 C, so every temperature of the model's sweep waits 2 us.
 MODEL_SETTLE_NS = 2000
@@ -304,8 +309,8 @@ CORE_STEPS = {
 }
 
 
-def characterise(folder, header, netlist, vdd):
-    """Every block run, in order, and the fitted parameters."""
+def characterise(folder, header, netlist, vdd, pool):
+    """Every block run, those that share their inputs at once on pool, and the fitted parameters."""
     temperature = BLOCK_TEMPERATURES
     guess = {name: np.full(len(temperature), level) for name, level in GUESS_HOLD.items()}
     guess_load = np.full(len(temperature), GUESS_LOAD_PER_TAIL)
@@ -315,21 +320,25 @@ def characterise(folder, header, netlist, vdd):
     held = {name: point[f"{name}_voltage"] for name in ("ibe1", "ibe8", "itail")}
     load_per_tail = point["load_gate_current"] / first["itail"]
 
+    # Leakage of both blocks sets the outputs with en low, so they come from the whole macro.
+    disabled = pool.submit(simulate, MODEL / "disabled.sp", folder / "disabled", header, netlist, {}, "disabled.dat")
+    start = pool.submit(simulate, MODEL / "startup.sp", folder / "startup", header, netlist,
+                        {"hold.inc": hold_include(temperature, held, load_per_tail)}, "startup.dat")
+
     # the corner's own supply is among the bias runs, so that the core runs take their inputs from it
     supplies = sorted({round(supply, 6) for supply in SUPPLIES + (vdd,)})
-    supply_runs = {supply: bias_block(folder / f"bias_{supply:g}V", header, netlist, held, load_per_tail, supply - vdd)
+    supply_runs = {supply: pool.submit(bias_block, folder / f"bias_{supply:g}V", header, netlist, held,
+                                       load_per_tail, supply - vdd)
                    for supply in supplies}
+    supply_runs = {supply: run.result() for supply, run in supply_runs.items()}
     bias = supply_runs[round(vdd, 6)]
 
-    core = {name: core_block(folder / f"core_{name}", header, netlist, bias, bias["load_gate"], **steps)
+    core = {name: pool.submit(core_block, folder / f"core_{name}", header, netlist, bias, bias["load_gate"], **steps)
             for name, steps in CORE_STEPS.items()}
-    # Leakage of both blocks sets the outputs with en low, so they come from the whole macro.
-    disabled = simulate(MODEL / "disabled.sp", folder / "disabled", header, netlist, {}, "disabled.dat")
+    core = {name: run.result() for name, run in core.items()}
+    disabled = disabled.result()
     check_grid(disabled.scale, temperature, "disabled.dat")
-
-    start = simulate(MODEL / "startup.sp", folder / "startup", header, netlist,
-                     {"hold.inc": hold_include(temperature, held, load_per_tail)}, "startup.dat")
-    return fit(temperature, vdd, supply_runs, core, disabled, start)
+    return fit(temperature, vdd, supply_runs, core, disabled, start.result())
 
 
 def fit(temperature, vdd, supply_runs, core, disabled, start):
@@ -471,17 +480,26 @@ def agreement_lines(temperature, model, transistors, slope):
     return lines
 
 
-def supply_case(folder, header, netlist, supply, code, slope):
+def whole_circuit(folder, header, netlist, supply, code, temperatures=None):
+    """outp - outn of the whole macro over temperature at one supply and trim code."""
+    circuit = simulate(MODEL / "circuit.sp", folder, header, netlist, {"case.inc": case_include(supply, code)},
+                       "circuit.dat", temperatures)
+    check_grid(circuit.scale, CIRCUIT_TEMPERATURES if temperatures is None else temperatures,
+               f"{folder.name}/circuit.dat")
+    check_started(circuit)
+    return circuit["outp"] - circuit["outn"]
+
+
+def case_folder(folder, supply, code):
+    return folder / f"case_{supply:g}V_code{code}"
+
+
+def supply_case(folder, supply, code, transistors, slope):
     """Largest difference in C between the model and the whole macro at one supply and trim code."""
-    case = folder / f"case_{supply:g}V_code{code}"
+    case = case_folder(folder, supply, code)
     temperature = CASE_TEMPERATURES
     step = temperature[1] - temperature[0]
     model = read_sweep(run_model(folder, supply, step, (f"+code={code}",), case / "sweep.log"), temperature, code)
-    circuit = simulate(MODEL / "circuit.sp", case, header, netlist, {"case.inc": case_include(supply, code)},
-                       "circuit.dat", temperature)
-    check_grid(circuit.scale, temperature, f"{case.name}/circuit.dat")
-    check_started(circuit)
-    transistors = circuit["outp"] - circuit["outn"]
     (case / "agreement.txt").write_text("\n".join(agreement_lines(temperature, model, transistors, slope)) + "\n")
     return error_c(model, transistors, slope)
 
@@ -520,21 +538,24 @@ def main(environ):
     try:
         folder, header, netlist, vdd = environment(environ)
         slope = read_constants()["slope"]
-        parameters = characterise(folder, header, netlist, vdd)
-        source = f"the block runs of bench model at corner {environ['SIGNOFF_CORNER']}"
-        (folder / "tsense_parameters.svh").write_text(parameter_file(parameters, source))
-        model = read_sweep(run_model(folder, vdd, 1.0), CIRCUIT_TEMPERATURES, NOMINAL_CODE)
+        with ThreadPoolExecutor(BLOCK_WORKERS) as blocks, ThreadPoolExecutor(CIRCUIT_WORKERS) as circuits:
+            # the whole macro needs no parameters, so its runs start first
+            nominal = circuits.submit(whole_circuit, folder / "circuit", header, netlist, vdd, NOMINAL_CODE)
+            cases = [circuits.submit(whole_circuit, case_folder(folder, supply, code), header, netlist, supply, code,
+                                     CASE_TEMPERATURES)
+                     for supply, code in SUPPLY_CASES]
+            parameters = characterise(folder, header, netlist, vdd, blocks)
+            source = f"the block runs of bench model at corner {environ['SIGNOFF_CORNER']}"
+            (folder / "tsense_parameters.svh").write_text(parameter_file(parameters, source))
+            model = read_sweep(run_model(folder, vdd, 1.0), CIRCUIT_TEMPERATURES, NOMINAL_CODE)
 
-        circuit = simulate(MODEL / "circuit.sp", folder / "circuit", header, netlist,
-                           {"case.inc": case_include(vdd, NOMINAL_CODE)}, "circuit.dat")
-        check_grid(circuit.scale, CIRCUIT_TEMPERATURES, "circuit.dat")
-        check_started(circuit)
-        transistors = circuit["outp"] - circuit["outn"]
-        lines = agreement_lines(CIRCUIT_TEMPERATURES, model, transistors, slope)
-        (folder / "agreement.txt").write_text("\n".join(lines) + "\n")
-        result = error_c(model, transistors, slope)
+            transistors = nominal.result()
+            lines = agreement_lines(CIRCUIT_TEMPERATURES, model, transistors, slope)
+            (folder / "agreement.txt").write_text("\n".join(lines) + "\n")
+            result = error_c(model, transistors, slope)
 
-        supply_errors = [supply_case(folder, header, netlist, supply, code, slope) for supply, code in SUPPLY_CASES]
+            supply_errors = [supply_case(folder, supply, code, case.result(), slope)
+                             for (supply, code), case in zip(SUPPLY_CASES, cases)]
         lines = ["supply_v code error_c"]
         lines += [f"{supply:g} {code:d} {error:.4f}" for (supply, code), error in zip(SUPPLY_CASES, supply_errors)]
         (folder / "supply_agreement.txt").write_text("\n".join(lines) + "\n")

@@ -485,7 +485,9 @@ def fake_case(monkeypatch, tmp_path, names, columns):
     monkeypatch.setattr(characterise, "run_model", lambda *arguments: "")
     monkeypatch.setattr(characterise, "read_sweep", lambda *arguments: SLOPE * (temperature + 273.15))
     monkeypatch.setattr(characterise, "simulate", simulate)
-    return characterise.supply_case(tmp_path, "header", "cells", 1.2, 0, SLOPE)
+    transistors = characterise.whole_circuit(characterise.case_folder(tmp_path, 1.2, 0), "header", "cells", 1.2, 0,
+                                             temperature)
+    return characterise.supply_case(tmp_path, 1.2, 0, transistors, SLOPE)
 
 
 def case_columns(load_drop, supply_current=35e-6):
