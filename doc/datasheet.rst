@@ -14,7 +14,7 @@ the design description, the drawn blocks in the layout description.
 
 Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``,
 ``signoff/tsense_bias.toml`` and ``signoff/tsense_core.toml`` in a ``.ci/run`` on a clean
-clone at commit 4e8aa46 (spec/table.md and spec/values.csv of each configuration's folder
+clone at commit 8b84295 (spec/table.md and spec/values.csv of each configuration's folder
 under build/signoff), before trim at code 1000. In those runs both blocks are simulated
 from their extracted layouts with wiring capacitance.
 

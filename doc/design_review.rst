@@ -395,7 +395,7 @@ covered there.
        22 uA, which separates the references' zero-current state (6.5 to 17.4 uA) from a
        running macro (28.4 to 45.5 uA). R3-1 adds a guard on the tail itself.
      - every guarded bench, guard tests in ``tests/test_figures.py``, and every guarded
-       bench of the clean-clone CI run at 4e8aa46 on both drawn blocks extracted
+       bench of the clean-clone CI run at 8b84295 on both drawn blocks extracted
    * - R-17
      - minor
      - The locked mismatch row said "schematic" while it runs with the drawn core
@@ -421,7 +421,7 @@ covered there.
        fault, and the core's two layout patches were made again on the shared helpers.
      - faults ``reference_kick_dead`` (caught at 60.995 us) and
        ``emitter_finger_swapped`` (caught by lvs) in ``signoff/tsense_bias.toml``, in the
-       clean-clone CI run at 4e8aa46
+       clean-clone CI run at 8b84295
    * - R-20
      - serious
      - A settling time read as the last exit from a band around the record's end gives
@@ -450,8 +450,9 @@ covered there.
        trim row.
      - The start-up fault moved from the enable bench to the start-up deck. The trim
        search stays a make target (sixth step).
-     - CI wall time, 1844 s (30.7 minutes) for the clean-clone CI run at 4e8aa46 with both
-       blocks drawn, and each bench's runs bounded in minutes
+     - CI wall time, 1677 s (28.0 minutes) for the clean-clone CI run at 8b84295 with both
+       blocks drawn, the model bench's independent runs at once, and each bench's runs
+       bounded in minutes
    * - R-23
      - serious
      - A trimmed sigma at one supply hides an error that every sample shares, and the
@@ -555,4 +556,4 @@ seed. R-24 and R-25 come from that review.
        key, and where each change comes from. The start-up sense nodes' wiring was cut
        after it had slowed settling by 2.8 us (design notes, "Start-up slowed by the sense
        nodes' wiring").
-     - the clean-clone CI run at 4e8aa46, ``make -j8 crossings`` at e277ef7
+     - the clean-clone CI run at 8b84295, ``make -j8 crossings`` at e277ef7

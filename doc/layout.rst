@@ -228,7 +228,7 @@ straps the one-unit instance at column 2, row 2 of the core to ``ibe8``, and LVS
 emitter output row ABBB in its last group, and LVS reports ``xibe1`` at 62.5 um and
 ``xibe8`` at 87.5 um against 75 um each.
 
-Results of ``signoff run`` on these layouts in the clean-clone CI run at 4e8aa46,
+Results of ``signoff run`` on these layouts in the clean-clone CI run at 8b84295,
 where all three configurations ended in SIGNOFF PASS.
 
 .. list-table::
@@ -270,7 +270,7 @@ Rows before and after the bias block was drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first column is the clean-clone CI run at 8dc0210, with the bias block on its
-schematic and wire estimates, the second the CI run at 4e8aa46 with both blocks
+schematic and wire estimates, the second the CI run at 8b84295 with both blocks
 extracted.
 
 .. list-table::

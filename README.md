@@ -43,7 +43,7 @@ real-number SystemVerilog model, whose parameters the model bench fits from bloc
 ## Results
 
 Figures from `signoff run` on `signoff/tsense.toml`, `signoff/tsense_bias.toml` and
-`signoff/tsense_core.toml` in a `.ci/run` on a clean clone at commit 4e8aa46, with both
+`signoff/tsense_core.toml` in a `.ci/run` on a clean clone at commit 8b84295, with both
 blocks simulated from their extracted layouts (wiring capacitance only), before trim at
 code 1000. The worst case is taken over the corners that each row names, at 0, 37 and
 70 C where the row sweeps temperature. All three configurations end in SIGNOFF PASS.
@@ -83,9 +83,10 @@ the core_gain row (-6.85 %) and `npn_position_swapped` by LVS. Both drawn blocks
 and LVS. The core measures 214.0 x 436.8 um (93478 um2) and the bias block 294.4 x
 343.8 um (101219 um2).
 
-That `.ci/run` took 1844 s (30.7 minutes) on this machine's 8 cores. The macro's rows took
-1009 s, its model fault 470 s, and the configurations of the bias block and the core about
-3 and 4 minutes. The pending list holds two items of the project's own: the rule script
+That `.ci/run` took 1677 s (28.0 minutes) on this machine's 8 cores. The macro's rows took
+1146 s, its model fault 173 s, and the configurations of the bias block and the core about
+3 and 4 minutes. An earlier run at 4e8aa46, whose model bench ran its block runs one at a
+time, gave the same figures in 1844 s, 470 s of it in the model fault. The pending list holds two items of the project's own: the rule script
 below, and the supply sweep at ff, 70 C with the passives at bcs, which finds no operating
 point within its bound at a crossing that the supply row does not run.
 
