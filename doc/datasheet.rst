@@ -130,7 +130,7 @@ Start-up, settling and current
 
 After ``en`` rises the reference and the beta multiplier start, and the output settles
 to within 0.1 C of its final value in 11.1 to 16.8 us over the corners. During start-up
-outp - outn swings to about -200 mV for 1 us before it rises, as the start-up plot shows,
+outp - outn swings to about -240 mV for 1 us before it rises, as the start-up plot shows,
 so the ADC should sample after the settling time.
 
 =========== ====================== ====================== ============================
