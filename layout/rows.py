@@ -14,7 +14,7 @@ with open("/tmp/sg13g2_pycell_lib.lock", "w") as lock:
     import sg13g2_pycell_lib  # noqa: E402,F401
 
 BUILD = Path(__file__).resolve().parent.parent / "build/gds"
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
           "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
           "NWell": (31, 0), "label": (10, 25)}
@@ -231,10 +231,10 @@ class Block:
         cell = self.pcell(e["kind"], w=f"{e['w']}u", l=f"{e['l']}u", ng=1)
         # channel length vertical
         self.place(cell, x, zone_y, db.DTrans.M45)
+        # gate contacts on a poly strip beside the channel
         strip_left = x + w if e["w"] >= CONTACT_HEAD else x + CONTACT_HEAD + 0.07
+        self.box("GatPoly", strip_left, zone_y + 0.34, x + w + 0.62, zone_y + span - 0.34)
         if e["l"] >= 0.3:
-            # gate contacts on a poly strip beside the channel
-            self.box("GatPoly", strip_left, zone_y + 0.34, x + w + 0.62, zone_y + span - 0.34)
             contacts = max(1, int((span - 0.68 - 0.3) / 1.0))
             step = (span - 0.68) / contacts
             for k in range(contacts):
@@ -243,7 +243,6 @@ class Block:
         else:
             # A short gate takes its contact on a pad clear of the source and drain heads.
             middle = zone_y + span / 2
-            self.box("GatPoly", strip_left, zone_y + 0.34, x + w + 0.62, zone_y + span - 0.34)
             self.box("GatPoly", x + w + 0.2, middle - 0.15, x + w + 0.62, middle + 0.15)
             self.via("Cont", x + w + 0.41, middle, 0.16)
             metal_top = middle + 0.13
@@ -253,13 +252,11 @@ class Block:
         jog(centre, zone_y + 0.23, bottom_y)
         jog(centre, zone_y + span - 0.23, top_y)
 
-    def stack(self, x, y, top="Metal5"):
-        """Vias from Metal1 up to the given metal at one point, with pads between."""
+    def stack(self, x, y):
+        """Vias from Metal1 up to Metal5 at one point, with pads between."""
         for via_name, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
             self.via(via_name, x, y)
             self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-            if metal == top:
-                return
 
     def mim(self, e, x, zone_y, jog, bottom_y, top_y):
         size = e["size"]
