@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RECORD_COMMIT = $(shell commit=$$(git rev-parse --short HEAD) && \
 	{ git diff --quiet HEAD -- . ':!doc/records' || commit="$$commit with uncommitted changes"; } && echo "$$commit")
 
-.PHONY: all typical test unit model-test layout layout-plot plots signoff headroom mismatch-spread mismatch-budget crossings noise-spectrum model-parameters linearity trimmed clean
+.PHONY: all typical test unit model-test layout layout-plot plots signoff headroom mismatch-spread mismatch-budget crossings noise-spectrum model-parameters linearity trimmed trim-search trim-record clean
 
 all: typical
 
@@ -140,10 +140,34 @@ linearity: $(MODEL_PARAMETERS)
 	python3 model/records.py linearity --command "make linearity" --commit "$(RECORD_COMMIT)" \
 		--out build/model/linearity doc/records/linearity.txt $^
 
-trimmed: build/model/parameters/typical/tsense_parameters.svh $(BUDGET_RECORD)
+# the offsets are sized at the first parameter file's corner, typical
+trimmed: $(MODEL_PARAMETERS) $(BUDGET_RECORD)
 	@mkdir -p doc/records
 	python3 model/records.py trimmed --command "make trimmed" --commit "$(RECORD_COMMIT)" --jobs $(JOBS) \
-		--budget $(BUDGET_RECORD) --out build/model/trimmed doc/records/trimmed.txt $<
+		--budget $(BUDGET_RECORD) --out build/model/trimmed doc/records/trimmed.txt $(MODEL_PARAMETERS)
+
+# One mismatch sample a run of bench trim, at one seed, with the processes of three corners.
+# Each run's wall time and exit go in build/trim/runs.txt, and the record is written from the
+# run folders even where samples failed, which then fails the recipe.
+TRIM_SEED := 4004
+TRIM_RUNS := typical:100 slow_cold:30 fast_hot:30
+TRIM_RECORD := doc/records/trim_search.txt
+
+trim-search: | layout
+	@rm -rf build/trim && mkdir -p build/trim doc/records
+	@echo "$(RECORD_COMMIT)" > build/trim/commit.txt
+	@for run in $(TRIM_RUNS); do \
+		corner=$${run%%:*}; samples=$${run#*:}; start=$$(date +%s); \
+		signoff sim signoff/tsense.toml trim --corner $$corner --samples $$samples --seed $(TRIM_SEED) \
+			-j $(JOBS) --out build/trim/$$corner > build/trim/$$corner.log 2>&1; \
+		status=$$?; \
+		echo "$$corner $$samples $(TRIM_SEED) $(JOBS) $$(( $$(date +%s) - start )) $$status" >> build/trim/runs.txt; \
+		tail -3 build/trim/$$corner.log; \
+	done
+	@$(MAKE) --no-print-directory trim-record
+
+trim-record:
+	python3 benches/trim.py record "$$(cat build/trim/commit.txt)" $(TRIM_RECORD) build/trim
 
 # The record names the commit that the run started from, and a failed run writes its
 # failure into the record before the recipe fails.

@@ -73,7 +73,7 @@ def spice_number(text):
     return float(mantissa) * SUFFIXES.get((suffix or "").lower(), 1.0)
 
 
-def read_constants(path=CONSTANTS):
+def read_constants(path=CONSTANTS, names=CONSTANT_NAMES):
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"constants file {path} is missing")
@@ -86,7 +86,7 @@ def read_constants(path=CONSTANTS):
         body = re.split(r";|\s\$", words[1])[0]
         for name, value in PARAM.findall(body):
             name = name.lower()
-            if name not in CONSTANT_NAMES:
+            if name not in names:
                 continue
             if name in found:
                 raise FigureError(f"{path.name} sets {name} twice")
@@ -94,7 +94,7 @@ def read_constants(path=CONSTANTS):
                 found[name] = spice_number(value)
             except FigureError as error:
                 raise FigureError(f"{path.name}: {name}: {error}") from None
-    missing = [name for name in CONSTANT_NAMES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise FigureError(f"{path.name} does not set {', '.join(missing)}")
     return found

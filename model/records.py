@@ -6,13 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from characterise import NOMINAL_CODE, ModelError, compile_model, read_constants, sweep_lines
+from characterise import NOMINAL_CODE, ROOT, ModelError, compile_model, read_constants, sweep_lines
+
+sys.path.insert(0, str(ROOT / "benches"))
+import trim  # noqa: E402
 
 LINEARITY_TEMPERATURES = np.arange(0.0, 70.25, 0.5)
-TRIM_TEMPERATURES = np.arange(0.0, 70.5, 1.0)
-TRIM_TEMPERATURE = 37.0
-SKIN_WINDOW = (30.0, 45.0)
-FULL_WINDOW = (0.0, 70.0)
 CODES = range(16)
 SAMPLES = 1000
 SEED = 7007
@@ -92,20 +91,6 @@ def nonlinearity_c(temperature, output, slope_nominal):
     return float(np.max(np.abs(output - (slope * temperature + intercept))) / slope_nominal)
 
 
-def trim_sample(temperature, outputs, slope, intercept):
-    """Reading errors in C before trim, after the code trim, and after the gain correction as well."""
-    at = int(np.argmin(np.abs(temperature - TRIM_TEMPERATURE)))
-    if abs(temperature[at] - TRIM_TEMPERATURE) > 1e-9:
-        raise ModelError(f"the sweep has no point at {TRIM_TEMPERATURE:g} C")
-    target = slope * TRIM_TEMPERATURE + intercept
-    untrimmed = (outputs[NOMINAL_CODE] - intercept) / slope - temperature
-    code = int(np.argmin(np.abs(outputs[:, at] - target)))
-    trimmed = (outputs[code] - intercept) / slope - temperature
-    corrected_output = outputs[code] * target / outputs[code, at]
-    corrected = (corrected_output - intercept) / slope - temperature
-    return code, untrimmed, trimmed, corrected
-
-
 def group_sigmas(path):
     """Sigma in C of each group from the record of make mismatch-budget."""
     path = Path(path)
@@ -153,45 +138,69 @@ def linearity(parameter_files, out):
     return lines
 
 
-def trimmed(parameters, budget, out, jobs):
-    vdd = read_parameter(parameters, "reference_vdd")
-    binary = compile_sweep(parameters, out)
-    temperature = TRIM_TEMPERATURES
-    at = int(np.argmin(np.abs(temperature - TRIM_TEMPERATURE)))
-    nominal = sweep(binary, vdd, temperature)
-    slope, intercept = fitted_line(temperature, nominal[NOMINAL_CODE])
+def model_outputs(binary, vdd, first, last, step, code=None, offsets=None):
+    """outp - outn indexed [code, temperature] from one sweep of the model, at every code without code."""
+    temperature = trim.sweep_temperatures(first, last, step)
+    command = ["vvp", "-n", str(binary), f"+vdd={vdd:.6g}", f"+first_temperature={first:g}",
+               f"+last_temperature={last:g}", f"+temperature_step={step:g}"]
+    command.append("+all_codes" if code is None else f"+code={code:d}")
+    command += [f"+{name}={value:.9e}" for name, value in (offsets or {}).items()]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    if result.returncode != 0:
+        raise ModelError(f"vvp exited {result.returncode}: {result.stdout[-500:]}{result.stderr[-500:]}")
+    return read_all_codes(result.stdout, temperature, CODES if code is None else [code])
 
-    sensitivity = {}
-    for offset, unit in UNIT_OFFSETS.items():
-        moved = sweep(binary, vdd, temperature, {offset: unit})
-        sensitivity[offset] = (moved[NOMINAL_CODE, at] - nominal[NOMINAL_CODE, at]) / slope / unit
+
+def model_sample(binary, line, offsets):
+    """The trim bench's search and figures, on the model at the bench's temperatures and supplies."""
+    at_trim = model_outputs(binary, trim.TRIM_SUPPLY, trim.TRIM_TEMPERATURE, trim.TRIM_TEMPERATURE, 1.0,
+                            offsets=offsets)[:, 0]
+    search = trim.search_code(lambda code: at_trim[code], trim.target_output(line))
+    full = model_outputs(binary, trim.TRIM_SUPPLY, *trim.FULL_SWEEP, search.code, offsets)[0]
+    readings = {trim.TRIM_SUPPLY: trim.readings_at(trim.sweep_temperatures(*trim.FULL_SWEEP), full,
+                                                   trim.TRIM_TEMPERATURE, at_trim[search.code])}
+    for supply in trim.END_SUPPLIES:
+        readings[supply] = (trim.sweep_temperatures(*trim.END_SWEEP),
+                            model_outputs(binary, supply, *trim.END_SWEEP, search.code, offsets)[0])
+    return trim.sample_figures(search, readings, line)
+
+
+def trimmed(parameter_files, budget, out, jobs):
+    """The trim bench's record on the model, with offsets sized at the first parameter file's corner."""
+    constants = read_constants()
+    slope = constants["slope"]
+    lines_constants = trim.read_constants(names=trim.LINE_NAMES)
+    line = (lines_constants["line_slope"], lines_constants["line_intercept"])
+    binaries = {}
+    for parameters in parameter_files:
+        corner = Path(parameters).parent.name
+        binaries[corner] = compile_sweep(parameters, out / corner)
+    sizing = next(iter(binaries))
+
+    # each offset's sensitivity in C at the specification's slope, as the mismatch row reads
+    def at_trim(offsets):
+        return model_outputs(binaries[sizing], trim.TRIM_SUPPLY, trim.TRIM_TEMPERATURE, trim.TRIM_TEMPERATURE,
+                             1.0, NOMINAL_CODE, offsets)[0, 0]
+
+    nominal = at_trim(None)
+    sensitivity = {offset: (at_trim({offset: unit}) - nominal) / slope / unit for offset, unit in UNIT_OFFSETS.items()}
     budget_sigmas = group_sigmas(budget)
     sigmas = offset_sigmas(budget_sigmas, sensitivity)
-
     generator = np.random.default_rng(SEED)
     draws = [{name: generator.normal(0.0, sigma) for name, sigma in sigmas.items()} for _ in range(SAMPLES)]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        outputs = list(pool.map(lambda offsets: sweep(binary, vdd, temperature, offsets), draws))
 
-    results = [trim_sample(temperature, output, slope, intercept) for output in outputs]
-    codes = np.array([result[0] for result in results])
-    stages = {name: np.array([result[index] for result in results])
-              for index, name in ((1, "untrimmed"), (2, "code trim"), (3, "code trim and gain"))}
-    step = (nominal[NOMINAL_CODE + 1, at] - nominal[NOMINAL_CODE, at]) / slope
-
-    lines = [f"Nominal line at code {NOMINAL_CODE}: {slope * 1e6:.3f} uV/C, {intercept * 1e3:.4f} mV at 0 C",
-             f"Trim step at {TRIM_TEMPERATURE:g} C: {step:.3f} C per code", "",
+    lines = [f"Each sample draws an offset for each device group of the mismatch budget, sized at {sizing} so that",
+             f"the group alone gives its budget sigma at {trim.TRIM_TEMPERATURE:g} C at the specification's slope, "
+             f"and the same draws run at every corner.",
+             "The search, the gain correction, the reading and the temperatures are those of the trim bench.", "",
              "Group       Model offset          Sigma of offset  Sigma (C at 37 C)"]
     for group, offset in GROUP_OFFSETS.items():
         lines.append(f"{group:<10}  {offset:<20}  {sigmas[offset]:>15.4g}  {budget_sigmas[group]:>17.3f}")
-    lines += ["", f"{SAMPLES} samples at seed {SEED} took codes {codes.min()} to {codes.max()}", "",
-              "Stage               Window     Sigma (C)  Largest |error| (C)"]
-    for name, error in stages.items():
-        for window in (SKIN_WINDOW, FULL_WINDOW):
-            inside = (temperature >= window[0]) & (temperature <= window[1])
-            worst = np.max(np.abs(error[:, inside]), axis=1)
-            label = f"{window[0]:g} to {window[1]:g} C"
-            lines.append(f"{name:<18}  {label:<9}  {np.std(error[:, inside]):>9.3f}  {np.max(worst):>19.3f}")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for corner, binary in binaries.items():
+            figures = list(pool.map(lambda offsets: model_sample(binary, line, offsets), draws))
+            lines += ["", f"{corner}: {SAMPLES} samples at seed {SEED}"] + trim.statistics_lines(figures)
+            lines += trim.miss_summary(figures)
     return lines
 
 
@@ -213,15 +222,15 @@ def main(argv):
     arguments = parser.parse_args(argv[1:])
     titles = {
         "linearity": "Output and nonlinearity of the model, 0 to 70 C in 0.5 C steps, every trim code and corner",
-        "trimmed": f"One-point trim at {TRIM_TEMPERATURE:g} C on the model over mismatch samples",
+        "trimmed": f"Trim search on the model over mismatch samples, beside the trim search record of the transistors",
     }
     try:
         if arguments.record == "linearity":
             lines = linearity(arguments.parameters, arguments.out)
         else:
-            if arguments.budget is None or len(arguments.parameters) != 1:
-                raise ModelError("trimmed takes one parameter file and --budget")
-            lines = trimmed(arguments.parameters[0], arguments.budget, arguments.out, arguments.jobs)
+            if arguments.budget is None:
+                raise ModelError("trimmed takes --budget")
+            lines = trimmed(arguments.parameters, arguments.budget, arguments.out, arguments.jobs)
     except (ModelError, subprocess.TimeoutExpired, OSError) as error:
         write_record(arguments.destination, titles[arguments.record], arguments.command, arguments.commit,
                      [f"FAILED: {error}"])

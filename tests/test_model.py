@@ -364,19 +364,6 @@ def test_nonlinearity_known_answer():
     assert records.nonlinearity_c(temperature, output, SLOPE) == pytest.approx(expected, rel=1e-6)
 
 
-def test_trim_sample_picks_the_code_and_corrects_the_gain():
-    temperature = np.arange(0.0, 70.5, 1.0)
-    slope, intercept = 0.373e-3, 98.0e-3
-    line = slope * temperature + intercept
-    # each code is 1 % of gain, and this sample reads 2.4 % high at code 8
-    outputs = np.array([line * 1.024 * (1 + 0.01 * (code - 8)) for code in range(16)])
-    code, untrimmed, trimmed, corrected = records.trim_sample(temperature, outputs, slope, intercept)
-    assert code == 6
-    assert untrimmed[37] == pytest.approx(0.024 * line[37] / slope, rel=1e-6)
-    assert trimmed[37] == pytest.approx((1.024 * 0.98 - 1) * line[37] / slope, rel=1e-6)
-    assert np.max(np.abs(corrected)) == pytest.approx(0.0, abs=1e-9)
-
-
 def test_read_all_codes_refuses_a_missing_code():
     temperature = np.arange(0.0, 3.0, 1.0)
     text = "".join(sweep_text(temperature, code) for code in range(15))
