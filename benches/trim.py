@@ -12,7 +12,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT / "model"))
-from characterise import write_deck  # noqa: E402
+from characterise import command_files, write_deck  # noqa: E402
 from figures import FigureError, Table, check_started, read_constants  # noqa: E402
 
 DECK = BENCHES / "trim.sp"
@@ -427,19 +427,8 @@ def run_sample(session, line, points):
     return figures
 
 
-def environment(environ):
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not environ.get(name)]
-    if missing:
-        raise TrimError(f"{', '.join(missing)} not set")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(environ[name]).is_file():
-            raise TrimError(f"{name} names {environ[name]}, which is missing")
-    return Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
-
-
 def bench(environ):
-    folder, header, netlist = environment(environ)
+    folder, header, netlist = command_files(environ)
     constants = read_constants(names=LINE_NAMES)
     line = (constants["line_slope"], constants["line_intercept"])
     deck = write_deck(DECK, folder, header, netlist)
@@ -500,7 +489,7 @@ def statistics_lines(figures):
     lines.append(f"codes {min(codes)} to {max(codes)}, {outside} of {count} samples with no code within a step")
     if all("search_points" in sample for sample in figures):
         points = [sample["search_points"] for sample in figures]
-        fallbacks = sum(sample["fallbacks"] for sample in figures)
+        fallbacks = int(sum(sample["fallbacks"] for sample in figures))
         lines.append(f"{min(points)} to {max(points)} operating points a search, {np.mean(points):.2f} on average, "
                      f"{fallbacks} sweeps by a transient from rest at each point")
     return lines

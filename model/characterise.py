@@ -519,19 +519,24 @@ def worst_error(errors):
     return float(np.max(errors))
 
 
-def environment(environ):
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not environ.get(name)]
+def command_files(environ, names=()):
+    """The run folder, header and netlist that signoff gives a command bench, with more names required."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") + names if not environ.get(name)]
     if missing:
         raise ModelError(f"{', '.join(missing)} not set")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(environ[name]).is_file():
             raise ModelError(f"{name} names {environ[name]}, which is missing")
+    return Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
+
+
+def environment(environ):
+    folder, header, netlist = command_files(environ, ("SIGNOFF_VDD", "SIGNOFF_CORNER"))
     try:
         vdd = float(environ["SIGNOFF_VDD"])
     except ValueError:
         raise ModelError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} is not a number") from None
-    return Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), vdd
+    return folder, header, netlist, vdd
 
 
 def main(environ):
