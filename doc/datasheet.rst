@@ -145,6 +145,29 @@ Each corner runs at its own supply. The supply current row applies at typical on
 the other corners' currents are the enable bench's, which the function row runs at each
 corner.
 
+Pulsed operation
+----------------
+
+With ``en`` raised only for a reading, the macro draws its running current from the en edge
+until the output has settled within 0.1 C, and its shutdown current between readings. The
+energy of one reading is estimated as the start-up deck's settling time times the enable
+bench's supply current and the corner's supply. The estimate leaves out the start-up peak
+and the ADC's own sampling time. Both figures come from the clean-clone ``.ci/run`` at
+commit 8b84295, the settling from the bias_startup runs of ``signoff/tsense_bias.toml``
+and the current from the enable runs of ``signoff/tsense.toml``.
+
+=========== ============================ ================================= ================================
+Corner      Energy per reading (nJ),     Reading's charge at one a second  Average current at one reading a
+            0/37/70 C                    (nA), 0/37/70 C                   second with shutdown (nA)
+=========== ============================ ================================= ================================
+typical     0.491 / 0.534 / 0.694        0.409 / 0.445 / 0.578             3.41 / 10.78 / 34.22
+slow_cold   0.395 / 0.548 / 0.622        0.366 / 0.507 / 0.576             1.75 / 5.09 / 15.95
+fast_hot    0.425 / 0.628 / 0.822        0.322 / 0.476 / 0.622             8.97 / 28.17 / 81.69
+=========== ============================ ================================= ================================
+
+The average adds the shutdown current of the table above. At one reading a second the
+shutdown current, not the reading, sets the average at every corner and temperature.
+
 Limiter regulation
 ------------------
 

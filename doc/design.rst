@@ -588,3 +588,27 @@ attempts and their figures are kept in ``doc/attempts/mismatch.md``.
      - 14
      - 10.0
      - 0.660
+
+Trim search
+-----------
+
+The command bench ``trim`` (``benches/trim.py`` on the deck ``benches/trim.sp``) takes one
+mismatch sample a run on the macro with both blocks extracted. It drives one ngspice in
+pipe mode, so the sample keeps its mismatch from analysis to analysis, and a new ngspice
+on the same deck and seed draws the same sample. The trim bits follow the supply through
+controlled sources whose gain of 0 or 1 the bench alters. At 37 C and 1.2 V the bench
+bisects the 16 codes for the first one that reads at or above 37 C on the typical fitted
+line of ``benches/constants.inc``, and takes the nearer of it and the code below. Over
+16 codes this always reads four operating points, codes 1000, then 0100 or 1100, and so
+on. The gain correction is the target output at 37 C over the chosen code's output there.
+The bench then sweeps 0 to 70 C in 5 C steps at 1.2 V, and 30 to 45 C in 1 C steps at
+1.08 and 1.32 V, each with the code and correction of 1.2 V.
+
+Every DC analysis of the extracted macro starts from the guesses of ``nodeset.inc`` and
+takes 10 to 25 s, most of it in gmin stepping. About one analysis in thirty still stepped
+after 135 s, so an analysis that fails or runs past 120 s and 15 s a point is run again
+as an operating point by a transient from rest at each of its temperatures, which reads
+the same output to seven digits where both converge (design notes). Each sample's figures
+count those sweeps. A sample's figures split its trimmed error at 1.2 V into a straight
+line and a parabola through 37 C, fitted over 0 to 70 C, and give both parts at the
+temperature of its largest error over 30 to 45 C.

@@ -495,3 +495,24 @@ and at slow_cold and 70 C it gave the upward sweep's figures to 0.0001 C. Swept 
 went into gmin stepping at typical and at fast_hot, both at 37 C, and had not finished
 after 4 minutes, where the upward sweep converges. Neither direction serves every corner
 within the bench's bound, so the case stands in the pending list with its figure.
+
+Trim search stalled in gmin stepping at 1.32 V
+----------------------------------------------
+
+The first cut of the trim bench read each supply's end at 30, 37 and 45 C, as a sweep of
+the two ends and an operating point at 37 C. Every DC analysis starts from the guesses,
+and for seed 4004's first sample at typical the operating point at 1.32 V and 37 C was
+still in dynamic gmin stepping after 600 s, where the sweep at 30 and 45 C before it had
+converged in seconds. Each end of the supply is now one sweep from 30 to 45 C in 1 C
+steps, which reaches 37 C by continuation, so each sample starts two fewer analyses from
+the guesses. An analysis that fails or runs past its bound (120 s and 15 s
+a point) gives way to a transient from rest at each point, and the sample's figures count
+each such sweep.
+
+Transient operating point under a temperature sweep
+---------------------------------------------------
+
+The first fallback set optran and ran the point as ``dc temp 37 37 1``, which ran past
+300 s on the sample above, while ``op`` with optran at ``option temp=37`` found the same
+point in 13 s and read the same output to seven digits as the sweep from the guesses. The
+fallback now runs ``op`` at each point's own temperature.

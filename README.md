@@ -115,7 +115,8 @@ commit and result, and `doc/design.rst` gives the others':
 | `make noise-spectrum` | output noise density from 0.1 Hz to 100 kHz and its integral from 1 Hz to 1 kHz at the typical corner, drawn core, written to `doc/records/noise_spectrum.txt` |
 | `make -j 3 model-parameters` | the model bench at each corner, whose parameters go to build/model/parameters/ and, for typical, to `model/typical/` |
 | `make linearity` | the model's output and nonlinearity from 0 to 70 C in 0.5 C steps at every trim code and corner, written to `doc/records/linearity.txt` |
-| `make trimmed` | a one-point trim at 37 C on 1000 mismatch samples of the model, written to `doc/records/trimmed.txt` |
+| `make trim-search` | the trim bench on 100 mismatch samples at typical and 30 each at the processes of slow_cold and fast_hot, both blocks extracted, written to `doc/records/trim_search.txt` |
+| `make trimmed` | the trim bench's search and figures on 1000 mismatch samples of the model at each corner's parameters, written to `doc/records/trimmed.txt` |
 | `make plots RUN=build/signoff/tsense/spec` | the datasheet's plots in `doc/img/` from the spec folder of a `signoff run`, with matplotlib |
 
 `make test` also runs `model/tsense_tb.sv`, the model's self-checking bench, in Icarus
