@@ -70,4 +70,4 @@ localparam real outp_disabled_drop_tc2 = -2.494090470238e-06;
 localparam real outn_disabled_drop_at_reference = 1.332036920160e-01;
 localparam real outn_disabled_drop_tc1 = 2.592436309524e-05;
 localparam real outn_disabled_drop_tc2 = 2.547483809524e-06;
-localparam real startup_delay = 1.236369495210e-05;
+localparam real startup_delay = 1.236370804910e-05;
