@@ -479,11 +479,11 @@ def statistics(figures):
 
 def statistics_lines(figures):
     count = len(figures)
-    lines = [f"{'Figure':<18}  {'Mean':>8}  {'Sigma':>16}  {'Largest':>8}  {'Within 0.1 C':>14}"]
+    lines = [f"{'Figure':<18}  {'Mean':>8}  {'Sigma':>16}  {'Largest':>8}  {'Within 0.1 C':>16}"]
     for name, (mean, sigma, largest, share) in statistics(figures).items():
         spread = f"{sigma:.4f} +- {sigma / math.sqrt(2 * (count - 1)):.4f}"
-        within = "" if share is None else f"{100 * share:.0f} +- {100 * math.sqrt(share * (1 - share) / count):.0f} %"
-        lines.append(f"{name:<18}  {mean:>8.4f}  {spread:>16}  {largest:>8.4f}  {within:>14}")
+        within = "" if share is None else f"{100 * share:.1f} +- {100 * math.sqrt(share * (1 - share) / count):.1f} %"
+        lines.append(f"{name:<18}  {mean:>8.4f}  {spread:>16}  {largest:>8.4f}  {within:>16}")
     codes = [int(sample["code"]) for sample in figures]
     outside = sum(1 for sample in figures if not sample["in_range"])
     lines.append(f"codes {min(codes)} to {max(codes)}, {outside} of {count} samples with no code within a step")

@@ -214,22 +214,39 @@ reference's cascodes, and was not made again. One lone npn13G2 instance at 3 uA 
 Trimmed accuracy
 ----------------
 
-The trimmed record (``make trimmed``) draws 1000 samples of the model, each with an
-offset for each device group of the mismatch budget, sized so that the group alone gives
-its budget sigma at 37 C. Each sample takes the code that reads best at 37 C, and then a
-one-point gain correction at 37 C such as the ADC path can apply.
+The chip's test trims each part once at 37 C and 1.2 V, with the trim code whose reading
+lies nearest 37 C and then a one-point gain correction at 37 C in the ADC path. Every
+reading takes the typical fitted line above, so an error that all parts share is counted.
+The trim search record (``make trim-search``, on commit 6fed827) runs this trim on the
+transistors, one mismatch sample a run of the macro with both blocks extracted. It holds
+100 samples at typical and 30 samples each with the processes of slow_cold and fast_hot,
+all trimmed at 1.2 V and drawn at seed 4004. Each trimmed sample is read from 0 to 70 C at
+1.2 V, and from 30 to 45 C at 1.08 and 1.32 V with the trim of 1.2 V. Each cell gives the
+mean, the sigma and the largest magnitude, over the samples, of each sample's largest
+trimmed error in C.
 
-============================== ================== =================== ==================
-Stage                          Window             Sigma (C)           Largest error (C)
-============================== ================== =================== ==================
-before trim                    30 to 45 C         2.309               6.843
-code trim at 37 C              30 to 45 C         0.807               1.567
-code trim and gain at 37 C     30 to 45 C         0.019               0.133
-code trim and gain at 37 C     0 to 70 C          0.105               0.764
-============================== ================== =================== ==================
+============================ ======================== ======================== ========================
+Transistors                  typical, 100 samples     slow_cold, 30 samples    fast_hot, 30 samples
+============================ ======================== ======================== ========================
+30 to 45 C at 1.2 V          0.037 / 0.023 / 0.095    0.081 / 0.036 / 0.151    0.023 / 0.057 / 0.120
+0 to 70 C at 1.2 V           0.333 / 0.100 / 0.551    0.482 / 0.156 / 0.775    0.419 / 0.145 / 0.775
+30 to 45 C at 1.08 V         -1.097 / 0.597 / 2.393   -0.839 / 0.570 / 2.194   -1.603 / 0.626 / 2.461
+30 to 45 C at 1.32 V         0.210 / 0.055 / 0.601    0.260 / 0.037 / 0.327    0.246 / 0.129 / 0.868
+============================ ======================== ======================== ========================
 
-The codes taken run from 0110 to 1010. The pair's offset, which the gain correction
-cannot take out, leaves most of what remains away from 37 C.
+The goal of 0.1 C over 30 to 45 C holds at the trim supply for every typical sample, for
+22 of the 30 samples at the slow_cold process and for 27 of the 30 at the fast_hot
+process. Those that miss it do so by at most 0.051 and 0.020 C, each mostly by the
+straight part of its error, the slope that a one-point correction leaves where the
+output is not proportional to the typical line. At the slow_cold process all samples share
+about 0.08 C of it. The goal does not hold at the supply's ends after a trim at 1.2 V. At
+1.08 V the limiter's dropout lowers every sample's reading, its largest error lying
+between 0.21 and 2.46 C low, and at 1.32 V every sample reads between 0.16 and 0.87 C high.
+From 0 to 70 C at 1.2 V one sample of the 160 holds 0.1 C, and the largest errors reach
+0.78 C, since both the straight part and the curvature grow away from 37 C. Every search
+read four operating points.
+
+MODEL_TABLE
 
 Area
 ----
@@ -284,7 +301,8 @@ fast_hot    0.014            11.8 us           29.7 kOhm
 =========== ================ ================= ==================
 
 The typical model error is the model_agreement row's. The other figures are from
-``make model-parameters`` at commit de96418, outside CI, with both blocks drawn.
+``make model-parameters`` at commit c2186e8, outside CI, with both blocks drawn, which gave
+the figures of its run at de96418 again.
 
 The model leaves out three things. Its settling follows one output's resistance and the
 2 pF alone, a time constant of 63 ns against the 125 ns of the impedance bench's pole. It

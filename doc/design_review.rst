@@ -457,9 +457,13 @@ covered there.
      - serious
      - A trimmed sigma at one supply hides an error that every sample shares, and the
        supply.
-     - The sixth step's record gives each sample's largest trimmed error read with the
-       typical fitted line, at 1.08, 1.2 and 1.32 V.
-     - sixth step, trim search record
+     - The trim bench gives each sample's largest trimmed error read with the typical
+       fitted line, over 30 to 45 C and 0 to 70 C at 1.2 V and over 30 to 45 C at 1.08
+       and 1.32 V after the trim at 1.2 V, and the datasheet states the 0.1 C goal at the
+       trim supply only.
+     - trim search record (``make trim-search`` at 6fed827, 160 samples on both extracted
+       blocks) and the model's record on the same search (``make trimmed`` at 3fec036),
+       with the trim bench's tests
 
 Review of the fourth step's changed plan
 ----------------------------------------
