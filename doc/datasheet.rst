@@ -68,8 +68,9 @@ specification's temperature error divides an output error by its typical slope o
 from because the stage's ratio and the npn emission coefficient move with temperature.
 
 Every trim code at every corner is in the linearity record (``make linearity``, on the
-model). At typical, codes 0000 and 1111 give 347.6 and 414.1 uV/C, and one code step at
-37 C is 2.855 C of reading (trimmed record). The largest nonlinearity over all codes and
+model). At typical, codes 0000 and 1111 give 347.6 and 414.1 uV/C. Between each typical
+sample's code and its neighbour in the trim search record, one code step at 37 C is 2.05
+to 3.44 C of reading, 2.77 C on average. The largest nonlinearity over all codes and
 corners is 0.187 C, at fast_hot and code 1111, in 0.5 C steps.
 
 Specification
@@ -246,7 +247,46 @@ From 0 to 70 C at 1.2 V one sample of the 160 holds 0.1 C, and the largest error
 0.78 C, since both the straight part and the curvature grow away from 37 C. Every search
 read four operating points.
 
-MODEL_TABLE
+The model's record (``make trimmed``) runs the same search, correction, reading and
+temperatures on 1000 samples of the model at each corner's parameters. Each sample draws an
+offset for each device group of the mismatch budget, sized at typical so that the group
+alone gives its budget sigma at 37 C, and the same draws run at each corner.
+
+============================ ======================== ======================== ========================
+Model                        typical, 1000 samples    slow_cold, 1000 samples  fast_hot, 1000 samples
+============================ ======================== ======================== ========================
+30 to 45 C at 1.2 V          0.032 / 0.019 / 0.128    0.071 / 0.031 / 0.190    0.033 / 0.049 / 0.192
+0 to 70 C at 1.2 V           0.315 / 0.079 / 0.745    0.441 / 0.125 / 0.929    0.438 / 0.128 / 1.019
+30 to 45 C at 1.08 V         -1.096 / 0.517 / 2.427   -0.735 / 0.435 / 2.309   -1.601 / 0.518 / 2.538
+30 to 45 C at 1.32 V         0.196 / 0.023 / 0.532    0.246 / 0.033 / 0.371    0.211 / 0.060 / 0.977
+============================ ======================== ======================== ========================
+
+In the model the goal holds at 1.2 V for 99.2 % of the typical samples, 82.7 % at
+slow_cold and 93.8 % at fast_hot, and the misses are again mostly the straight part. The
+untrimmed spread, the code error, the correction and the means at 1.08 V agree with the
+transistors within their sampling errors. Two figures differ by more.
+
+- At 1.32 V the transistors spread by 0.055 C at typical and 0.129 C at fast_hot, against
+  the model's 0.023 and 0.060 C. The difference lies in the samples whose limiter is
+  deepest in dropout at 1.08 V (3 typical and 8 fast_hot samples read 2.3 C low there).
+  Without them the transistors spread by 0.024 C at both. Those samples' limiter set
+  point lies above the trim supply. A scratch supply sweep of the 96th typical sample at
+  37 C found ``load_gate`` following vdd up to 1.20 V and regulating from 1.22 V, 0.10 V
+  above the typical set point, so that sample is trimmed in dropout and reads high at
+  1.32 V. The model's ``load_gate_error`` is sized from the output's spread at 37 C and
+  1.2 V, where the limiter regulates, and moves the set point by 28 mV sigma, which
+  leaves it under 1.2 V in nearly every model sample. The model misses the spread of the
+  limiter's set point.
+- From 0 to 70 C the typical transistors spread by 0.100 C against the model's 0.079 C,
+  though the straight parts of the two agree over 30 to 45 C (0.0226 C sigma in both, the
+  model's from a scratch run of 200 samples at seed 9009). At 0 C the transistors' trimmed
+  error spreads by 0.164 C against the model's 0.131 C. The model's pair offset is a
+  constant input voltage, while the offsets of the transistors' pair, loads and mirrors
+  move with temperature, which a straight line through 37 C takes in only near 37 C.
+
+The sigma's sampling error in the records assumes a normal spread, which the signed
+largest error over 30 to 45 C is not, since it comes from one end or the other. Two model
+runs at seeds 7007 and 9009 gave 0.019 and 0.023 C for it at typical.
 
 Area
 ----
@@ -345,5 +385,5 @@ Records
 -------
 
 ``doc/records/`` holds the records of the noise spectrum, the mismatch budget, the
-model's linearity and the trimmed accuracy, each with the command and the commit that it
-ran on.
+model's linearity, the trim search on the transistors and the model's trimmed accuracy,
+each with the command and the commit that it ran on.

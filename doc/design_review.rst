@@ -462,7 +462,7 @@ covered there.
        and 1.32 V after the trim at 1.2 V, and the datasheet states the 0.1 C goal at the
        trim supply only.
      - trim search record (``make trim-search`` at 6fed827, 160 samples on both extracted
-       blocks) and the model's record on the same search (``make trimmed`` at 3fec036),
+       blocks) and the model's record on the same search (``make trimmed`` at cfb5c0b),
        with the trim bench's tests
 
 Review of the fourth step's changed plan

@@ -75,6 +75,13 @@ samples at each of seeds 1001 and 2002 on both extracted blocks give 2.106 and 2
 the row holds with margin beside its 2.47 C. The lone npn13G2 instance shows the kit's own
 spread per instance beside the mismatch row.
 
+After a trim at 37 C and 1.2 V, the trim search record (`make trim-search` at 6fed827, 160
+mismatch samples on both extracted blocks) meets the goal of 0.1 C over 30 to 45 C at the
+trim supply in all 100 typical samples, whose largest error is 0.095 C, in 22 of 30 at the
+slow_cold process and in 27 of 30 at the fast_hot process. With the same trim the parts read
+up to 2.46 C low at 1.08 V and 0.87 C high at 1.32 V. The datasheet gives these figures
+beside the model's.
+
 The planted fault `reference_kick_dead`, which patches the bias block's schematic and
 layout script alike, is caught by the start-up row on the extracted block (60.995 us),
 `trim_bus_reversed` by the model's agreement (20.8 C), `emitter_finger_swapped` in the
