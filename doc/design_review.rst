@@ -452,7 +452,8 @@ covered there.
        search stays a make target (sixth step).
      - CI wall time, 1677 s (28.0 minutes) for the clean-clone CI run at 8b84295 with both
        blocks drawn, the model bench's independent runs at once, and each bench's runs
-       bounded in minutes
+       bounded in minutes, and 1643 s for the one at 5364ce3 with the trim bench's tests,
+       the trim search itself outside CI
    * - R-23
      - serious
      - A trimmed sigma at one supply hides an error that every sample shares, and the

@@ -93,8 +93,11 @@ and LVS. The core measures 214.0 x 436.8 um (93478 um2) and the bias block 294.4
 That `.ci/run` took 1677 s (28.0 minutes) on this machine's 8 cores. The macro's rows took
 1146 s, its model fault 173 s, and the configurations of the bias block and the core about
 3 and 4 minutes. An earlier run at 4e8aa46, whose model bench ran its block runs one at a
-time, gave the same figures in 1844 s, 470 s of it in the model fault. The pending list holds two items of the project's own: the rule script
-below, and the supply sweep at ff, 70 C with the passives at bcs, which finds no operating
+time, gave the same figures in 1844 s, 470 s of it in the model fault. A clean-clone
+`.ci/run` at 5364ce3, which adds the trim bench and its tests, gave the same values.csv in
+all three configurations in 1643 s (27.4 minutes), the macro's rows in 1089 s, its model
+fault in 185 s and the 352 unit tests in 29 s. The pending list holds two items of the
+project's own: the rule script below, and the supply sweep at ff, 70 C with the passives at bcs, which finds no operating
 point within its bound at a crossing that the supply row does not run.
 
 ## Use
