@@ -271,8 +271,8 @@ transistors within their sampling errors. Two figures differ by more.
   deepest in dropout at 1.08 V (3 typical and 8 fast_hot samples read 2.3 C low there).
   Without them the transistors spread by 0.024 C at both. Those samples' limiter set
   point lies above the trim supply. A scratch supply sweep of the 96th typical sample at
-  37 C found ``load_gate`` following vdd up to 1.20 V and regulating from 1.22 V, 0.10 V
-  above the typical set point, so that sample is trimmed in dropout and reads high at
+  37 C found ``load_gate`` following vdd up to 1.20 V and regulating from about 1.22 V,
+  0.10 V above the typical set point, so that sample is trimmed in dropout and reads high at
   1.32 V. The model's ``load_gate_error`` is sized from the output's spread at 37 C and
   1.2 V, where the limiter regulates, and moves the set point by 28 mV sigma, which
   leaves it under 1.2 V in nearly every model sample. The model misses the spread of the
@@ -280,9 +280,11 @@ transistors within their sampling errors. Two figures differ by more.
 - From 0 to 70 C the typical transistors spread by 0.100 C against the model's 0.079 C,
   though the straight parts of the two agree over 30 to 45 C (0.0226 C sigma in both, the
   model's from a scratch run of 200 samples at seed 9009). At 0 C the transistors' trimmed
-  error spreads by 0.164 C against the model's 0.131 C. The model's pair offset is a
-  constant input voltage, while the offsets of the transistors' pair, loads and mirrors
-  move with temperature, which a straight line through 37 C takes in only near 37 C.
+  error spreads by 0.164 C against 0.131 C in the same scratch run. The model's pair
+  offset is a constant input voltage, while the offsets of the transistors' pair, loads
+  and mirrors move with temperature, which a straight line through 37 C takes in only
+  near 37 C. The comparison points to that term. No transistor run with one group's
+  mismatch alone was made to confirm it.
 
 The sigma's sampling error in the records assumes a normal spread, which the signed
 largest error over 30 to 45 C is not, since it comes from one end or the other. Two model
