@@ -61,6 +61,12 @@ class TrimError(FigureError):
     pass
 
 
+def typical_line():
+    """Slope and intercept at 0 C of the typical fitted line in constants.inc."""
+    constants = read_constants(names=LINE_NAMES)
+    return constants["line_slope"], constants["line_intercept"]
+
+
 def target_output(line):
     slope, intercept = line
     return slope * TRIM_TEMPERATURE + intercept
@@ -114,7 +120,7 @@ def search_code(read, target, codes=CODES):
             low = middle + 1
     candidates = [code for code in (low - 1, low) if 0 <= code < codes]
     best = min(candidates, key=lambda code: (abs(output(code) - target), code))
-    neighbour = best - 1 if best - 1 in outputs else best + 1
+    neighbour = best - 1 if best - 1 in outputs or best + 1 == codes else best + 1
     output(neighbour)
     check_rising(outputs)
     step = abs(outputs[neighbour] - outputs[best])
@@ -293,7 +299,8 @@ class Session:
             lines.put(line)
         lines.put(None)
 
-    def command(self, commands, timeout, check=True):
+    def command(self, commands, timeout, check=True, label=None):
+        label = label or commands[0]
         text = "\n".join(commands + [f"echo {MARKER}"]) + "\n"
         self.log.write(text)
         try:
@@ -308,16 +315,16 @@ class Session:
                 line = self.lines.get(timeout=max(deadline - time.monotonic(), 0.001))
             except queue.Empty:
                 self.stalled = True
-                raise TrimError(f"ngspice ran past {timeout:g} s on {commands[1 if len(commands) > 1 else 0]!r}") from None
+                raise TrimError(f"ngspice ran past {timeout:g} s on {label!r}") from None
             if line is None:
-                raise TrimError(f"ngspice ended during {commands[-1]!r}")
+                raise TrimError(f"ngspice ended during {label!r}")
             self.log.write(line)
             if line.strip() == MARKER:
                 break
             printed.append(line)
         self.log.flush()
         if check:
-            check_printout(printed, commands)
+            check_printout(printed, label)
         return printed
 
     def run_analysis(self, analysis, timeout):
@@ -327,7 +334,8 @@ class Session:
             data.unlink()
         self.command(["destroy all"] + analysis + ["let vout = v(outp) - v(outn)", "let supply_current = -i(vsupply)",
                                                    "let load_drop = v(xdut.load_gate) - (v(outp) + v(outn)) / 2",
-                                                   f"wrdata {DATA} vout supply_current load_drop"], timeout)
+                                                   f"wrdata {DATA} vout supply_current load_drop"], timeout,
+                     label=" ".join(analysis))
         table = Table(data)
         check_started(table)
         return table
@@ -399,10 +407,10 @@ def sweep_temperatures(first, last, step):
     return np.arange(first, last + step / 2, step)
 
 
-def check_printout(printed, commands):
+def check_printout(printed, label):
     failures = [line.strip() for line in printed if any(word in line.lower() for word in FAILURE_WORDS)]
     if failures:
-        raise TrimError(f"ngspice failed on {commands[1 if len(commands) > 1 else 0]!r}: {failures[0]}")
+        raise TrimError(f"ngspice failed on {label!r}: {failures[0]}")
 
 
 def run_sample(session, line, points):
@@ -429,8 +437,7 @@ def run_sample(session, line, points):
 
 def bench(environ):
     folder, header, netlist = command_files(environ)
-    constants = read_constants(names=LINE_NAMES)
-    line = (constants["line_slope"], constants["line_intercept"])
+    line = typical_line()
     deck = write_deck(DECK, folder, header, netlist)
     points = [POINTS_HEADER]
     with (folder / "session.log").open("w") as log:
@@ -580,8 +587,7 @@ def record(argv):
     if len(argv) != 3 or argv[0].startswith("-"):
         raise TrimError("usage: trim.py record COMMIT RECORD FOLDER")
     commit, destination, folder = argv
-    constants = read_constants(names=LINE_NAMES)
-    line = (constants["line_slope"], constants["line_intercept"])
+    line = typical_line()
     title = [f"Trim search on the transistors, one mismatch sample a run of the macro with both blocks extracted",
              "Written by make trim-search", f"on commit {commit}.", ""]
     try:

@@ -11,7 +11,8 @@ from characterise import NOMINAL_CODE, ROOT, ModelError, compile_model, read_con
 sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
 
-LINEARITY_TEMPERATURES = np.arange(0.0, 70.25, 0.5)
+LINEARITY_SWEEP = (0.0, 70.0, 0.5)
+LINEARITY_TEMPERATURES = trim.sweep_temperatures(*LINEARITY_SWEEP)
 CODES = range(16)
 SAMPLES = 1000
 SEED = 7007
@@ -70,17 +71,6 @@ def read_all_codes(text, temperature, codes):
     return table
 
 
-def sweep(binary, vdd, temperature, offsets=None):
-    step = temperature[1] - temperature[0]
-    command = ["vvp", "-n", str(binary), f"+vdd={vdd:.6g}", f"+first_temperature={temperature[0]:g}",
-               f"+last_temperature={temperature[-1]:g}", f"+temperature_step={step:g}", "+all_codes"]
-    command += [f"+{name}={value:.9e}" for name, value in (offsets or {}).items()]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    if result.returncode != 0:
-        raise ModelError(f"vvp exited {result.returncode}: {result.stdout[-500:]}{result.stderr[-500:]}")
-    return read_all_codes(result.stdout, temperature, CODES)
-
-
 def fitted_line(temperature, output):
     slope, intercept = np.polyfit(temperature, output, 1)
     return slope, intercept
@@ -128,7 +118,7 @@ def linearity(parameter_files, out):
         corner = Path(parameters).parent.name
         vdd = read_parameter(parameters, "reference_vdd")
         binary = compile_sweep(parameters, out / corner)
-        outputs = sweep(binary, vdd, LINEARITY_TEMPERATURES)
+        outputs = model_outputs(binary, vdd, *LINEARITY_SWEEP)
         for code in CODES:
             slope, intercept = fitted_line(LINEARITY_TEMPERATURES, outputs[code])
             error = nonlinearity_c(LINEARITY_TEMPERATURES, outputs[code], slope_nominal)
@@ -169,8 +159,7 @@ def trimmed(parameter_files, budget, out, jobs):
     """The trim bench's record on the model, with offsets sized at the first parameter file's corner."""
     constants = read_constants()
     slope = constants["slope"]
-    lines_constants = trim.read_constants(names=trim.LINE_NAMES)
-    line = (lines_constants["line_slope"], lines_constants["line_intercept"])
+    line = trim.typical_line()
     binaries = {}
     for parameters in parameter_files:
         corner = Path(parameters).parent.name

@@ -89,15 +89,20 @@ def test_table_keeps_only_the_trim_point():
     assert outputs[8] == pytest.approx(0.108)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("missing_table.txt", "missing"),
-    ("garbled_table.txt", "line 3"),
-    ("conflicting_table.txt", "two outputs"),
-    ("headless_table.txt", "header"),
+# a missing or garbled table of points or result file fails
+@pytest.mark.parametrize("reader, name, message", [
+    (trim.read_code_table, "missing_table.txt", "missing"),
+    (trim.read_code_table, "garbled_table.txt", "line 3"),
+    (trim.read_code_table, "conflicting_table.txt", "two outputs"),
+    (trim.read_code_table, "headless_table.txt", "header"),
+    (trim.read_figures, "missing_result.txt", "missing"),
+    (trim.read_figures, "garbled_result.txt", "not a number"),
+    (trim.read_figures, "short_result.txt", "full_error_c"),
+    (trim.read_figures, "nan_result.txt", "nan"),
 ])
-def test_bad_table_fails(name, message):
+def test_bad_input_fails(reader, name, message):
     with pytest.raises(TrimError, match=message):
-        trim.read_code_table(CASES / name)
+        reader(CASES / name)
 
 
 def test_code_bits_put_bit_zero_first():
@@ -195,11 +200,11 @@ def test_readings_missing_a_supply_fail():
 # the printout of ngspice
 def test_failed_printout_fails():
     with pytest.raises(TrimError, match="timestep too small"):
-        trim.check_printout((CASES / "failed_printout.txt").read_text().splitlines(), ["destroy all", "dc temp 37 37 1"])
+        trim.check_printout((CASES / "failed_printout.txt").read_text().splitlines(), "dc temp 37 37 1")
 
 
 def test_converged_printout_passes():
-    trim.check_printout((CASES / "converged_printout.txt").read_text().splitlines(), ["destroy all", "dc temp 37 37 1"])
+    trim.check_printout((CASES / "converged_printout.txt").read_text().splitlines(), "dc temp 37 37 1")
 
 
 # the result file of a sample
@@ -207,17 +212,6 @@ def test_result_file_reads_back():
     figures = trim.read_figures(CASES / "good_result.txt")
     assert figures["code"] == 7
     assert figures["skin_error_c"] == pytest.approx(-0.05)
-
-
-@pytest.mark.parametrize("name, message", [
-    ("missing_result.txt", "missing"),
-    ("garbled_result.txt", "not a number"),
-    ("short_result.txt", "full_error_c"),
-    ("nan_result.txt", "nan"),
-])
-def test_bad_result_file_fails(name, message):
-    with pytest.raises(TrimError, match=message):
-        trim.read_figures(CASES / name)
 
 
 def test_figures_format_and_read_back(tmp_path):
