@@ -9,7 +9,8 @@ RECORD_COMMIT = $(shell commit=$$(git rev-parse --short HEAD) && \
 
 all: typical
 
-typical:
+# the benches simulate the extracted blocks, so a fresh clone builds the layouts first
+typical: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim signoff/tsense.toml $$bench --corner typical || exit 1; \
 	done
@@ -28,9 +29,15 @@ model-test:
 layout:
 	$(PYTHON_EXE) layout/tsense_core.py
 	$(PYTHON_EXE) layout/tsense_bias.py
+	$(PYTHON_EXE) layout/tsense.py
+	@rm -f build/lef/tsense.lef && mkdir -p build/lef
+	@magic -dnull -noconsole -T $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech layout/lef.tcl \
+		> build/lef/magic.log 2>&1 </dev/null; \
+	test -s build/lef/tsense.lef || { tail -20 build/lef/magic.log; echo "no LEF written"; exit 1; }
+	@echo "build/lef/tsense.lef"
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py tsense_core tsense_bias
+	$(PYTHON_EXE) layout/plot.py tsense_core tsense_bias tsense
 
 # RUN is the spec folder of one signoff run, or those of the sense, enable and mismatch
 # runs of signoff sim. The plots need matplotlib, which PYTHON_EXE may lack.
