@@ -516,3 +516,24 @@ The first fallback set optran and ran the point as ``dc temp 37 37 1``, which ra
 300 s on the sample above, while ``op`` with optran at ``option temp=37`` found the same
 point in 13 s and read the same output to seven digits as the sweep from the guesses. The
 fallback now runs ``op`` at each point's own temperature.
+
+Notch at the corners of the macro's tie ring
+--------------------------------------------
+
+The first tie ring of the macro was four ptap1 strips that met end to end. The kit's cell
+stops its Metal1 0.16 um short of each end, so each corner held a notch of 0.05 um and
+the deck reported M1.b four times. A Metal1 patch now spans each corner, and the strips
+still meet end to end, since overlapping strips would have put the contacts of two cells
+under 0.18 um apart.
+
+vss pin cut off by the ring
+---------------------------
+
+With the two blocks' lower edges level, the first macro script kept its vss jog 4 um below
+the core, which put it below the tie ring and past the macro's edge. The vss pin column
+then ran from the edge up to a point below its own start, so the pin's label sat on a
+stub that the jog did not reach. LVS found the port vss without the blocks' vss devices,
+the deck reported M3.a and V3.c1 at the jog, and the LEF gave the vss pin a 10 nm square.
+The jog now sits halfway between the blocks and the ring, and the ring joins vss on the
+core's column, clear of the pin, because a via on the pin had ended the pin's shape in
+Magic's LEF short of the edge.

@@ -185,12 +185,16 @@ outputs_top = max(core.span(net)[1] for net in ("outp", "outn"))
 for net in ("outp", "outn"):
     macro.pin(net, core.x(net), edge, outputs_top)
 
-# vss between the outputs and the static inputs, joined to the core's vss below its rows
+# vss between the outputs and the static inputs, over the whole run of the trim buses,
+# on the column that the core's itail bus leaves free below its tail row
 shield_x = core.x("itail")
+shield_top = max(core.span(net)[1] for net in ("trim3", "trim2", "trim1", "trim0")) + 1.0
+if shield_top > core.span("itail")[0] - 1.0:
+    raise SystemExit("the vss shield would reach the core's itail bus")
 y = inner.bottom - RING_MARGIN / 2
 macro.column(core.x("vss"), y, core.span("vss")[0] + 0.4)
 macro.strap(y, shield_x - 0.4, core.x("vss") + 0.4, (shield_x, core.x("vss")))
-macro.pin("vss", shield_x, edge, y + 0.4)
+macro.pin("vss", shield_x, edge, shield_top)
 
 # The ring joins vss on the core's column, since a via on the pin would cut the pin short of the edge.
 macro.column(core.x("vss"), edge + RING_WIDTH / 2 - 0.4, y)
