@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RECORD_COMMIT = $(shell commit=$$(git rev-parse --short HEAD) && \
 	{ git diff --quiet HEAD -- . ':!doc/records' || commit="$$commit with uncommitted changes"; } && echo "$$commit")
 
-.PHONY: all typical test unit model-test layout layout-plot plots signoff headroom mismatch-spread mismatch-budget crossings noise-spectrum model-parameters linearity trimmed trim-search trim-record clean
+.PHONY: all typical test unit model-test model-verilator layout layout-plot plots signoff headroom mismatch-spread mismatch-budget crossings noise-spectrum model-parameters linearity trimmed trim-search trim-record clean
 
 all: typical
 
@@ -14,7 +14,7 @@ typical:
 		signoff sim signoff/tsense.toml $$bench --corner typical || exit 1; \
 	done
 
-test: unit model-test layout signoff
+test: unit model-test model-verilator layout signoff
 
 unit:
 	python3 -m pytest -q tests
@@ -24,6 +24,13 @@ model-test:
 	@mkdir -p build/model
 	iverilog -g2012 -I model/typical -o build/model/tsense_tb.vvp model/tsense.sv model/tsense_tb.sv
 	vvp -n build/model/tsense_tb.vvp
+
+# the same bench built by Verilator, whose binary exits non-zero on the bench's $fatal
+model-verilator:
+	@mkdir -p build/model/verilator
+	verilator --binary --timing -j 0 -Imodel/typical --Mdir build/model/verilator --top-module tsense_tb -o tsense_tb \
+		model/tsense.sv model/tsense_tb.sv
+	build/model/verilator/tsense_tb
 
 layout:
 	$(PYTHON_EXE) layout/tsense_core.py

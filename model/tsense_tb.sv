@@ -27,6 +27,18 @@ module tsense_tb;
 
     tsense dut (.en(en), .trim(trim), .vdd(vdd), .temperature(temperature), .outp(outp), .outn(outn));
 
+    // $abs is an Icarus function that Verilator lacks
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // value != value is false in Verilator even for a NaN, so is_nan reads the bits
+    function automatic bit is_nan(input real value);
+        reg [63:0] bits;
+        bits = $realtobits(value);
+        return bits[62:52] == 11'h7ff && bits[51:0] != 52'd0;
+    endfunction
+
     task automatic check(input bit condition, input string what);
         checks = checks + 1;
         if (!condition) begin
@@ -36,9 +48,14 @@ module tsense_tb;
     endtask
 
     // A real output cannot be X or Z. The model gives NaN for an unknown input, so every
-    // value that either output takes is checked for NaN and for the range 0 to vdd.
-    always @(outp, outn) begin
-        if (outp != outp || outn != outn) begin
+    // value that either output takes is checked for NaN and for the range 0 to vdd. The
+    // check waits on the outputs' bits, because a NaN never equals itself, and Verilator
+    // wakes a block that waits on a NaN real again and again until it gives up.
+    wire [63:0] outp_bits = $realtobits(outp);
+    wire [63:0] outn_bits = $realtobits(outn);
+
+    always @(outp_bits, outn_bits) begin
+        if (is_nan(outp) || is_nan(outn)) begin
             errors = errors + 1;
             $display("tsense_tb: FAIL at %0t: output is NaN", $time);
         end else if (outp < 0.0 || outp > vdd || outn < 0.0 || outn > vdd) begin
@@ -59,7 +76,7 @@ module tsense_tb;
         // start-up holds the outputs
         en = 1'b1;
         #1000;
-        check($abs(outp - disabled_p) < settled && $abs(outn - disabled_n) < settled,
+        check(magnitude(outp - disabled_p) < settled && magnitude(outn - disabled_n) < settled,
                "outputs hold their en low values during start-up");
 
         // running at 37 C
@@ -89,7 +106,7 @@ module tsense_tb;
         check(step > least_step && step < most_step, $sformatf("trim step %g %%", step * 100.0));
         below_code = 0.0;
         for (code = 0; code < 16; code = code + 1) begin
-            trim = code;
+            trim = code[3:0];
             #5000;
             check(outp - outn > below_code, $sformatf("code %0d raises the output above code %0d", code, code - 1));
             below_code = outp - outn;
@@ -116,7 +133,7 @@ module tsense_tb;
         trim = 4'b1000;
         en = 1'b0;
         #5000;
-        check($abs(outp - disabled_p) < 1.0e-3 && $abs(outn - disabled_n) < 1.0e-3,
+        check(magnitude(outp - disabled_p) < 1.0e-3 && magnitude(outn - disabled_n) < 1.0e-3,
                "outputs return to their en low values");
 
         $display("tsense_tb: cold %.4f mV, hot %.4f mV, slope %.5f mV/C, codes 0 8 15 %.4f %.4f %.4f mV",
