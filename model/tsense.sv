@@ -31,6 +31,7 @@ module tsense (
     real time_constant;
     real target_p, target_n;
     realtime enabled_at = 0.0;
+    bit was_enabled = 1'b0;
     realtime updated_at = 0.0;
     bit tick = 1'b0;
 
@@ -63,7 +64,12 @@ module tsense (
         return load_width + trim_unit_width * (15.0 - code);
     endfunction
 
-    always @(posedge en) enabled_at = $realtime;
+    // a NaN never equals itself, but Verilator gives false for that test, so read the bits
+    function automatic bit is_nan(input real value);
+        reg [63:0] bits;
+        bits = $realtobits(value);
+        return bits[62:52] == 11'h7ff && bits[51:0] != 52'd0;
+    endfunction
 
     always #(update_step_ns) tick = ~tick;
 
@@ -124,6 +130,10 @@ module tsense (
                                  output_resistance_tc2, dt) * load_capacitance * 1.0e9;
 
         // enable and start-up
+        // The en edge is taken here and not in a block of its own, which a simulator may
+        // run after this one and so leave the outputs one update on their running targets.
+        if (en === 1'b1 && !was_enabled) enabled_at = $realtime;
+        was_enabled = en === 1'b1;
         running = en === 1'b1 && $realtime - enabled_at >= startup_delay * 1.0e9;
         if (running) begin
             target_p = common_mode + differential / 2.0;
@@ -139,7 +149,7 @@ module tsense (
         if ((^{en, trim}) === 1'bx) begin
             outp = $bitstoreal(64'h7ff8000000000000);
             outn = $bitstoreal(64'h7ff8000000000000);
-        end else if ($realtime == 0.0 || outp != outp || outn != outn) begin
+        end else if ($realtime == 0.0 || is_nan(outp) || is_nan(outn)) begin
             outp = target_p;
             outn = target_n;
         end else begin
