@@ -13,10 +13,11 @@ loads' width. With ``en`` low the macro draws only leakage. The design is descri
 the design description, the drawn blocks in the layout description.
 
 Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``,
-``signoff/tsense_bias.toml`` and ``signoff/tsense_core.toml`` in a ``.ci/run`` on a clean
-clone at commit 8b84295 (spec/table.md and spec/values.csv of each configuration's folder
-under build/signoff), before trim at code 1000. In those runs both blocks are simulated
-from their extracted layouts with wiring capacitance.
+``signoff/tsense_bias.toml``, ``signoff/tsense_core.toml`` and ``signoff/tsense_macro.toml``
+in a ``.ci/run`` on a clean clone at commit CIRUN (spec/table.md and spec/values.csv of each
+configuration's folder under build/signoff), before trim at code 1000. In those runs both
+blocks are simulated from their extracted layouts with wiring capacitance, and the macro's
+configuration simulates the extraction of the whole macro.
 
 Ports
 -----
@@ -32,6 +33,11 @@ trim3:0  input     static CMOS on vdd    a high bit switches its load fingers of
 outp     output    0.64 to 0.79 V        eight-unit side, above outn when running
 outn     output    0.64 to 0.79 V        one-unit side
 ======== ========= ===================== ===============================================
+
+Every pin is 0.8 um of Metal3 at the macro's lower edge, in the order en, vdd, trim3 to
+trim0, vss, outp and outn from left to right, with vss between the outputs and the trim
+bits. The layout description gives their positions, and ``build/lef/tsense.lef`` the
+abstract.
 
 Operating conditions
 --------------------
@@ -100,6 +106,7 @@ lone_npn_spread (stretch)               at least 1 mV  2.53 mV      2.53 mV     
 shutdown_current (the project's row)    at most 100 nA 10.3 nA      81.1 nA      fast_hot, 70 C        extracted blocks
 core_gain, the core alone               within 3 %     +0.026 %     +1.41 %      fast_hot, 0 C         extracted core
 bias_startup, the bias block            at most 20 us  12.4 us      16.9 us      slow_cold, 70 C       extracted blocks
+macro_startup, the macro drawn whole    at most 20 us  12.4 us      16.9 us      slow_cold, 70 C       extracted macro
 ======================================= ============== ============ ============ ===================== =========================
 
 The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %. All three
@@ -145,6 +152,20 @@ fast_hot    11.1 / 12.3 / 14.3     42.1 uA                8.65 / 27.7 / 81.1 nA
 Each corner runs at its own supply. The supply current row applies at typical only, and
 the other corners' currents are the enable bench's, which the function row runs at each
 corner.
+
+The start-up deck raises the supply with ``en`` low and then raises ``en`` once. The
+macro_startup row runs it on the whole macro drawn and extracted as one layout, and the
+bias_startup row on the two blocks extracted apart and joined by the top-level netlist.
+The top level's straps add 5 to 19 fF to the nets that they join, and the two rows agree
+within 0.012 us at every corner and temperature.
+
+=========== ============================== ==============================
+Corner      macro_startup (us), 0/37/70 C  bias_startup (us), 0/37/70 C
+=========== ============================== ==============================
+typical     12.51 / 12.36 / 14.83          12.51 / 12.36 / 14.82
+slow_cold   12.69 / 16.02 / 16.86          12.68 / 16.01 / 16.86
+fast_hot    8.46 / 11.29 / 13.51           8.47 / 11.29 / 13.51
+=========== ============================== ==============================
 
 Pulsed operation
 ----------------
@@ -204,12 +225,25 @@ A supply moved from 1.08 to 1.32 V at 37 C moves the reading by 1.25 C at typica
 at most 1.76 C, at fast_hot. The output noise from 1 Hz to 1 kHz is 0.0201 C rms. Its density falls from 8.3 uV per root Hz at 0.1 Hz to a floor of 66 nV per root Hz
 above 10 kHz (noise spectrum record, ``make noise-spectrum``).
 
-The mismatch row's 30 fixed seeds give 2.47 C on both extracted blocks. Beside them, 200
-samples at each of seeds 1001 and 2002 on both extracted blocks give 2.106 and 2.196 C,
-2.152 C pooled (``make mismatch-spread`` at commits de96418 and 2919068, recorded in the
-design description). The mismatch budget record gives
-2.445 C at seed 3003, of which the npn stacks make 1.934 C, on a circuit before the
-reference's cascodes, and was not made again. One lone npn13G2 instance at 3 uA spreads by
+The mismatch row draws its 30 fixed seeds afresh on the extracted blocks. Its figure sits
+above the spread of 400 other samples on the same blocks, and each is given with its margin
+to the specification's 3 C.
+
+======================== ============= ========== ======== =====================================
+Samples                  Seed          Sigma (C)  Margin   Run
+======================== ============= ========== ======== =====================================
+mismatch row, 30         fixed         2.47       18 %     the CI run above
+200                      1001          2.106      30 %     ``make mismatch-spread`` at de96418
+200                      2002          2.196      27 %     ``make mismatch-spread`` at 2919068
+400, pooled              1001, 2002    2.152      28 %     the two runs above
+======================== ============= ========== ======== =====================================
+
+A sigma taken from 30 samples has a relative standard error of about 13 %, 0.28 C at the
+pooled figure, so the row's 2.47 C lies about 1.1 of its standard errors above the spread
+of the larger set. The two runs differ only in the pull-ups' slot width, which moves no
+matched device. The mismatch budget record gives 2.445 C at seed 3003, of which the npn
+stacks make 1.934 C, on a circuit before the reference's cascodes, and was not made
+again. One lone npn13G2 instance at 3 uA spreads by
 2.53 mV over the row's seeds, the kit's own spread for each instance.
 
 Trimmed accuracy
@@ -293,9 +327,11 @@ runs at seeds 7007 and 9009 gave 0.019 and 0.023 C for it at typical.
 Area
 ----
 
-The drawn core measures 214.0 x 436.8 um (93478 um2) and the drawn bias block 294.4 x
-343.8 um (101219 um2), 194697 um2 for the two blocks side by side before the macro's own
-wiring.
+The macro measures 520.1 x 444.4 um (231111 um2), with its tie ring and pins. It holds
+the drawn core of 214.0 x 436.8 um (93478 um2) and the drawn bias block of 294.4 x
+343.8 um (101219 um2). It draws Metal1 to Metal4 over its area and Metal5 and TopMetal1
+only at the bias block's capacitor, so the chip's router may cross it on Metal5 and above
+away from the capacitor.
 
 Model
 -----
@@ -351,7 +387,8 @@ The model leaves out three things. Its settling follows one output's resistance 
 does not show the start-up swing. Its en-low outputs are the DC operating point, where
 leakage has settled, and read 46 mV apart at typical, while the enable bench shows the
 outputs within a few mV of each other 300 us after the supply rises, still charging.
-``model/tsense_tb.sv`` checks the model in Icarus, and ``make test`` runs it.
+``model/tsense_tb.sv`` checks the model in Icarus and in Verilator, and ``make test`` runs
+it in both.
 
 Plots
 -----
@@ -374,6 +411,11 @@ Plots
 
    Sensed minus true temperature over the mismatch row's 30 fixed seeds at typical, from
    the same ``signoff run``.
+
+.. figure:: img/tsense_layout.png
+
+   The macro drawn whole, the bias block mirrored on the left and the core on the right,
+   from ``make layout-plot``.
 
 .. figure:: img/tsense_core_layout.png
 

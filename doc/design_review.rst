@@ -562,3 +562,105 @@ seed. R-24 and R-25 come from that review.
        after it had slowed settling by 2.8 us (design notes, "Start-up slowed by the sense
        nodes' wiring").
      - the clean-clone CI run at 8b84295, ``make -j8 crossings`` at e277ef7
+
+Review of the drawn bias block and the trim search
+--------------------------------------------------
+
+The tree with both blocks drawn and the trim search recorded (commit 3788466) was reviewed
+by a clean-clone CI run, by reading the bias block's layout, its extraction, the start-up
+waveforms, the trim record and the pending list, and by runs outside CI at crossings,
+supplies, codes and a mismatch seed that the project had not used. The plan's steps for
+the macro drawn whole and for a limiter set point that follows the core then went to one
+reviewer who had no part in them. R-26 to R-34 come from these reviews. R-29 to R-32 belong
+to the step of the limiter's set point, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-26
+     - moderate
+     - The mismatch row's 30 fixed seeds read 2.47 C on the extracted blocks, 18 % under
+       the limit, against 2.11 to 2.25 C from 200 samples at each of three other seeds.
+       The row's figure sits high by the draw of its seeds, and the datasheet did not
+       show it.
+     - The datasheet gives the row's figure and the spread of 400 other samples side by
+       side, each with its margin and its run. The row is unchanged.
+     - ``make mismatch-spread``, the datasheet's mismatch table
+   * - R-27
+     - moderate
+     - ``make`` on a fresh clone stopped in every bench, because only ``make test`` built
+       the layouts that the benches extract.
+     - The typical target builds the layouts first.
+     - the README's two commands on a clean clone
+   * - R-28
+     - moderate
+     - A charge-redistribution ADC resets its 2 pF capacitors between samples. With
+       about 45 kOhm at each output and only the pair's current to pull it down, the
+       output takes about 1 us (estimate) to return within 0.1 C, and no figure told the
+       ADC's designer.
+     - A sampling bench resets both loads to vss for 100 ns and reconnects them, and the
+       datasheet gives the time back within 0.1 C at each corner and temperature.
+     - sampling bench, its figure's tests
+   * - R-29
+     - serious
+     - With ``load_gate`` forced at a fixed 1.32 V supply at typical and 37 C, outp - outn
+       moves 10 to 6 mV/V over 0.98 to 1.30 V with the tail current flat. A third of it
+       is the loads' body effect and the rest the pair's unequal drains. Below the set
+       point ``load_gate`` follows vdd, and the set point rises with temperature while
+       the core's need falls. Some mismatch samples are trimmed in dropout at 1.2 V and
+       read up to 0.87 C high at 1.32 V.
+     - A set point that follows the core's need with a small mismatch spread, and the
+       core's sensitivity to ``load_gate`` cut where that costs no headroom.
+     - not yet built, the step of the limiter's set point
+   * - R-30
+     - serious
+     - With the bias block drawn, the supply sweep at ff, 1.2 V, 70 C and bcs finds no
+       operating point within its bound, as at the two crossings of the pending list,
+       and a top level that simulates the macro would meet the same stall.
+     - The new limiter's operating point is checked at every corner and crossing, and
+       the pending row closes.
+     - not yet built, the step of the limiter's set point
+   * - R-31
+     - serious
+     - At ss, 1.08 V and code 1111 the one-unit pair keeps 94 mV against 70.6 mV of 3 UT at
+       0 C and 105 against 88.7 mV at 70 C, with ``load_gate`` already 4 mV under vdd. A
+       set point that regulates there has a window of 16 to 23 mV, and a 28 mV sigma of
+       set-point mismatch would leave about half the slow parts in dropout and push the
+       rest under 3 UT.
+     - The set point follows process and temperature with a spread of a few mV, or the
+       core widens the window. A recorded run of the headroom and limiter benches on 200
+       mismatch samples at slow_cold, 0 and 70 C and code 1111 holds every sample to 3 UT
+       and to the pass device's least drop.
+     - not yet built, the step of the limiter's set point
+   * - R-32
+     - serious
+     - The limiter figure checks the pass device's least drop only from 1.2 V, so at
+       slow_cold and 1.08 V a limiter in dropout reads a swing near zero and passes.
+       Once the set point is meant to regulate at 1.08 V, dropout there would pass.
+     - The least-drop check applies at every supply where the datasheet claims
+       regulation, with a known-answer test in which a dropout record there fails.
+     - not yet built, the step of the limiter's set point
+   * - R-33
+     - moderate
+     - Each block script writes the kit's PCells as plain cells numbered in its own order
+       (``nmos$1``). Reading both GDS files into one layout joins the cells of equal
+       names, so a core device would take a bias device's shapes, and DRC and LVS fail
+       inside kit devices.
+     - The macro script renames a clashing cell of the second file on reading, and checks
+       that each block's cell in the macro holds the kit cells of the block's own GDS by
+       name and drawn size.
+     - ``make layout``, drc and lvs of the macro in ``signoff/tsense_macro.toml``
+   * - R-34
+     - moderate
+     - The plan aimed CI at 35 minutes with the macro's configuration, while the
+       specification asks for 30. CI took 23 min 39 s at 3788466, and one flat extraction
+       with nine start-up runs should add 2 to 3 minutes (estimate).
+     - The aim stays at 30 minutes, and the clean-clone time is measured with the macro's
+       configuration in place.
+     - the clean-clone CI run's wall time in the README

@@ -5,16 +5,124 @@ Layout
 ``tsense_bias`` from the kit's PCells (library SG13_dev) and write
 ``build/gds/tsense_core.gds`` and ``build/gds/tsense_bias.gds``. Both use the helpers in
 ``layout/rows.py``, which place rows of fingers on fixed tracks, the npn arrays, the
-buses and the port labels. There is no router. ``make layout`` runs both scripts, and
-``make layout-plot`` draws ``doc/img/tsense_core_layout.png`` and
-``doc/img/tsense_bias_layout.png`` from the results.
+buses and the port labels. ``layout/tsense.py`` then builds the macro ``tsense`` from the
+two blocks' GDS files into ``build/gds/tsense.gds``, and Magic writes its LEF abstract
+``build/lef/tsense.lef`` (``layout/lef.tcl``). There is no router. ``make layout`` runs all
+three scripts and Magic, and ``make layout-plot`` draws ``doc/img/tsense_layout.png``,
+``doc/img/tsense_core_layout.png`` and ``doc/img/tsense_bias_layout.png``.
 
-======== =============== ========
-Block    Size (um)       Area
-======== =============== ========
+======== =============== ==========
+Cell     Size (um)       Area
+======== =============== ==========
+tsense   520.1 x 444.4   231111 um2
 core     214.0 x 436.8   93478 um2
 bias     294.4 x 343.8   101219 um2
-======== =============== ========
+======== =============== ==========
+
+Macro
+-----
+
+.. image:: img/tsense_layout.png
+
+Floor plan
+~~~~~~~~~~
+
+The bias block stands on the left, mirrored so that its Metal3 buses face the core's
+buses across a 4 um channel, and the core on the right. The two blocks' lower edges are
+level. The space above the bias block, where the core's npn array stands 93 um higher,
+and the tie ring make up the 36414 um2 of the macro beyond the two blocks' areas.
+
+The script reads both GDS files into one layout. Each block script writes the kit's PCells
+as plain cells numbered in its own order (``nmos``, ``nmos$1``), so the script renames a
+cell of the second file whose name the first has taken, and then checks that each block's
+cell in the macro holds the same kit cells, by name and drawn size, as the block's own
+GDS. A clash joined by name would change a device's size and fail that check.
+
+Straps
+~~~~~~
+
+The blocks are joined by straight Metal4 straps, each on the height of one block's own
+strap to its bus, with a Via3 onto each block's Metal3 bus. Every strap crosses only the
+bus channels and the gap between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Strap
+   * - ibe1, ibe8
+     - two straps 0.4 um wide at a pitch of 0.8 um, each 64.1 um long, since each runs
+       0.4 um past the outer of the two vias at both ends
+   * - itail
+     - 32.6 um at the core's tail row, with the bias block's Metal3 bus run down 131 um to
+       it
+   * - load_gate
+     - 62.6 um onto the core's bus at the load row's drain track, so the loads' 10 uA
+       enters the row at one point and divides along its track
+   * - vdd, vss
+     - 2 um wide, 17.6 and 40.1 um long, with three Via3 at each end, where both blocks'
+       buses run
+
+The start-up peak of about 80 uA and the running 36 uA reach the blocks through the 2 um
+straps and the 0.8 um Metal3 buses.
+
+Pins and ring
+~~~~~~~~~~~~~
+
+Every port is a Metal3 pin 0.8 um wide at the macro's lower edge, made by running its bus
+down past the tie ring, and labelled (30/25) in the top cell. ``outp`` and ``outn`` run
+side by side down their buses to their pins, both from the same height, each 265.8 um of
+Metal3 from the top of its bus to the edge. A vss column stands between them and the trim
+bits over the whole run of the trim buses and ends as the vss pin, and ``en`` lies 59 um
+further left on the bias block's side. The pins' centres are given in the coordinates of
+the GDS and the LEF, whose origin puts the macro's lower left corner at (-247.59,
+-274.31). Every pin runs from the edge at y = -274.18 um.
+
+======== ========= ============
+Pin      x (um)    Direction
+======== ========= ============
+en       9.85      input
+vdd      50.35     supply
+trim3    68.65     input
+trim2    70.15     input
+trim1    71.65     input
+trim0    73.15     input
+vss      76.15     ground
+outp     79.15     output
+outn     80.65     output
+======== ========= ============
+
+A ring of ptap1 0.78 um wide runs 3 um outside both blocks and joins vss on the core's
+vss column. Inside it the blocks keep their own row ties.
+
+Metals
+~~~~~~
+
+The macro draws Metal1 to Metal4 over its area, and Metal5 and TopMetal1 only at the
+bias block's capacitor. The LEF obstructs Metal1 to Metal4 over the macro and Metal5 and
+TopMetal1 over the capacitor, so the chip's router may cross the macro on Metal5 away from
+the capacitor, on TopMetal1 likewise, and on TopMetal2. A line that switches during a
+reading should not cross the core's pair and load rows on Metal5, because it would couple
+into the outputs through the Metal4 straps and Metal3 buses below.
+
+Wiring capacitance of the top level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The top level adds little to the nets that it joins. Each figure is the capacitance on
+the net, coupling included, in ``build/extracted/tsense.spice`` less that in the two
+blocks' own extractions, from ``signoff extract`` on the macro's and the bias block's
+configurations at commit 2fc2c14.
+
+========== ============== ====================
+Net        Top level (fF) Whole macro (fF)
+========== ============== ====================
+ibe1       10.7           1940.5
+ibe8       10.8           1987.6
+itail      18.7           254.1
+load_gate  5.8            201.1
+outp       5.2            218.4
+outn       4.6            205.6
+========== ============== ====================
 
 Core
 ----
@@ -206,7 +314,9 @@ Checks
 ------
 
 ``signoff run`` runs the kit's KLayout deck with its extra rules on both blocks, in
-``signoff/tsense_core.toml`` for the core and in ``signoff/tsense_bias.toml`` for both.
+``signoff/tsense_core.toml`` for the core and in ``signoff/tsense_bias.toml`` for both, and
+on the macro drawn whole in ``signoff/tsense_macro.toml``, which also checks its LEF
+against its layout.
 The deck holds LU.b (every N+ area within 20 um of a substrate tie) and the wide-line
 spacing rules.
 
@@ -228,8 +338,8 @@ straps the one-unit instance at column 2, row 2 of the core to ``ibe8``, and LVS
 emitter output row ABBB in its last group, and LVS reports ``xibe1`` at 62.5 um and
 ``xibe8`` at 87.5 um against 75 um each.
 
-Results of ``signoff run`` on these layouts in the clean-clone CI run at 8b84295,
-where all three configurations ended in SIGNOFF PASS.
+Results of ``signoff run`` on these layouts in the clean-clone CI run at CIRUN, where
+all four configurations ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -237,26 +347,44 @@ where all three configurations ended in SIGNOFF PASS.
    * - Check
      - Core
      - Bias block
+     - Macro
    * - drc
+     - no violation
      - no violation
      - no violation
    * - lvs
      - 608 devices and 12 ports match
      - 93 devices and 7 ports match
+     - 701 devices and 9 ports match
+   * - lef
+     -
+     -
+     - 9 pins on their nets' Metal3, no metal outside a pin or an obstruction
    * - area
      - 93478 um2
      - 101219 um2
+     - 231111 um2
    * - wiring capacitance
      - 4991 fF
      - 3417 fF
+     - 8470 fF
    * - row on the block
      - core_gain -1.29 % at slow_cold and 70 C to +1.41 % at fast_hot and 0 C
      - bias_startup 16.9 us at slow_cold and 70 C
+     - macro_startup 16.9 us at slow_cold and 70 C
    * - planted faults
      - ``npn_position_swapped`` caught by lvs, ``trim_finger_swapped`` caught by
        core_gain at -6.85 %
      - ``emitter_finger_swapped`` caught by lvs, ``reference_kick_dead`` caught by
        bias_startup at 60.995 us
+     - ``load_gate_via_missing`` caught by lvs, ``itail_strap_missing`` caught by
+       macro_startup at 60.995 us
+
+``load_gate_via_missing`` leaves the Via3 off the ``load_gate`` strap where it crosses the
+core's bus, and LVS finds the core's loads on a net apart from the limiter's.
+``itail_strap_missing`` leaves out the ``itail`` strap in the top-level netlist and the
+macro script alike, so LVS matches, and the core's tail mirror gets no current. The
+macro then never settles within the start-up record.
 
 The wiring capacitance of the core's npn nodes is about twenty times the wire estimates
 that its schematic once carried (60 fF and 100 fF), counting coupling 1.89 pF on

@@ -30,6 +30,22 @@ of the plan in `doc/design_review.rst`, the drawn blocks in `doc/layout.rst`, an
 failures met while designing in `doc/design_notes.rst`. `model/tsense.sv` is the
 real-number SystemVerilog model, whose parameters the model bench fits from block runs.
 
+## Views
+
+| View | File | Made by |
+|---|---|---|
+| netlist | `spice/tsense.spice` with `spice/tsense_bias.spice` and `spice/tsense_core.spice` | hand-written |
+| GDS | `build/gds/tsense.gds`, with each block's own GDS beside it | `make layout` (`layout/tsense.py` on both blocks' scripts) |
+| LEF abstract | `build/lef/tsense.lef` | `make layout` (Magic's `lef write` in `layout/lef.tcl`) |
+| symbol | `xschem/tsense.sym` | hand-written, netlisted by `tests/test_symbol.py` in `make unit` |
+| model | `model/tsense.sv` with `model/typical/tsense_parameters.svh` | hand-written, checked in Icarus by `make model-test` and in Verilator by `make model-verilator` |
+| extracted netlist | `build/extracted/tsense.spice` | `signoff extract signoff/tsense_macro.toml` after `make layout` |
+
+The macro is 520.1 x 444.4 um (231111 um2). Its pins are 0.8 um wide on Metal3 at its
+lower edge, and it draws Metal1 to Metal4 over its area and Metal5 and TopMetal1 only at
+the bias block's capacitor, so the chip's router may cross it on Metal5 and above away
+from the capacitor. `doc/layout.rst` gives the pins' positions and the floor plan.
+
 ## Ports
 
 | Port | Direction | Level | Description |
@@ -108,8 +124,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which every run prints.
 
 ```sh
-make        # enable, sense and gain benches at the typical corner
-make test   # figure and model tests, the model's Icarus bench, both blocks' layouts, then signoff run on every configuration in signoff/
+make        # the layouts, then the enable, sense and gain benches at the typical corner
+make test   # figure, model and symbol tests, the model's bench in Icarus and Verilator, the layouts and LEF, then signoff run on every configuration in signoff/
 ```
 
 Other targets run outside CI. The records in `doc/records/` give each one's command,
@@ -121,7 +137,7 @@ commit and result, and `doc/design.rst` gives the others':
 | `make mismatch-spread` | 200 mismatch samples at each of seeds 1001 and 2002, both blocks extracted |
 | `make mismatch-budget` | 200 mismatch samples at seed 3003 with one device group drawing mismatch at a time, in copies under build/, written to `doc/records/mismatch_budget.txt` |
 | `make -j 3 crossings` | the short benches and the enable bench at the 16 crossings of process, supply, temperature and passives |
-| `make layout-plot` | the pictures of both layouts in `doc/img/` |
+| `make layout-plot` | the pictures of the macro's and both blocks' layouts in `doc/img/` |
 | `make noise-spectrum` | output noise density from 0.1 Hz to 100 kHz and its integral from 1 Hz to 1 kHz at the typical corner, drawn core, written to `doc/records/noise_spectrum.txt` |
 | `make -j 3 model-parameters` | the model bench at each corner, whose parameters go to build/model/parameters/ and, for typical, to `model/typical/` |
 | `make linearity` | the model's output and nonlinearity from 0 to 70 C in 0.5 C steps at every trim code and corner, written to `doc/records/linearity.txt` |
@@ -130,7 +146,9 @@ commit and result, and `doc/design.rst` gives the others':
 | `make plots RUN=build/signoff/tsense/spec` | the datasheet's plots in `doc/img/` from the spec folder of a `signoff run`, with matplotlib |
 
 `make test` also runs `model/tsense_tb.sv`, the model's self-checking bench, in Icarus
-Verilog (`iverilog -g2012`), which `.ci/run` installs where it is missing.
+Verilog (`iverilog -g2012`) and in Verilator (`verilator --binary --timing`), and netlists
+the symbol with xschem in batch mode. `.ci/run` installs Icarus, Verilator and xschem
+where they are missing.
 
 The specification asks for a script of the project's own that measures the latch-up tie
 distance (LU.b) and the wide-line spacing of the drawn blocks. That requirement is not
