@@ -59,6 +59,13 @@ KELVIN = 273.15
 # A pole under 100 Hz would make the 1 Hz reading partly capacitive, so it is refused.
 IMPEDANCE_FREQUENCY = 1.0
 POLE_LEAST_RATIO = 100.0
+# The settled level is the mean over the 0.5 us that end 20 ns before the sampling switches
+# open, since the opening edge kicks the outputs within 1 ns of it. After the switches close
+# the record runs at least 5 us, and the output must hold its band for the last 2 us.
+TRACK_WINDOW = 0.5e-6
+TRACK_GAP = 20e-9
+TRACK_RECORD = 5e-6
+TRACK_HOLD = 2e-6
 
 
 class FigureError(Exception):
@@ -254,13 +261,16 @@ def temperature_error_c(out, slope, temperature):
     return out[-1] / slope - (temperature + KELVIN)
 
 
-def mean_supply_current(time, idd, begin, end):
-    """Mean of -idd from begin to end, since ngspice gives the current into the supply as negative."""
+def time_mean(time, signal, begin, end):
     inside = (time > begin) & (time < end)
     window = np.concatenate(([begin], time[inside], [end]))
-    current = -np.interp(window, time, idd)
-    charge = np.sum(np.diff(window) * (current[1:] + current[:-1]) / 2)
-    return charge / (end - begin)
+    values = np.interp(window, time, signal)
+    return float(np.sum(np.diff(window) * (values[1:] + values[:-1]) / 2) / (end - begin))
+
+
+def mean_supply_current(time, idd, begin, end):
+    """Mean of -idd from begin to end, since ngspice gives the current into the supply as negative."""
+    return time_mean(time, -idd, begin, end)
 
 
 def idd_ua(time, idd):
@@ -501,6 +511,81 @@ def startup(table, constants, temperature):
     return {"settle_us": settle * 1e6, "idd_ua": current * 1e6}, notes
 
 
+def switch_edges(time, drive):
+    """The sampling switches' opening and closing, where their drive falls and then rises through its mid-level."""
+    level = (float(np.max(drive)) + float(np.min(drive))) / 2
+    falling = np.flatnonzero((drive[:-1] >= level) & (drive[1:] < level))
+    rising = np.flatnonzero((drive[:-1] < level) & (drive[1:] >= level))
+    if falling.size != 1 or rising.size != 1:
+        raise FigureError(
+            f"the sampling switches' drive falls {falling.size} and rises {rising.size} times in the record, not once each"
+        )
+    if rising[0] < falling[0]:
+        raise FigureError("the sampling switches' drive rises before it falls, so the switches close before they open")
+    opened, closed = (
+        float(time[i] + (level - drive[i]) / (drive[i + 1] - drive[i]) * (time[i + 1] - time[i]))
+        for i in (falling[0], rising[0])
+    )
+    return opened, closed
+
+
+def settled_window(time, opened):
+    """The start and end of the window before the sampling switches open, and its samples."""
+    end = opened - TRACK_GAP
+    begin = end - TRACK_WINDOW
+    if time[0] > begin + TIME_TOLERANCE:
+        raise FigureError(
+            f"the record starts at {time[0] * 1e6:.4g} us, after the settled window that starts at {begin * 1e6:.4g} us"
+        )
+    window = (time >= begin) & (time <= end)
+    if not np.any(window):
+        raise FigureError(f"the record has no point in the settled window from {begin * 1e6:.4g} to {end * 1e6:.4g} us")
+    return begin, end, window
+
+
+def track_time(time, drive, out, band):
+    """Time from the sampling switches' closing until out is back within band, and its largest fall after it.
+
+    Both are taken against the mean of out over TRACK_WINDOW before the switches open. The
+    output must hold its band for the last TRACK_HOLD of the record, or it has not returned.
+    """
+    opened, closed = switch_edges(time, drive)
+    begin, end, window = settled_window(time, opened)
+    if time[-1] - closed < TRACK_RECORD - TIME_TOLERANCE:
+        raise FigureError(
+            f"the record runs {(time[-1] - closed) * 1e6:.4g} us after the switches close, "
+            f"not the {TRACK_RECORD * 1e6:g} us needed"
+        )
+    settled = time_mean(time, out, begin, end)
+    drift = float(np.max(np.abs(out[window] - settled)))
+    if drift > band:
+        raise FigureError(
+            f"outp - outn moves {drift * 1e3:.4g} mV from its mean over the {TRACK_WINDOW * 1e6:g} us before the "
+            f"switches open, over the band of {band * 1e3:.4g} mV, so it has not settled"
+        )
+    after = time >= closed
+    t = np.concatenate(([closed], time[after]))
+    v = np.concatenate(([np.interp(closed, time, out)], out[after]))
+    returned = last_exit(t, np.abs(v - settled), band)
+    returned = closed if returned is None else returned
+    if time[-1] - returned < TRACK_HOLD - TIME_TOLERANCE:
+        raise FigureError(
+            f"outp - outn does not return within the record: it holds its band for the last "
+            f"{(time[-1] - returned) * 1e6:.4g} us, not the {TRACK_HOLD * 1e6:g} us needed"
+        )
+    return returned - closed, float(np.max(settled - v))
+
+
+def sampling(table, constants, temperature):
+    time = forward_time(table)
+    drive = table["drive"]
+    window = settled_window(time, switch_edges(time, drive)[0])[2]
+    check_running(table["supply_current"][window])
+    check_load_drop(table["load_drop"][window])
+    track, dip = track_time(time, drive, table["out"], SETTLE_BAND_C * constants["slope"])
+    return {"track_ns": track * 1e9, "dip_c": dip / constants["slope"]}
+
+
 BENCHES = {
     "sense": ("sense.dat", sense),
     "gain": ("gain.dat", gain),
@@ -511,6 +596,7 @@ BENCHES = {
     "limiter": ("limiter.dat", limiter),
     "impedance": ("impedance.dat", impedance),
     "startup": ("startup.dat", startup),
+    "sampling": ("sampling.dat", sampling),
 }
 # benches whose data carry the supply current and the load drop of their operating point
 GUARDED_BENCHES = ("sense", "gain", "supply", "mismatch", "noise", "limiter", "impedance")

@@ -871,3 +871,111 @@ def test_command_startup_bad_file(tmp_path, text, message):
     if text is not None:
         (tmp_path / "startup.dat").write_text(text)
     expect_error(*run("startup", tmp_path), message)
+
+
+# sampling
+
+TRACK_TIME = np.round(np.arange(0.0, 8.0001, 0.001), 6) * 1e-6
+# the mid-level crossings of the drive's 2 ns edges
+OPEN, CLOSE = 2.001e-6, 2.121e-6
+SETTLED = 0.1117
+TRACK_NAMES = ["time", "drive", "out", "supply_current", "load_drop"]
+
+
+def sample_record(step=-10e-3, tau=100e-9, held=0.0, final=0.0, dips=(), current=RUNNING, drop=0.41):
+    """outp - outn settled, moved by held while the switches are open, then back from step to final past SETTLED.
+
+    Each dip is a time after the closing edge, a depth and a width.
+    """
+    drive = np.interp(TRACK_TIME, [0.0, 2.0e-6, 2.002e-6, 2.12e-6, 2.122e-6, 1.0], [FINAL, FINAL, 0.0, 0.0, FINAL, FINAL])
+    out = np.full(TRACK_TIME.size, SETTLED)
+    out[(TRACK_TIME >= OPEN) & (TRACK_TIME < CLOSE)] += held
+    closed = TRACK_TIME >= CLOSE
+    out[closed] += final + step * np.exp(-(TRACK_TIME[closed] - CLOSE) / tau)
+    for at, depth, width in dips:
+        out -= depth * np.exp(-(((TRACK_TIME - CLOSE - at) / width) ** 2))
+    return [TRACK_TIME, drive, out, np.full(TRACK_TIME.size, current), np.full(TRACK_TIME.size, drop)]
+
+
+def track(columns, keep=slice(None)):
+    time, drive, out = (column[keep] for column in columns[:3])
+    return figures.track_time(time, drive, out, BAND)
+
+
+@pytest.mark.parametrize("step, dip", [(-10e-3, 10e-3 / SLOPE), (10e-3, 0.0)])
+def test_track_known_answer(step, dip):
+    # 10 mV decays to the 36 uV band in 100 ns x ln(277.8) = 562.7 ns after the closing edge
+    returned, fall = track(sample_record(step=step))
+    assert returned * 1e9 == pytest.approx(562.68, abs=1.0)
+    assert fall / SLOPE == pytest.approx(dip, abs=1e-3)
+
+
+def test_track_settled_before_the_switches_open():
+    # The open outputs drift 2 mV and settle 18 uV high after the reconnect, so 10 mV
+    # reaches the band at 1.5 times its width, in 100 ns x ln(185.2) = 522.1 ns.
+    returned, _ = track(sample_record(held=2e-3, final=0.5 * BAND))
+    assert returned * 1e9 == pytest.approx(522.14, abs=1.0)
+
+
+@pytest.mark.parametrize("first, second, returned", [(10e-3, 3e-3, 1105.15), (3e-3, 10e-3, 1118.60)])
+def test_track_worst_dip(first, second, returned):
+    # two dips of 50 ns width at 0.2 and 1 us, the second in its band 50 ns x sqrt(ln(depth / band)) after its peak
+    result, fall = track(sample_record(step=0.0, dips=((0.2e-6, first, 50e-9), (1.0e-6, second, 50e-9))))
+    assert result * 1e9 == pytest.approx(returned, abs=1.0)
+    assert fall == pytest.approx(10e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "options, keep, message",
+    [
+        ({}, TRACK_TIME >= 1.6e-6, "after the settled window"),
+        ({}, TRACK_TIME <= CLOSE + 4.9e-6, "runs 4.9 us after the switches close, not the 5 us needed"),
+        ({"final": 3 * BAND}, slice(None), "does not return within the record"),
+        ({"tau": 1e-6}, slice(None), "does not return within the record"),
+        ({"held": 0.0, "dips": ((-0.3e-6, 0.1e-3, 0.2e-6),)}, slice(None), "has not settled"),
+    ],
+)
+def test_track_bad_record(options, keep, message):
+    with pytest.raises(FigureError, match=message):
+        track(sample_record(**options), keep)
+
+
+@pytest.mark.parametrize(
+    "drive, message",
+    [
+        (lambda drive: np.where(TRACK_TIME < CLOSE, drive, 0.0), "falls 1 and rises 0 times"),
+        (lambda drive: np.full(TRACK_TIME.size, FINAL), "falls 0 and rises 0 times"),
+        (lambda drive: FINAL - drive, "rises before it falls"),
+    ],
+)
+def test_track_bad_drive(drive, message):
+    columns = sample_record()
+    columns[1] = drive(columns[1])
+    with pytest.raises(FigureError, match=message):
+        track(columns)
+
+
+@pytest.mark.parametrize("current, drop, message", [(12e-6, 0.41, "have not started"), (RUNNING, 0.2, "tail carries no current")])
+def test_sampling_dead_macro(tmp_path, current, drop, message):
+    data = table(tmp_path, TRACK_NAMES, sample_record(current=current, drop=drop))
+    with pytest.raises(FigureError, match=message):
+        figures.sampling(data, CONSTANTS, 37.0)
+
+
+def test_command_sampling(tmp_path):
+    write_table(tmp_path / "sampling.dat", TRACK_NAMES, sample_record())
+    status, lines = run("sampling", tmp_path)
+    assert status == 0
+    band = 0.1 * PRODUCT["slope"]
+    assert printed(lines) == pytest.approx(
+        {"track_ns": 100 * math.log(10e-3 / band), "dip_c": 10e-3 / PRODUCT["slope"]}, abs=1.0
+    )
+
+
+@pytest.mark.parametrize(
+    "case, message", [(None, "missing"), ("garbled.dat", "not a number"), ("ragged.dat", "cells"), ("no_drive.dat", "no column drive")]
+)
+def test_command_sampling_bad_file(tmp_path, case, message):
+    if case is not None:
+        (tmp_path / "sampling.dat").write_text((CASES / "sampling" / case).read_text())
+    expect_error(*run("sampling", tmp_path), message)
