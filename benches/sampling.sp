@@ -1,7 +1,7 @@
 sampling: the outputs tracking onto the ADC's sampling capacitors after a reset between samples
 .include ../spice/tsense.spice
 .include constants.inc
-* Factor with KLU, as the enable bench does, for its speed at fast and 70 C.
+* Factor with KLU, as the enable and start-up benches do.
 .option klu
 .param vdd=1.2
 
@@ -42,6 +42,7 @@ xresetn capn reset 0 0 sg13_lv_nmos w=2u l=0.13u ; same as xresetp
 save v(outp) v(outn) v(sample) v(xdut.load_gate) i(vsupply)
 * operating point from rest with the capacitors connected, see nodeset.inc
 optran 0 0 0 50n 40u 0
+* At typical a 1 ns step moved the track time by 1.5 ns and took three times as long.
 tran 5n 10u
 let drive = v(sample)
 let out = v(outp) - v(outn)
