@@ -68,18 +68,15 @@ def unique(nets):
     return list(dict.fromkeys(net for net in nets if net is not None))
 
 
-class Block:
-    def __init__(self, name, nets, left, full_tracks=False):
+class Drawing:
+    """A top cell with the kit's PCells and plain shapes on the grid."""
+
+    def __init__(self, name, layout=None):
         self.name = name
-        self.full_tracks = full_tracks
-        self.layout = db.Layout()
+        self.layout = layout or db.Layout()
         self.top = self.layout.create_cell(name)
         self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
         self.pcells = {}
-        self.left = left
-        self.bus_x = {net: left - 2.0 - BUS_PITCH * k for k, net in enumerate(nets)}
-        self.bus_span = {}
-        self.first_track = {}
 
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -97,6 +94,22 @@ class Block:
     def via(self, name, x, y, size=0.19):
         x, y = grid(x), grid(y)
         self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, x, y):
+        """Vias from Metal1 up to Metal5 at one point, with pads between."""
+        for via_name, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
+            self.via(via_name, x, y)
+            self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+class Block(Drawing):
+    def __init__(self, name, nets, left, full_tracks=False):
+        super().__init__(name)
+        self.full_tracks = full_tracks
+        self.left = left
+        self.bus_x = {net: left - 2.0 - BUS_PITCH * k for k, net in enumerate(nets)}
+        self.bus_span = {}
+        self.first_track = {}
 
     def track(self, net, y, right, width=TRACK_WIDTH, left=None):
         """Metal2 strap from the net's bus to x = right, with its Via2 on the bus."""
@@ -251,12 +264,6 @@ class Block:
             self.via("Via1", x + w + 0.38, gate_y)
         jog(centre, zone_y + 0.23, bottom_y)
         jog(centre, zone_y + span - 0.23, top_y)
-
-    def stack(self, x, y):
-        """Vias from Metal1 up to Metal5 at one point, with pads between."""
-        for via_name, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
-            self.via(via_name, x, y)
-            self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     def mim(self, e, x, zone_y, jog, bottom_y, top_y):
         size = e["size"]

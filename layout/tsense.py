@@ -1,10 +1,9 @@
 from collections import Counter
 
-from rows import BUILD, LAYERS, db, grid
+from rows import BUILD, LAYERS, Drawing, db, grid
 
 BLOCKS = ("tsense_bias", "tsense_core")
-KIT_CELLS = ("nmos", "pmos", "npn13G2", "rhigh", "cmim", "ptap1", "ntap1")
-LABEL_METAL3 = (30, 25)
+METAL3_LABEL = (30, 25)
 
 # The bias block is mirrored so that its buses face the core's across a narrow channel.
 CHANNEL = 4.0
@@ -80,25 +79,16 @@ class Columns:
         return sorted(((self.placement * point).y for point in self.vias if bar.contains(point)), reverse=True)
 
 
-class Macro:
+class Macro(Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.blocks = read_blocks(self.layout)
-        self.top = self.layout.create_cell("tsense")
-        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
-        self.layer["label3"] = self.layout.layer(*LABEL_METAL3)
+        layout = db.Layout()
+        self.blocks = read_blocks(layout)
+        super().__init__("tsense", layout)
+        self.layer["label3"] = self.layout.layer(*METAL3_LABEL)
 
-    def place(self, name, transform):
+    def place_block(self, name, transform):
         self.top.insert(db.DCellInstArray(self.blocks[name].cell_index(), transform))
         return Columns(self.blocks[name], transform)
-
-    def box(self, name, x1, y1, x2, y2):
-        x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
-        self.top.shapes(self.layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def via(self, name, x, y, size=0.19):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def column(self, x, y1, y2):
         self.box("Metal3", x - 0.4, y1, x + 0.4, y2)
@@ -119,8 +109,7 @@ class Macro:
         self.via("Via1", x, y)
 
     def tie(self, x, y, width, height):
-        cell = self.layout.create_cell("ptap1", "SG13_dev", {"w": f"{width:.2f}u", "l": f"{height:.2f}u"})
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(grid(x), grid(y)))))
+        self.place(self.pcell("ptap1", w=f"{width:.2f}u", l=f"{height:.2f}u"), x, y)
 
     def pin(self, net, x, bottom, top):
         self.column(x, bottom, top)
@@ -132,9 +121,9 @@ bias_box = macro.blocks["tsense_bias"].dbbox()
 core_box = macro.blocks["tsense_core"].dbbox()
 # the blocks' lower edges level, so the pins are short
 bias_placement = db.DTrans(db.DTrans.M90, db.DVector(0, grid(core_box.bottom - bias_box.bottom)))
-bias = macro.place("tsense_bias", bias_placement)
+bias = macro.place_block("tsense_bias", bias_placement)
 core_x = bias_box.left * -1 + CHANNEL - core_box.left
-core = macro.place("tsense_core", db.DTrans(db.DVector(grid(core_x), 0)))
+core = macro.place_block("tsense_core", db.DTrans(db.DVector(grid(core_x), 0)))
 
 # ring outline around both blocks
 inner = bias_box.transformed(bias_placement) + core_box.moved(core_x, 0)
