@@ -133,6 +133,33 @@ The pair runs unbalanced by delta-VBE, so the one-unit side's load carries more 
 and sets the lower half of the impedance. The pole includes each output's own device and
 wiring capacitance beside the 2 pF.
 
+Track time after a reset
+------------------------
+
+A charge-redistribution ADC resets its sampling capacitors between samples. The sampling
+bench opens a transmission gate between each output and its 2 pF capacitor, resets both
+capacitors to vss for 100 ns, and closes the gates again. The least track time is the time
+from the gates' closing until outp - outn is back within 0.1 C (36 uV) of its level before
+they opened. The dip is the largest fall of outp - outn after the closing, in C at
+0.360 mV/C (``signoff sim -j 2 signoff/tsense.toml sampling --corner
+typical,slow_cold,fast_hot --at temp=0,37,70`` at commit 60bc6ee, both blocks extracted).
+
+=========== ================================= ==============================
+Corner      Least track time (us), 0/37/70 C  Dip (C), 0/37/70 C
+=========== ================================= ==============================
+typical     2.21 / 2.24 / 2.45                280 / 301 / 316
+slow_cold   2.28 / 2.16 / 2.05                261 / 275 / 288
+fast_hot    1.63 / 1.54 / 1.51                279 / 299 / 313
+=========== ================================= ==============================
+
+The ADC should track for at least 2.5 us. Each output carries about 2 pF of its own, so an
+emptied capacitor pulls it down by nearly 0.4 V and outp - outn almost to zero. The step
+couples into ``load_gate`` and into the pair's gates, and the limiter's recovery and the
+unequal recovery of the two npn nodes take longer than the output pole alone. A reset to a
+level near the outputs' common mode shortens the track time, as a scratch run of the bench
+with its capacitors reset to 0.7 V showed at typical and 37 C (0.97 us, with a narrower
+PMOS in the gates than the committed deck's).
+
 Start-up, settling and current
 ------------------------------
 

@@ -537,3 +537,16 @@ the deck reported M3.a and V3.c1 at the jog, and the LEF gave the vss pin a 10 n
 The jog now sits halfway between the blocks and the ring, and the ring joins vss on the
 core's column, clear of the pin, because a via on the pin had ended the pin's shape in
 Magic's LEF short of the edge.
+
+Track time twice the estimate
+-----------------------------
+
+The design review estimated about 1 us for the outputs to return within 0.1 C after the
+ADC reconnects an emptied 2 pF capacitor, from the output pole alone. The sampling bench
+reads 1.5 to 2.45 us. Each output carries about 2 pF of its own, so the reconnection drops
+outp by 389 mV within 4 ns at typical and 37 C. The step couples into ``load_gate``, which
+falls 205 mV and recovers through the limiter with a 12.6 mV overshoot, and into ``ibe1``
+and ``ibe8``, which fall 27 and 18 mV and recover unequally over about 0.5 us. In scratch
+runs with ``load_gate`` held by a source the figure fell from 2.24 to 1.11 us at typical
+and 37 C, and with the npn nodes held from 2.28 to 1.36 us at slow_cold and 0 C. The
+circuit is unchanged, and the datasheet gives the track time that the ADC must allow.
