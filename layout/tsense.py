@@ -13,12 +13,12 @@ STRAP_WIDTH = 0.4
 POWER_WIDTH = 2.0
 
 
-def read_blocks(layout):
+def read_blocks(layout, folder=BUILD):
     """Read both blocks into one layout, renaming the kit's cells of the second on a name clash."""
     options = db.LoadLayoutOptions()
     options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
     for name in BLOCKS:
-        layout.read(str(BUILD / f"{name}.gds"), options)
+        layout.read(str(folder / f"{name}.gds"), options)
     return {name: layout.cell(name) for name in BLOCKS}
 
 
@@ -37,10 +37,17 @@ def leaf_signatures(cell):
     return counts
 
 
-def block_signatures(name):
+def block_signatures(name, folder=BUILD):
     alone = db.Layout()
-    alone.read(str(BUILD / f"{name}.gds"))
+    alone.read(str(folder / f"{name}.gds"))
     return leaf_signatures(alone.cell(name))
+
+
+def check_blocks(blocks, folder=BUILD):
+    """Fail where a block's cell in the macro holds other kit cells than the block's own GDS."""
+    for name, cell in blocks.items():
+        if leaf_signatures(cell) != block_signatures(name, folder):
+            raise SystemExit(f"the macro's {name} holds other kit cells than {folder / name}.gds")
 
 
 class Columns:
@@ -113,96 +120,100 @@ class Macro(Drawing):
 
     def pin(self, net, x, bottom, top):
         self.column(x, bottom, top)
-        self.top.shapes(self.layer["label3"]).insert(db.DText(net, db.DTrans(db.DVector(grid(x), grid(bottom + 0.5)))))
+        label = db.DText(net, db.DTrans(db.DVector(grid(x), grid(bottom + 0.5))))
+        self.top.shapes(self.layer["label3"]).insert(label)
 
 
-macro = Macro()
-bias_box = macro.blocks["tsense_bias"].dbbox()
-core_box = macro.blocks["tsense_core"].dbbox()
-# the blocks' lower edges level, so the pins are short
-bias_placement = db.DTrans(db.DTrans.M90, db.DVector(0, grid(core_box.bottom - bias_box.bottom)))
-bias = macro.place_block("tsense_bias", bias_placement)
-core_x = bias_box.left * -1 + CHANNEL - core_box.left
-core = macro.place_block("tsense_core", db.DTrans(db.DVector(grid(core_x), 0)))
+def draw():
+    macro = Macro()
+    bias_box = macro.blocks["tsense_bias"].dbbox()
+    core_box = macro.blocks["tsense_core"].dbbox()
+    # the blocks' lower edges level, so the pins are short
+    bias_placement = db.DTrans(db.DTrans.M90, db.DVector(0, grid(core_box.bottom - bias_box.bottom)))
+    bias = macro.place_block("tsense_bias", bias_placement)
+    core_x = bias_box.left * -1 + CHANNEL - core_box.left
+    core = macro.place_block("tsense_core", db.DTrans(db.DVector(grid(core_x), 0)))
 
-# ring outline around both blocks
-inner = bias_box.transformed(bias_placement) + core_box.moved(core_x, 0)
-ring = inner.enlarged(RING_MARGIN, RING_MARGIN)
-edge = ring.bottom - RING_WIDTH
+    # ring outline around both blocks
+    inner = bias_box.transformed(bias_placement) + core_box.moved(core_x, 0)
+    ring = inner.enlarged(RING_MARGIN, RING_MARGIN)
+    edge = ring.bottom - RING_WIDTH
 
-# pair currents, side by side at equal length with a stub past each via
-ibe = {net: (bias.x(net), core.x(net), bias.y(net)) for net in ("ibe1", "ibe8")}
-left = min(ends[0] for ends in ibe.values()) - 0.4
-right = max(ends[1] for ends in ibe.values()) + 0.4
-for net, (x_bias, x_core, y) in ibe.items():
-    macro.strap(y, left, right, (x_bias, x_core))
+    # pair currents, side by side at equal length with a stub past each via
+    ibe = {net: (bias.x(net), core.x(net), bias.y(net)) for net in ("ibe1", "ibe8")}
+    left = min(ends[0] for ends in ibe.values()) - 0.4
+    right = max(ends[1] for ends in ibe.values()) + 0.4
+    for net, (x_bias, x_core, y) in ibe.items():
+        macro.strap(y, left, right, (x_bias, x_core))
 
-# tail current, the bias block's column run down to the core's tail row
-y = core.y("itail")
-top = bias.span("itail")[1]
-macro.column(bias.x("itail"), y - 0.4, top)
-macro.strap(y, bias.x("itail") - 0.4, core.x("itail") + 0.4, (bias.x("itail"), core.x("itail")))
+    # tail current, the bias block's column run down to the core's tail row
+    y = core.y("itail")
+    top = bias.span("itail")[1]
+    macro.column(bias.x("itail"), y - 0.4, top)
+    macro.strap(y, bias.x("itail") - 0.4, core.x("itail") + 0.4, (bias.x("itail"), core.x("itail")))
 
-# load_gate onto the loads' drain track alone, so their 10 uA splits at one point
-y = core.tracks("load_gate")[0]
-low, high = bias.span("load_gate")
-if not low <= y <= high:
-    raise SystemExit(f"the core's load row at {y:.2f} um lies outside the bias block's load_gate bus")
-macro.strap(y, bias.x("load_gate") - 0.4, core.x("load_gate") + 0.4, (bias.x("load_gate"), core.x("load_gate")))
+    # load_gate onto the loads' drain track alone, so their 10 uA splits at one point
+    y = core.tracks("load_gate")[0]
+    low, high = bias.span("load_gate")
+    if not low <= y <= high:
+        raise SystemExit(f"the core's load row at {y:.2f} um lies outside the bias block's load_gate bus")
+    macro.strap(y, bias.x("load_gate") - 0.4, core.x("load_gate") + 0.4, (bias.x("load_gate"), core.x("load_gate")))
 
-# supplies, each where both blocks' buses run
-for net in ("vdd", "vss"):
-    low = max(bias.span(net)[0], core.span(net)[0]) + POWER_WIDTH
-    high = min(bias.span(net)[1], core.span(net)[1]) - POWER_WIDTH
-    if low > high:
-        raise SystemExit(f"the two {net} buses share no height for their strap")
-    macro.strap((low + high) / 2 if net == "vdd" else low, bias.x(net) - 0.4, core.x(net) + 0.4,
-                (bias.x(net), core.x(net)), POWER_WIDTH)
+    # supplies, each where both blocks' buses run
+    for net in ("vdd", "vss"):
+        low = max(bias.span(net)[0], core.span(net)[0]) + POWER_WIDTH
+        high = min(bias.span(net)[1], core.span(net)[1]) - POWER_WIDTH
+        if low > high:
+            raise SystemExit(f"the two {net} buses share no height for their strap")
+        macro.strap((low + high) / 2 if net == "vdd" else low, bias.x(net) - 0.4, core.x(net) + 0.4,
+                    (bias.x(net), core.x(net)), POWER_WIDTH)
 
-# substrate tie ring on vss
-macro.tie(ring.left - RING_WIDTH, edge, ring.width() + 2 * RING_WIDTH, RING_WIDTH)
-macro.tie(ring.left - RING_WIDTH, ring.top, ring.width() + 2 * RING_WIDTH, RING_WIDTH)
-macro.tie(ring.left - RING_WIDTH, ring.bottom, RING_WIDTH, ring.height())
-macro.tie(ring.right, ring.bottom, RING_WIDTH, ring.height())
-# The tie cells' Metal1 stops short of their ends, which left a notch at each corner.
-for x in (ring.left - RING_WIDTH, ring.right):
-    for y in (ring.bottom, ring.top):
-        macro.box("Metal1", x + 0.14, y - 0.3, x + RING_WIDTH - 0.14, y + 0.3)
+    # substrate tie ring on vss
+    macro.tie(ring.left - RING_WIDTH, edge, ring.width() + 2 * RING_WIDTH, RING_WIDTH)
+    macro.tie(ring.left - RING_WIDTH, ring.top, ring.width() + 2 * RING_WIDTH, RING_WIDTH)
+    macro.tie(ring.left - RING_WIDTH, ring.bottom, RING_WIDTH, ring.height())
+    macro.tie(ring.right, ring.bottom, RING_WIDTH, ring.height())
+    # The tie cells' Metal1 stops short of their ends, which left a notch at each corner.
+    for x in (ring.left - RING_WIDTH, ring.right):
+        for y in (ring.bottom, ring.top):
+            macro.box("Metal1", x + 0.14, y - 0.3, x + RING_WIDTH - 0.14, y + 0.3)
 
-# outputs at equal length, both from the higher top down to the edge
-outputs_top = max(core.span(net)[1] for net in ("outp", "outn"))
-for net in ("outp", "outn"):
-    macro.pin(net, core.x(net), edge, outputs_top)
+    # outputs at equal length, both from the higher top down to the edge
+    outputs_top = max(core.span(net)[1] for net in ("outp", "outn"))
+    for net in ("outp", "outn"):
+        macro.pin(net, core.x(net), edge, outputs_top)
 
-# vss between the outputs and the static inputs, over the whole run of the trim buses,
-# on the column that the core's itail bus leaves free below its tail row
-shield_x = core.x("itail")
-shield_top = max(core.span(net)[1] for net in ("trim3", "trim2", "trim1", "trim0")) + 1.0
-if shield_top > core.span("itail")[0] - 1.0:
-    raise SystemExit("the vss shield would reach the core's itail bus")
-y = inner.bottom - RING_MARGIN / 2
-macro.column(core.x("vss"), y, core.span("vss")[0] + 0.4)
-macro.strap(y, shield_x - 0.4, core.x("vss") + 0.4, (shield_x, core.x("vss")))
-macro.pin("vss", shield_x, edge, shield_top)
+    # vss between the outputs and the static inputs, over the whole run of the trim buses,
+    # on the column that the core's itail bus leaves free below its tail row
+    shield_x = core.x("itail")
+    shield_top = max(core.span(net)[1] for net in ("trim3", "trim2", "trim1", "trim0")) + 1.0
+    if shield_top > core.span("itail")[0] - 1.0:
+        raise SystemExit("the vss shield would reach the core's itail bus")
+    y = inner.bottom - RING_MARGIN / 2
+    macro.column(core.x("vss"), y, core.span("vss")[0] + 0.4)
+    macro.strap(y, shield_x - 0.4, core.x("vss") + 0.4, (shield_x, core.x("vss")))
+    macro.pin("vss", shield_x, edge, shield_top)
 
-# The ring joins vss on the core's column, since a via on the pin would cut the pin short of the edge.
-macro.column(core.x("vss"), edge + RING_WIDTH / 2 - 0.4, y)
-macro.down_to_metal1(core.x("vss"), edge + RING_WIDTH / 2)
+    # The ring joins vss on the core's column, since a via on the pin would end the pin's
+    # shape in the LEF short of the edge.
+    macro.column(core.x("vss"), edge + RING_WIDTH / 2 - 0.4, y)
+    macro.down_to_metal1(core.x("vss"), edge + RING_WIDTH / 2)
 
-# static inputs and the supply
-for net in ("trim3", "trim2", "trim1", "trim0"):
-    macro.pin(net, core.x(net), edge, core.span(net)[0] + 0.4)
-macro.pin("en", bias.x("en"), edge, bias.span("en")[0] + 0.4)
-macro.pin("vdd", bias.x("vdd"), edge, bias.span("vdd")[0] + 0.4)
+    # static inputs and the supply
+    for net in ("trim3", "trim2", "trim1", "trim0"):
+        macro.pin(net, core.x(net), edge, core.span(net)[0] + 0.4)
+    macro.pin("en", bias.x("en"), edge, bias.span("en")[0] + 0.4)
+    macro.pin("vdd", bias.x("vdd"), edge, bias.span("vdd")[0] + 0.4)
 
-# each block's cell in the macro holds exactly the kit cells of its own GDS
-for name in BLOCKS:
-    if leaf_signatures(macro.blocks[name]) != block_signatures(name):
-        raise SystemExit(f"the macro's {name} holds other kit cells than build/gds/{name}.gds")
+    check_blocks(macro.blocks)
 
-path = BUILD / "tsense.gds"
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-macro.layout.write(str(path), options)
-box = macro.top.dbbox()
-print(f"{path}: {box.width():.1f} x {box.height():.1f} um")
+    path = BUILD / "tsense.gds"
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    macro.layout.write(str(path), options)
+    box = macro.top.dbbox()
+    print(f"{path}: {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    draw()
