@@ -54,12 +54,24 @@ PLOT_PYTHON ?= python3
 plots:
 	$(PLOT_PYTHON) doc/plots.py $(RUN)
 
-# print the pending list whatever the verdict, then fail on FAIL or ERROR
+# The macro's rows keep all cores busy at first and only a few in their last limiter runs,
+# so the other configurations run beside them on two cores, one after another. Each
+# configuration's printout is shown whole when it ends. The pending list is printed
+# whatever the verdict, and FAIL or ERROR in any configuration fails the target.
+LONG_CONFIG := signoff/tsense.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+SIGNOFF_LOGS := build/logs
+
 signoff:
-	@status=0; \
-	for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+	@mkdir -p $(SIGNOFF_LOGS); status=0; \
+	signoff run $(LONG_CONFIG) > $(SIGNOFF_LOGS)/tsense.log 2>&1 & long=$$!; \
+	for config in $(SHORT_CONFIGS); do \
+		log=$(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+		signoff run -j 2 $$config > $$log 2>&1 || status=1; \
+		cat $$log; \
 	done; \
+	wait $$long || status=1; \
+	cat $(SIGNOFF_LOGS)/tsense.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
