@@ -184,7 +184,7 @@ The start-up deck raises the supply with ``en`` low and then raises ``en`` once.
 macro_startup row runs it on the whole macro drawn and extracted as one layout, and the
 bias_startup row on the two blocks extracted apart and joined by the top-level netlist.
 The top level's straps add 5 to 19 fF to the nets that they join, and the two rows agree
-within 0.012 us at every corner and temperature.
+within 0.013 us at every corner and temperature.
 
 =========== ============================== ==============================
 Corner      macro_startup (us), 0/37/70 C  bias_startup (us), 0/37/70 C

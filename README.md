@@ -58,11 +58,13 @@ from the capacitor. `doc/layout.rst` gives the pins' positions and the floor pla
 
 ## Results
 
-Figures from `signoff run` on `signoff/tsense.toml`, `signoff/tsense_bias.toml` and
-`signoff/tsense_core.toml` in a `.ci/run` on a clean clone at commit 8b84295, with both
-blocks simulated from their extracted layouts (wiring capacitance only), before trim at
-code 1000. The worst case is taken over the corners that each row names, at 0, 37 and
-70 C where the row sweeps temperature. All three configurations end in SIGNOFF PASS.
+Figures from `signoff run` on `signoff/tsense.toml`, `signoff/tsense_bias.toml`,
+`signoff/tsense_core.toml` and `signoff/tsense_macro.toml` in a `.ci/run` on a clean clone
+at commit CIRUN, with both blocks simulated from their extracted layouts (wiring
+capacitance only) and, in the macro's configuration, the whole macro extracted as one
+layout, before trim at code 1000. The worst case is taken over the corners that each row
+names, at 0, 37 and 70 C where the row sweeps temperature. All four configurations end in
+SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -83,6 +85,7 @@ code 1000. The worst case is taken over the corners that each row names, at 0, 3
 | shutdown_current with en low (the project's row) | at most 100 nA | 81.1 nA | fast_hot, 70 C | met |
 | core_gain, the drawn core alone | within 3 % | +1.41 % | fast_hot, 0 C | met |
 | bias_startup, settling after en with the supply up | at most 20 us | 16.9 us | slow_cold, 70 C | met |
+| macro_startup, the same on the macro drawn whole | at most 20 us | 16.9 us | slow_cold, 70 C | met |
 
 The gain row ranges from -1.28 % at slow_cold and 70 C to +1.41 %. The mismatch row's
 seeds draw afresh on the extracted netlists, whose MOS fingers are separate devices. 200
@@ -102,19 +105,27 @@ The planted fault `reference_kick_dead`, which patches the bias block's schemati
 layout script alike, is caught by the start-up row on the extracted block (60.995 us),
 `trim_bus_reversed` by the model's agreement (20.8 C), `emitter_finger_swapped` in the
 bias block's layout by LVS, and in the core's own configuration `trim_finger_swapped` by
-the core_gain row (-6.85 %) and `npn_position_swapped` by LVS. Both drawn blocks pass DRC
-and LVS. The core measures 214.0 x 436.8 um (93478 um2) and the bias block 294.4 x
-343.8 um (101219 um2).
+the core_gain row (-6.85 %) and `npn_position_swapped` by LVS. In the macro's configuration
+`load_gate_via_missing`, a strap without its via onto the core, is caught by LVS, and
+`itail_strap_missing`, which leaves out the `itail` strap in the top-level netlist and the
+macro script alike, by macro_startup (60.995 us). Both drawn blocks and the macro pass DRC
+and LVS, and the macro's LEF passes the sign-off's check against its layout. The macro's
+start-up agrees with the bias block's row within 0.013 us at every corner and
+temperature, and the top level adds 5 to 19 fF to the nets that it joins.
 
-That `.ci/run` took 1677 s (28.0 minutes) on this machine's 8 cores. The macro's rows took
-1146 s, its model fault 173 s, and the configurations of the bias block and the core about
-3 and 4 minutes. An earlier run at 4e8aa46, whose model bench ran its block runs one at a
-time, gave the same figures in 1844 s, 470 s of it in the model fault. A clean-clone
-`.ci/run` at 5364ce3, which adds the trim bench and its tests, gave the same values.csv in
-all three configurations in 1643 s (27.4 minutes), the macro's rows in 1089 s, its model
-fault in 185 s and the 352 unit tests in 29 s. The pending list holds two items of the
-project's own: the rule script below, and the supply sweep at ff, 70 C with the passives at bcs, which finds no operating
-point within its bound at a crossing that the supply row does not run.
+After an ADC reset of the 2 pF loads, outp - outn takes 1.5 to 2.45 us to return within
+0.1 C (sampling bench, in the datasheet), so the ADC should track for at least 2.5 us.
+
+That `.ci/run` took CITIME on this machine's 8 cores, CISPLIT. A first clean-clone run at
+0d83083, with the four configurations one after another, gave every row's worst figure as
+the run at 8b84295 did and took 3654 s (60.9 minutes): the rows of `signoff/tsense.toml`
+2225 s and its model fault 344 s, and the configurations of the bias block, the core and
+the macro about 6, 8 and 5.5 minutes from the times of their checks. The same rows had
+taken 1146 s in the run at 8b84295, which took 1677 s in all, so the benches ran about
+twice as long on this machine. The specification's aim of 30 minutes is not met here. The pending list
+holds two items of the project's own: the rule script below, and the supply sweep at ff,
+70 C with the passives at bcs, which finds no operating point within its bound at a
+crossing that the supply row does not run.
 
 ## Use
 
