@@ -7,7 +7,10 @@ eight-unit stack 512, in rows of eight, and both carry 3 uA from a PMOS mirror. 
 emitters return to vss through one shared rhigh resistor. An NMOS pair with diode
 loads of the same length (L = 25 um) amplifies delta-VBE by a large-signal ratio of
 about 1.97, and the loads drive the ADC's sampling capacitors. The circuit has two
-blocks, ``tsense_bias`` and ``tsense_core``, joined at the top level ``tsense``.
+blocks, ``tsense_bias`` and ``tsense_core``, joined at the top level ``tsense``. The top
+level is drawn whole from the two blocks' layouts with six straps and nine pins, and is
+signed off after extraction of the whole macro in a configuration of its own (layout
+description).
 
 Bias block
 ----------
