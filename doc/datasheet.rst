@@ -14,7 +14,7 @@ the design description, the drawn blocks in the layout description.
 
 Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``,
 ``signoff/tsense_bias.toml``, ``signoff/tsense_core.toml`` and ``signoff/tsense_macro.toml``
-in a ``.ci/run`` on a clean clone at commit CIRUN (spec/table.md and spec/values.csv of each
+in a ``.ci/run`` on a clean clone at commit 8eb811e (spec/table.md and spec/values.csv of each
 configuration's folder under build/signoff), before trim at code 1000. In those runs both
 blocks are simulated from their extracted layouts with wiring capacitance, and the macro's
 configuration simulates the extraction of the whole macro.
@@ -354,7 +354,7 @@ runs at seeds 7007 and 9009 gave 0.019 and 0.023 C for it at typical.
 Area
 ----
 
-The macro measures 520.1 x 444.4 um (231111 um2), with its tie ring and pins. It holds
+The macro measures 520.1 x 444.4 um (231108 um2), with its tie ring and pins. It holds
 the drawn core of 214.0 x 436.8 um (93478 um2) and the drawn bias block of 294.4 x
 343.8 um (101219 um2). It draws Metal1 to Metal4 over its area and Metal5 and TopMetal1
 only at the bias block's capacitor, so the chip's router may cross it on Metal5 and above

@@ -14,7 +14,7 @@ three scripts and Magic, and ``make layout-plot`` draws ``doc/img/tsense_layout.
 ======== =============== ==========
 Cell     Size (um)       Area
 ======== =============== ==========
-tsense   520.1 x 444.4   231111 um2
+tsense   520.1 x 444.4   231108 um2
 core     214.0 x 436.8   93478 um2
 bias     294.4 x 343.8   101219 um2
 ======== =============== ==========
@@ -30,7 +30,7 @@ Floor plan
 The bias block stands on the left, mirrored so that its Metal3 buses face the core's
 buses across a 4 um channel, and the core on the right. The two blocks' lower edges are
 level. The space above the bias block, where the core's npn array stands 93 um higher,
-and the tie ring make up the 36414 um2 of the macro beyond the two blocks' areas.
+and the tie ring make up the 36411 um2 of the macro beyond the two blocks' areas.
 
 The script reads both GDS files into one layout. Each block script writes the kit's PCells
 as plain cells numbered in its own order (``nmos``, ``nmos$1``), so the script renames a
@@ -338,7 +338,7 @@ straps the one-unit instance at column 2, row 2 of the core to ``ibe8``, and LVS
 emitter output row ABBB in its last group, and LVS reports ``xibe1`` at 62.5 um and
 ``xibe8`` at 87.5 um against 75 um each.
 
-Results of ``signoff run`` on these layouts in the clean-clone CI run at CIRUN, where
+Results of ``signoff run`` on these layouts in the clean-clone CI run at 8eb811e, where
 all four configurations ended in SIGNOFF PASS.
 
 .. list-table::
@@ -363,11 +363,11 @@ all four configurations ended in SIGNOFF PASS.
    * - area
      - 93478 um2
      - 101219 um2
-     - 231111 um2
+     - 231108 um2
    * - wiring capacitance
      - 4991 fF
      - 3417 fF
-     - 8470 fF
+     - 8462 fF
    * - row on the block
      - core_gain -1.29 % at slow_cold and 70 C to +1.41 % at fast_hot and 0 C
      - bias_startup 16.9 us at slow_cold and 70 C

@@ -41,7 +41,7 @@ real-number SystemVerilog model, whose parameters the model bench fits from bloc
 | model | `model/tsense.sv` with `model/typical/tsense_parameters.svh` | hand-written, checked in Icarus by `make model-test` and in Verilator by `make model-verilator` |
 | extracted netlist | `build/extracted/tsense.spice` | `signoff extract signoff/tsense_macro.toml` after `make layout` |
 
-The macro is 520.1 x 444.4 um (231111 um2). Its pins are 0.8 um wide on Metal3 at its
+The macro is 520.1 x 444.4 um (231108 um2). Its pins are 0.8 um wide on Metal3 at its
 lower edge, and it draws Metal1 to Metal4 over its area and Metal5 and TopMetal1 only at
 the bias block's capacitor, so the chip's router may cross it on Metal5 and above away
 from the capacitor. `doc/layout.rst` gives the pins' positions and the floor plan.
@@ -60,7 +60,7 @@ from the capacitor. `doc/layout.rst` gives the pins' positions and the floor pla
 
 Figures from `signoff run` on `signoff/tsense.toml`, `signoff/tsense_bias.toml`,
 `signoff/tsense_core.toml` and `signoff/tsense_macro.toml` in a `.ci/run` on a clean clone
-at commit CIRUN, with both blocks simulated from their extracted layouts (wiring
+at commit 8eb811e, with both blocks simulated from their extracted layouts (wiring
 capacitance only) and, in the macro's configuration, the whole macro extracted as one
 layout, before trim at code 1000. The worst case is taken over the corners that each row
 names, at 0, 37 and 70 C where the row sweeps temperature. All four configurations end in
@@ -116,16 +116,20 @@ temperature, and the top level adds 5 to 19 fF to the nets that it joins.
 After an ADC reset of the 2 pF loads, outp - outn takes 1.5 to 2.45 us to return within
 0.1 C (sampling bench, in the datasheet), so the ADC should track for at least 2.5 us.
 
-That `.ci/run` took CITIME on this machine's 8 cores, CISPLIT. A first clean-clone run at
-0d83083, with the four configurations one after another, gave every row's worst figure as
-the run at 8b84295 did and took 3654 s (60.9 minutes): the rows of `signoff/tsense.toml`
-2225 s and its model fault 344 s, and the configurations of the bias block, the core and
-the macro about 6, 8 and 5.5 minutes from the times of their checks. The same rows had
-taken 1146 s in the run at 8b84295, which took 1677 s in all, so the benches ran about
-twice as long on this machine. The specification's aim of 30 minutes is not met here. The pending list
-holds two items of the project's own: the rule script below, and the supply sweep at ff,
-70 C with the passives at bcs, which finds no operating point within its bound at a
-crossing that the supply row does not run.
+That `.ci/run` took 2928 s (48.8 minutes) on this machine's 8 cores. The unit tests took
+56 s, the model's benches and the layouts about a minute, and `signoff/tsense.toml` 2446 s
+in its rows and 288 s in its model fault, which is the run's longest path. Beside it on two
+cores the configurations of the bias block, the core and the macro took 14, 23 and 10
+minutes one after another. A first clean-clone run at 0d83083, with the four
+configurations one after another, gave the same values.csv in all four and took 3654 s
+(60.9 minutes), 2225 s of it in the rows of `signoff/tsense.toml` and 344 s in its model
+fault. Those rows had taken 1146 s in the run at 8b84295, which took 1677 s in all and
+gave the same worst figure in every row, so the benches ran about twice as long on this
+machine. The specification's aim of 30 minutes is not met here.
+
+The pending list holds two items of the project's own: the rule script below, and the
+supply sweep at ff, 70 C with the passives at bcs, which finds no operating point within
+its bound at a crossing that the supply row does not run.
 
 ## Use
 
