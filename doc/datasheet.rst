@@ -400,7 +400,7 @@ limiter's knee, is fitted by no run.
 =========== ================ ================= ==================
 Corner      Model error (C)  Start-up delay    Output resistance
 =========== ================ ================= ==================
-typical     0.0032          12.4 us           31.6 kOhm
+typical     0.0032           12.4 us           31.6 kOhm
 slow_cold   0.0043           16.3 us           33.5 kOhm
 fast_hot    0.014            11.8 us           29.7 kOhm
 =========== ================ ================= ==================
