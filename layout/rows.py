@@ -95,6 +95,17 @@ class Drawing:
         x, y = grid(x), grid(y)
         self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def write(self):
+        """The GDS in build/gds, with the kit's PCells as plain cells; returns its path."""
+        path = BUILD / f"{self.name}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(path), options)
+        box = self.top.dbbox()
+        print(f"{path}: {box.width():.1f} x {box.height():.1f} um")
+        return path
+
     def stack(self, x, y):
         """Vias from Metal1 up to Metal5 at one point, with pads between."""
         for via_name, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
@@ -323,11 +334,4 @@ class Block(Drawing):
             x, y = self.first_track[net]
             self.top.shapes(self.layer["label"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
-        path = BUILD / f"{self.name}.gds"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        self.layout.write(str(path), options)
-        box = self.top.dbbox()
-        print(f"{path}: {box.width():.1f} x {box.height():.1f} um")
-        return path
+        return self.write()

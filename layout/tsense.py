@@ -206,13 +206,7 @@ def draw():
     macro.pin("vdd", bias.x("vdd"), edge, bias.span("vdd")[0] + 0.4)
 
     check_blocks(macro.blocks)
-
-    path = BUILD / "tsense.gds"
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    macro.layout.write(str(path), options)
-    box = macro.top.dbbox()
-    print(f"{path}: {box.width():.1f} x {box.height():.1f} um")
+    macro.write()
 
 
 if __name__ == "__main__":
