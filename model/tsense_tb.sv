@@ -32,12 +32,6 @@ module tsense_tb;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // value != value is false in Verilator even for a NaN, so is_nan reads the bits
-    function automatic bit is_nan(input real value);
-        reg [63:0] bits;
-        bits = $realtobits(value);
-        return bits[62:52] == 11'h7ff && bits[51:0] != 52'd0;
-    endfunction
 
     task automatic check(input bit condition, input string what);
         checks = checks + 1;
@@ -55,7 +49,7 @@ module tsense_tb;
     wire [63:0] outn_bits = $realtobits(outn);
 
     always @(outp_bits, outn_bits) begin
-        if (is_nan(outp) || is_nan(outn)) begin
+        if (dut.is_nan(outp) || dut.is_nan(outn)) begin
             errors = errors + 1;
             $display("tsense_tb: FAIL at %0t: output is NaN", $time);
         end else if (outp < 0.0 || outp > vdd || outn < 0.0 || outn > vdd) begin
