@@ -14,7 +14,7 @@ the design description, the drawn blocks in the layout description.
 
 Unless a figure says otherwise, it comes from ``signoff run`` on ``signoff/tsense.toml``,
 ``signoff/tsense_bias.toml``, ``signoff/tsense_core.toml`` and ``signoff/tsense_macro.toml``
-in a ``.ci/run`` on a clean clone at commit 8eb811e (spec/table.md and spec/values.csv of each
+in a ``.ci/run`` on a clean clone at commit ea1f24d (spec/table.md and spec/values.csv of each
 configuration's folder under build/signoff), before trim at code 1000. In those runs both
 blocks are simulated from their extracted layouts with wiring capacitance, and the macro's
 configuration simulates the extraction of the whole macro.

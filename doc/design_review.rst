@@ -663,6 +663,6 @@ to the step of the limiter's set point, which is not built yet.
        with nine start-up runs should add 2 to 3 minutes (estimate).
      - The aim stays at 30 minutes, and the clean-clone time is measured with the macro's
        configuration in place. The three smaller configurations run beside the macro's
-       rows. The run at 8eb811e took 48.8 minutes on a machine where the same rows took
+       rows. The run at ea1f24d took 43.8 minutes on a machine where the same rows took
        about twice as long as at 8b84295, so the aim is not met there.
      - the clean-clone CI run's wall time in the README

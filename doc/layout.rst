@@ -338,7 +338,7 @@ straps the one-unit instance at column 2, row 2 of the core to ``ibe8``, and LVS
 emitter output row ABBB in its last group, and LVS reports ``xibe1`` at 62.5 um and
 ``xibe8`` at 87.5 um against 75 um each.
 
-Results of ``signoff run`` on these layouts in the clean-clone CI run at 8eb811e, where
+Results of ``signoff run`` on these layouts in the clean-clone CI run at ea1f24d, where
 all four configurations ended in SIGNOFF PASS.
 
 .. list-table::

@@ -60,7 +60,7 @@ from the capacitor. `doc/layout.rst` gives the pins' positions and the floor pla
 
 Figures from `signoff run` on `signoff/tsense.toml`, `signoff/tsense_bias.toml`,
 `signoff/tsense_core.toml` and `signoff/tsense_macro.toml` in a `.ci/run` on a clean clone
-at commit 8eb811e, with both blocks simulated from their extracted layouts (wiring
+at commit ea1f24d, with both blocks simulated from their extracted layouts (wiring
 capacitance only) and, in the macro's configuration, the whole macro extracted as one
 layout, before trim at code 1000. The worst case is taken over the corners that each row
 names, at 0, 37 and 70 C where the row sweeps temperature. All four configurations end in
@@ -116,12 +116,14 @@ temperature, and the top level adds 5 to 19 fF to the nets that it joins.
 After an ADC reset of the 2 pF loads, outp - outn takes 1.5 to 2.45 us to return within
 0.1 C (sampling bench, in the datasheet), so the ADC should track for at least 2.5 us.
 
-That `.ci/run` took 2928 s (48.8 minutes) on this machine's 8 cores. The unit tests took
-56 s, the model's benches and the layouts about a minute, and `signoff/tsense.toml` 2446 s
-in its rows and 288 s in its model fault, which is the run's longest path. Beside it on two
-cores the configurations of the bias block, the core and the macro took 14, 23 and 10
-minutes one after another. A first clean-clone run at 0d83083, with the four
-configurations one after another, gave the same values.csv in all four and took 3654 s
+That `.ci/run` took 2626 s (43.8 minutes) on this machine's 8 cores. The unit tests took
+51 s, the model's benches and the layouts about a minute, and `signoff/tsense.toml` 2157 s
+in its rows and 305 s in its model fault, which is the run's longest path. Beside it on two
+cores the configurations of the bias block, the core and the macro took 13, 19 and 10
+minutes one after another. A run at 8eb811e, before two mends of the model's bench and the
+macro script that change no figure, took 2928 s the same way and gave the same values.csv.
+A first clean-clone run at 0d83083, with the four configurations one after another, gave
+the same values.csv in all four and took 3654 s
 (60.9 minutes), 2225 s of it in the rows of `signoff/tsense.toml` and 344 s in its model
 fault. Those rows had taken 1146 s in the run at 8b84295, which took 1677 s in all and
 gave the same worst figure in every row, so the benches ran about twice as long on this
