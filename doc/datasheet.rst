@@ -30,14 +30,25 @@ vss      ground    0 V                   ground and substrate
 en       input     static CMOS on vdd    high enables, low takes every current to zero
 trim3:0  input     static CMOS on vdd    a high bit switches its load fingers off, so each
                                          code step up raises the output, 1000 is nominal
-outp     output    0.64 to 0.79 V        eight-unit side, above outn when running
-outn     output    0.64 to 0.79 V        one-unit side
+outp     output    0.64 to 0.79 V at     eight-unit side, above outn when running
+                   typical
+outn     output    0.64 to 0.79 V at     one-unit side
+                   typical
 ======== ========= ===================== ===============================================
 
 Every pin is 0.8 um of Metal3 at the macro's lower edge, in the order en, vdd, trim3 to
 trim0, vss, outp and outn from left to right, with vss between the outputs and the trim
 bits. The layout description gives their positions, and ``build/lef/tsense.lef`` the
-abstract.
+abstract, whose pins carry no DIRECTION or USE, so the chip's flow must declare vdd and vss
+as power and ground and take the directions from the table above.
+
+The outputs' levels are those of the sense bench from 0 to 70 C at code 1000. At
+slow_cold outp and outn lie between 0.58 and 0.70 V, and at fast_hot between 0.68 and
+0.84 V, so the ADC's input must take 0.58 to 0.84 V over the corners signed off. The
+bench writes only outp - outn, so these levels come from the decks that ``signoff sim -j 3
+signoff/tsense.toml sense --corner typical,slow_cold,fast_hot`` configured at commit
+c737d62, run again in ngspice with v(outp) and v(outn) written as well. Their difference
+agreed with the bench's own outp - outn within 10 pV.
 
 Operating conditions
 --------------------

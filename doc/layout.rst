@@ -92,6 +92,10 @@ outp     79.15     output
 outn     80.65     output
 ======== ========= ============
 
+The LEF gives its pins no DIRECTION and vdd and vss no USE POWER or USE GROUND, so the
+chip's flow must declare vdd and vss as power and ground and take the directions from this
+table.
+
 A ring of ptap1 0.78 um wide runs 3 um outside both blocks and joins vss on the core's
 vss column. Inside it the blocks keep their own row ties.
 
